@@ -5,8 +5,11 @@ VENV := .venv
 CONFIG := signoff/asalna.toml
 BENCHES := sparam noise tone dc loop startup
 CORNER ?= tt
+DRAWN := rf_core bias_opamp trim_dac
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv sim test signoff clean
+.PHONY: all venv sim test signoff layout clean
 
 all: test sim
 
@@ -27,8 +30,20 @@ sim: venv
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	signoff run $(CONFIG)
+
+# drawn blocks: one Magic script each, run in its own folder, then EXTBlock over the resistors
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/pcell.py layout/extblock.py
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && ROOT=$(CURDIR) PYTHON_EXE=$(PYTHON_EXE) TMPDIR=$(CURDIR)/build/layout/$* \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 \
+	  || { tail -20 build/layout/$*/magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/$*/magic.log; echo "layout: $@ not written"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 clean:
 	rm -rf build spec

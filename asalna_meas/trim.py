@@ -14,7 +14,10 @@ from .errors import MeasError
 READ_TEMP = 27.0
 READ_VDD = 2.5
 CELLS = ("cells/asalna.spice", "cells/input_ladder.spice", "cells/coil.spice")
-Q1_PROBES = [f"@q.xdut.xcore.xq1{unit}.qnpn13g2[ic]" for unit in "abcd"]
+# Q1's current is the mean of the vcc1 pin's (less the cascode's base current) and the
+# emitter coil's (plus Q1's base current), since device names do not survive extraction.
+EMITTER_COIL = "i(l.xdut.xle.lcoil)"
+Q1_CURRENT = f"(i(vread) + {EMITTER_COIL})/2"
 
 # readings must settle to this between the two halves of the last microsecond
 SETTLED = 2e-3
@@ -77,11 +80,11 @@ alterparam code={code}
 reset
 option temp={temp}
 destroy all
-save i(vread) {probes}
+save i(vread) {coil}
 tran 10n 6u 0 20n
 meas tran {name}_early avg i(vread) from=5u to=5.5u
 meas tran {name}_read avg i(vread) from=5.5u to=6u
-let q1_ic = {q1_sum}
+let q1_ic = {q1_current}
 meas tran {name}_ic_early avg q1_ic from=5u to=5.5u
 meas tran {name}_ic avg q1_ic from=5.5u to=6u
 print {name}_early {name}_read {name}_ic_early {name}_ic >> {results}
@@ -115,8 +118,8 @@ def deck_text(title, header, netlist, cells, steps, results):
                 temp=temp,
                 vdd=vdd,
                 code=code,
-                probes=" ".join(Q1_PROBES),
-                q1_sum=" + ".join(Q1_PROBES),
+                coil=EMITTER_COIL,
+                q1_current=Q1_CURRENT,
                 results=results,
             )
             for name, temp, vdd, code in steps

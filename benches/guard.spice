@@ -1,6 +1,8 @@
 * bias guard: Q1's current and x - vref at the operating point, written for the reduction
+* Q1's current is the mean of the vcc1 pin's (less the cascode's base current) and Le's
+* (plus Q1's base current), to about 1/beta^2; device names do not survive extraction.
 .control
-let q1_ic = @q.xdut.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xq1d.qnpn13g2[ic]
+let q1_ic = (i(vvcc1) + i(l.xdut.xle.lcoil))/2
 let x_vref = v(xdut.x) - v(xdut.vref)
 let q1_target = 3.5m*(32 + 6)/38
 print q1_ic x_vref

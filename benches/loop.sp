@@ -14,7 +14,7 @@ xcwe1 e1 gnd cparasitic c=10f
 xcwlpk lpk gnd cparasitic c=10f
 xcwout rf_out gnd cparasitic c=15f
 xamp x vref amp_out iamp vcc gnd bias_opamp
-xdac iref trim3 trim2 trim1 trim0 x vref istack iamp vcc gnd trim_dac
+xdac iref trim3 trim2 trim1 trim0 x istack iamp vcc gnd trim_dac
 vprobe amp_out bias dc 0 ac 1
 iprobe gnd bias dc 0 ac 0
 .ends asalna_loop
@@ -33,10 +33,13 @@ let index = 0
 foreach code_value 0 6 15
   alterparam code=$code_value
   reset
+
+  * A failed measure would otherwise keep the previous code's value.
+  destroy all
   op
 
   * bias guard, centred on the current that the code sets
-  let q1_ic = @q.xdut.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xq1d.qnpn13g2[ic]
+  let q1_ic = (i(vvcc1) + i(l.xdut.xle.lcoil))/2
   let x_vref = v(xdut.x) - v(xdut.vref)
   let q1_target = 3.5m*(32 + $code_value)/38
   echo "code $code_value"

@@ -11,17 +11,18 @@ rmixer p2 0 100
 .control
 set num_threads=1
 let settles = vector(3)
-let tails = vector(3)
 let index = 0
 foreach code_value 0 6 15
   alterparam code=$code_value
   reset
-  save @q.xdut.xcore.xq1a.qnpn13g2[ic] @q.xdut.xcore.xq1b.qnpn13g2[ic] @q.xdut.xcore.xq1c.qnpn13g2[ic] @q.xdut.xcore.xq1d.qnpn13g2[ic]
-  save @n.xdut.xamp.xmt.nsg13_hv_pmos[ids] v(xdut.x) v(xdut.vref)
+
+  * A failed measure would otherwise keep the previous code's value.
+  destroy all
+  save i(vvcc1) i(l.xdut.xle.lcoil) v(xdut.x) v(xdut.vref)
 
   * uic starts every node at zero, as at power-up
   tran 2n 12u 0 2n uic
-  let q1_ic_t = @q.xdut.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xq1d.qnpn13g2[ic]
+  let q1_ic_t = (i(vvcc1) + i(l.xdut.xle.lcoil))/2
   let x_vref_t = v(xdut.x) - v(xdut.vref)
   meas tran q1_ic avg q1_ic_t from=10u to=12u
   meas tran x_vref avg x_vref_t from=10u to=12u
@@ -37,15 +38,12 @@ foreach code_value 0 6 15
   let q1_error = abs(q1_ic_t/q1_ic - 1)
   meas tran last_out when q1_error=0.01 cross=last
   let settles[index] = (last_out - 1u)*1e6
-  meas tran tail_a avg @n.xdut.xamp.xmt.nsg13_hv_pmos[ids] from=10u to=12u
-  let tails[index] = abs(tail_a)*1e6
   let index = index + 1
 end
 
 let settle_code0_us = settles[0]
 let settle_code6_us = settles[1]
 let settle_code15_us = settles[2]
-let tail_code6_ua = tails[1]
 let settle_us = vecmax(settles)
-print settle_code0_us settle_code6_us settle_code15_us tail_code6_ua settle_us
+print settle_code0_us settle_code6_us settle_code15_us settle_us
 .endc

@@ -14,5 +14,5 @@ xcwout rf_out gnd cparasitic c=15f
 
 * bias loop
 xamp x vref bias iamp vcc gnd bias_opamp
-xdac iref trim3 trim2 trim1 trim0 x vref istack iamp vcc gnd trim_dac
+xdac iref trim3 trim2 trim1 trim0 x istack iamp vcc gnd trim_dac
 .ends asalna

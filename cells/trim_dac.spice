@@ -1,23 +1,56 @@
 * trim_dac: reference mirrors and 4-bit binary-weighted bias current DAC
-.subckt trim_dac iref trim3 trim2 trim1 trim0 iset ifol istack iamp vcc gnd
-
-* Darlington stack current, in PMOS units of iref * 7/38 (9.21 uA); 11 units give 101 uA
-.param stack_units=11
+.subckt trim_dac iref trim3 trim2 trim1 trim0 iset istack iamp vcc gnd
 
 * reference mirror, 19 : 7 : 4 NMOS units
 * Long NMOS devices keep the 1.5 V drain of xnpg from adding 1.4% to every output.
-xnref iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u m=19
-xnpg pgate iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u m=7
-xnamp iamp iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u m=4
+* Each unit is its own instance, so that it draws its own mismatch.
+xnref_0 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_1 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_2 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_3 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_4 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_5 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_6 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_7 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_8 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_9 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_10 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_11 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_12 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_13 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_14 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_15 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_16 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_17 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnref_18 iref iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnpg_0 pgate iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnpg_1 pgate iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnpg_2 pgate iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnpg_3 pgate iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnpg_4 pgate iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnpg_5 pgate iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnpg_6 pgate iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnamp_0 iamp iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnamp_1 iamp iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnamp_2 iamp iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
+xnamp_3 iamp iref gnd gnd sg13_hv_nmos w=4u l=4u as=2p ad=2p ps=5u pd=5u
 
-* PMOS unit reference
-xpref pgate pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u m=2
+* PMOS unit reference, two units
+xpref_0 pgate pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpref_1 pgate pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
 
-* untrimmed outputs
-* The follower bias is ten units (92 uA), so that a saturated replica cannot drag vref down
-* with x. At three units a mismatch sample latched with both inputs near ground.
-xpfol ifol pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u m=10
-xpstack istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u m={stack_units}
+* Darlington stack current, 11 units of iref * 7/38 (9.21 uA), 101 uA
+xpstack_0 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpstack_1 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpstack_2 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpstack_3 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpstack_4 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpstack_5 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpstack_6 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpstack_7 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpstack_8 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpstack_9 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+xpstack_10 istack pgate vcc vcc sg13_hv_pmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
 
 * unit array
 * Units are separate instances so that each draws its own mismatch.

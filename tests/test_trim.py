@@ -7,7 +7,7 @@ import pytest
 from asalna_meas.errors import MeasError
 from asalna_meas.trim import pick_code
 
-from conftest import CASES, MODELS, failure, figures, run_module
+from conftest import CASES, MODELS, ROOT, failure, figures, run_module
 
 LIBRARIES = [
     ("cornerMOSlv.lib", "mos_tt"),
@@ -17,7 +17,7 @@ LIBRARIES = [
     ("cornerHBT.lib", "hbt_typ"),
     ("cornerDIO.lib", "dio_tt"),
 ]
-STANDIN = ["--cells", CASES / "standin_asalna.spice"]
+STANDIN = ["--cells", CASES / "standin_asalna.spice", ROOT / "cells/coil.spice"]
 
 
 @pytest.mark.parametrize("code", range(16))
@@ -79,8 +79,12 @@ def typical(tmp_path_factory, spice_init):
 def test_typical_run(typical):
     assert set(typical) == {"ic_error_pct", "ic_untrimmed_pct", "trim_code", "ic_read_ma"}
     assert typical["trim_code"] == pick_code(typical["ic_read_ma"] * 1e-3)
-    # the stand-in's vcc1 carries exactly Q1's current, and tt is the reading's own condition
-    assert typical["ic_untrimmed_pct"] == pytest.approx(abs(typical["ic_read_ma"] - 3.5) / 3.5 * 100, abs=1e-3)
+    # At the reading's own condition Q1's current (the mean of the pin and the emitter coil)
+    # differs from the reading by half the base current. The stand-in's Q1 has no cascode
+    # and sits at 2.5 V, where avalanche current makes its base current negative.
+    read_pct = abs(typical["ic_read_ma"] - 3.5) / 3.5 * 100
+    assert typical["ic_untrimmed_pct"] == pytest.approx(read_pct, abs=2.0)
+    assert typical["ic_untrimmed_pct"] != pytest.approx(read_pct, abs=1e-3)
     assert typical["ic_error_pct"] < 2.0
 
 
@@ -108,7 +112,7 @@ def test_unseeded_mismatch_fails(tmp_path, spice_init):
 def test_broken_cell_fails(tmp_path, spice_init):
     broken = tmp_path / "broken.spice"
     text = (CASES / "standin_asalna.spice").read_text()
-    broken.write_text(re.sub(r"xcore vcc1 nset gnd standin_core", "xcore vcc1 nset standin_core", text))
+    broken.write_text(re.sub(r"xcore vcc1 nset e1 gnd standin_core", "xcore vcc1 nset e1 standin_core", text))
     line = failure(run_trim(tmp_path / "run", spice_init, cells=["--cells", broken]))
     assert "trim_read.log" in line
 

@@ -3,7 +3,8 @@
 .subckt asalna rf_in rf_out vcc vcc1 gnd iref trim3 trim2 trim1 trim0
 rin rf_in gnd 1k
 rout rf_out gnd 1k
-xcore vcc1 nset gnd standin_core
+xcore vcc1 nset e1 gnd standin_core
+xle e1 gnd gnd coil l=0.32n
 
 * reference input, sinks iref
 vsense iref nref 0
