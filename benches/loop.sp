@@ -13,6 +13,7 @@ xlpk1 vcc1 lpk1 gnd coil l=2n
 xcwb1 b1 gnd cparasitic c=20f
 xcwe1 e1 gnd cparasitic c=10f
 xcwlpk lpk gnd cparasitic c=10f
+xcwlpk1 lpk1 gnd cparasitic c=10f
 xcwout rf_out gnd cparasitic c=15f
 xamp x vref amp_out iamp vcc gnd bias_opamp
 xdac iref trim3 trim2 trim1 trim0 x istack iamp vcc gnd trim_dac

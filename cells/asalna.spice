@@ -11,6 +11,7 @@ xlpk1 vcc1 lpk1 gnd coil l=2n
 xcwb1 b1 gnd cparasitic c=20f
 xcwe1 e1 gnd cparasitic c=10f
 xcwlpk lpk gnd cparasitic c=10f
+xcwlpk1 lpk1 gnd cparasitic c=10f
 xcwout rf_out gnd cparasitic c=15f
 
 * bias loop
