@@ -9,7 +9,7 @@ DRAWN := rf_core bias_opamp trim_dac
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv sim test signoff layout clean
+.PHONY: all venv sim test signoff layout crossings clean
 
 all: test sim
 
@@ -27,7 +27,8 @@ sim: venv
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-test: venv
+# the rule-script tests read the drawn blocks, so they are built first
+test: venv layout
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: venv layout
@@ -44,6 +45,20 @@ build/layout/%.gds: layout/%.tcl layout/pcell.py layout/extblock.py
 	  || { tail -20 build/layout/$*/magic.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/$*/magic.log; echo "layout: $@ not written"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# the specification's range crossings, outside CI; every result goes to build/crossings.log, misses too
+CROSSINGS := ss_cold_high ff_hot_low slow_fastpass_hot slow_fastpass_cold fast_slowpass_hot fast_slowpass_cold
+CROSSING_BENCHES := sparam noise tone dc loop startup trim opamp_gain dac_ratio core_gain
+
+crossings: venv layout
+	@mkdir -p build
+	@rm -f build/crossings.log
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner" | tee -a build/crossings.log; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings.one 2>&1; status=$$?; \
+	  cat build/crossings.one | tee -a build/crossings.log; \
+	  [ $$status -eq 0 ] || echo "FAILED: $$bench at $$corner, exit $$status" | tee -a build/crossings.log; \
+	done; done
 
 clean:
 	rm -rf build spec

@@ -25,10 +25,13 @@ xm1a d1 inn s1 tail sg13_hv_pmos w=10u l=1u as=5p ad=5p ps=11u pd=11u
 xm1b d1 inn s1 tail sg13_hv_pmos w=10u l=1u as=5p ad=5p ps=11u pd=11u
 xm2a o1 inp s2 tail sg13_hv_pmos w=10u l=1u as=5p ad=5p ps=11u pd=11u
 xm2b o1 inp s2 tail sg13_hv_pmos w=10u l=1u as=5p ad=5p ps=11u pd=11u
-xm3a d1 d1 gnd gnd sg13_hv_nmos w=4u l=1u as=2p ad=2p ps=5u pd=5u
-xm3b d1 d1 gnd gnd sg13_hv_nmos w=4u l=1u as=2p ad=2p ps=5u pd=5u
-xm4a o1 d1 gnd gnd sg13_hv_nmos w=4u l=1u as=2p ad=2p ps=5u pd=5u
-xm4b o1 d1 gnd gnd sg13_hv_nmos w=4u l=1u as=2p ad=2p ps=5u pd=5u
+* The load mirror is 8 um long. Its mismatch reaches the input through gm3 over the
+* degenerated pair's 16 uS, and at 1 um that gave 30 mV of offset, a 10% error in the
+* replica current that the proportional trim cannot remove.
+xm3a d1 d1 gnd gnd sg13_hv_nmos w=4u l=8u as=2p ad=2p ps=5u pd=5u
+xm3b d1 d1 gnd gnd sg13_hv_nmos w=4u l=8u as=2p ad=2p ps=5u pd=5u
+xm4a o1 d1 gnd gnd sg13_hv_nmos w=4u l=8u as=2p ad=2p ps=5u pd=5u
+xm4b o1 d1 gnd gnd sg13_hv_nmos w=4u l=8u as=2p ad=2p ps=5u pd=5u
 
 * output stage
 * xm6 is wide so that it runs near weak inversion (about 0.5 mS). At 0.23 mS the Miller
