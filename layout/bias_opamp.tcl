@@ -74,16 +74,17 @@ box 0um 0um 0um 0um
 
 # NMOS mirror: dummy, xm3a, xm4a, xm4b, xm3b, dummy
 set mirror_y 10.0
+set mirror_l 8.0
 set mirror_roles {dummy a b b a dummy}
 set mirror_x {}
 for {set i 0} {$i < 6} {incr i} {
-    set x [expr {10.0 + 3.0 * $i}]
+    set x [expr {13.5 + 10.0 * $i}]
     lappend mirror_x $x
-    device mirror$i sg13_hv_nmos $x $mirror_y w 4 l 1 nf 1 guard 0
+    device mirror$i sg13_hv_nmos $x $mirror_y w 4 l $mirror_l nf 1 guard 0
 }
 
 # output device xm6
-set m6_x 31.0
+set m6_x 73.0
 set m6_y 10.0
 device m6 sg13_hv_nmos $m6_x $m6_y w 16 l 1 nf 4 guard 0
 
@@ -120,7 +121,7 @@ set res_top [expr {$res_y + $res_l / 2.0 + 0.24}]
 set res_bottom [expr {$res_y - $res_l / 2.0 - 0.24}]
 
 # nulling resistor
-set rz_x 41.0
+set rz_x 83.0
 set rz_y 10.0
 set rz_l 11.27
 device rz rppd $rz_x $rz_y w 1 l $rz_l bar 0 guard 0
@@ -141,10 +142,10 @@ getcell cmim_cc child 0 0
 select clear
 
 # substrate ring around the NMOS devices
-tie hvptap hvptapc 6.0 0.0 36.5 1.0
-tie hvptap hvptapc 6.0 19.5 36.5 20.5
+tie hvptap hvptapc 6.0 0.0 78.5 1.0
+tie hvptap hvptapc 6.0 19.5 78.5 20.5
 tie hvptap hvptapc 6.0 0.0 7.0 20.5
-tie hvptap hvptapc 35.5 0.0 36.5 20.5
+tie hvptap hvptapc 77.5 0.0 78.5 20.5
 
 # wells and their ties: the pair's well is its tail, the others sit at vcc
 rect nwell 7.5 25.5 30.5 40.7
@@ -157,20 +158,21 @@ set gnd_y [expr {$mirror_y - 1.2}]
 set o1_y $mirror_y
 set d1_y [expr {$mirror_y + 1.2}]
 foreach x $mirror_x role $mirror_roles {
-    set drain [expr {$x - 0.69}]
-    set source [expr {$x + 0.69}]
+    set drain [strip $x $mirror_l 1 0]
+    set source [strip $x $mirror_l 1 1]
     via 2 $source $gnd_y
     switch $role {
         dummy {
             via 2 $drain $gnd_y
-            dummy_tie $x $mirror_y 4 1
+            dummy_tie $x $mirror_y 4 $mirror_l
         }
         a { via 2 $drain $d1_y }
         b { via 2 $drain $o1_y }
     }
 }
 set gate_y [pad_y $mirror_y 4 1]
-rect metal1 [expr {[lindex $mirror_x 1] - 0.44}] [expr {$gate_y - 0.105}] [expr {[lindex $mirror_x 4] + 0.44}] [expr {$gate_y + 0.105}]
+set gate_half [expr {$mirror_l / 2.0 - 0.06}]
+rect metal1 [expr {[lindex $mirror_x 1] - $gate_half}] [expr {$gate_y - 0.105}] [expr {[lindex $mirror_x 4] + $gate_half}] [expr {$gate_y + 0.105}]
 set stub_x [expr {([lindex $mirror_x 2] + [lindex $mirror_x 3]) / 2.0}]
 stack $stub_x $gate_y 1 3
 vwire metal3 $stub_x $gate_y $d1_y
@@ -182,7 +184,7 @@ for {set k 0} {$k <= 4} {incr k} {
     if {$k % 2 == 0} { via 2 $x $m6_out_y } else { via 2 $x $gnd_y }
 }
 set m6_gate_y [pad_y $m6_y 16 1]
-set m6_stub_x 27.3
+set m6_stub_x 69.3
 rect metal1 [expr {$m6_stub_x - 0.19}] [expr {$m6_gate_y - 0.105}] [expr {[strip $m6_x 1 4 3.5] + 0.44}] [expr {$m6_gate_y + 0.105}]
 stack $m6_stub_x $m6_gate_y 1 3
 
@@ -195,8 +197,8 @@ stack 6.5 $gnd_y 1 3
 hwire metal3 6.5 [strip $m6_x 1 4 3] $gnd_y
 hwire metal3 $o1_trunk $m6_stub_x $o1_y
 vwire metal3 $m6_stub_x $o1_y $m6_gate_y
-hwire metal3 $d1_trunk [expr {[lindex $mirror_x 4] - 0.69}] $d1_y
-hwire metal3 [strip $m6_x 1 4 0] $out_trunk $m6_out_y
+hwire metal3 $d1_trunk [strip [lindex $mirror_x 4] $mirror_l 1 0] $d1_y
+hwire metal3 $out_trunk [strip $m6_x 1 4 4] $m6_out_y
 via 3 $d1_trunk $d1_y
 via 3 $o1_trunk $o1_y
 via 3 $out_trunk $m6_out_y
@@ -206,7 +208,7 @@ hwire metal3 $m6_stub_x $rz_x $m6_gate_y
 vwire metal3 $rz_x $m6_gate_y $rz_top
 via 2 $rz_x $rz_top
 via 2 $rz_x $rz_bottom
-set mid_x 61.0
+set mid_x 85.0
 set mid_y 21.0
 hwire metal3 $rz_x $mid_x $rz_bottom
 via 3 $mid_x $rz_bottom
@@ -351,7 +353,7 @@ label_at s1 metal3 [expr {$r7 - 1.0}] $s1_y
 label_at s2 metal3 [expr {$r6 - 1.0}] $s2_y
 label_at d1 metal3 [expr {$d1_trunk + 1.0}] $pd1_y
 label_at o1 metal3 [expr {$o1_trunk + 1.0}] $po1_y
-label_at mid metal3 [expr {$mid_x - 2.0}] $rz_bottom
+label_at mid metal3 [expr {($rz_x + $mid_x) / 2.0}] $rz_bottom
 
 gds write [file join $root build layout bias_opamp.gds]
 quit -noprompt
