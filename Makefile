@@ -9,7 +9,7 @@ DRAWN := rf_core bias_opamp trim_dac
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv sim test signoff layout crossings clean
+.PHONY: all venv sim test signoff layout pictures crossings clean
 
 all: test sim
 
@@ -45,6 +45,12 @@ build/layout/%.gds: layout/%.tcl layout/pcell.py layout/extblock.py
 	  || { tail -20 build/layout/$*/magic.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/$*/magic.log; echo "layout: $@ not written"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# pictures of the drawn blocks for the documents
+pictures: layout
+	for cell in $(DRAWN); do \
+	  klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # the specification's range crossings, outside CI; every result goes to build/crossings.log, misses too
 CROSSINGS := ss_cold_high ff_hot_low slow_fastpass_hot slow_fastpass_cold fast_slowpass_hot fast_slowpass_cold
