@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first transistor-level cut, with its cause and the fix.
-The figures come from scratch decks at tt unless a corner is named, and the current figures are in the README.
+Each entry is a failure met while designing, with its cause and the fix.
+The first two sections come from the first transistor-level cut, where the figures are from scratch decks at tt unless a corner is named. The current figures are in the README.
 
 Signal path
 -----------
@@ -56,16 +56,57 @@ Latched loop in mismatch samples
    The vref follower can only sink, so a saturated replica drags vref down with x through R_X, and only ifol * R_X (24 mV with three units) is left between the op-amp's inputs. An op-amp offset of that size then holds the loop in that state.
    The follower's bias is now ten DAC units (92 uA), which leaves 79 mV, and all twenty samples settle. The latched sample showed an op-amp offset of -36 mV, which R_X turns into a 12% current error that the trim has to absorb, so the op-amp's offset is a work item for the mismatch step.
 
+Corners and mismatch
+--------------------
+
+The figures in this section come from ``signoff sim signoff/asalna.toml BENCH --corner CORNER`` on the schematics while each change was made, and the current figures are in the README.
+
+Trim missed at ff_hot
+   The first cut trimmed Q1 to within 9.8% at ff_hot, with every sample above 4%.
+   Q1's Vce followed vcc through the cascode-base divider (1.15 V at tt) while the replica's collector sat at vref (0.89 V), so base-current drops, the Early effect and self-heating moved differently from the 27 C, 2.5 V reading to the corner.
+   vref now comes from an npn13G2 emitter follower on the cascode base, so the replica's Vce equals Q1's (1.148 V against 1.137 V at tt) at every supply and temperature.
+   The PMOS-buffered divider and the DAC's follower output are gone.
+   The worst trimmed error at ff_hot fell to 3.18% over 20 samples, and every other corner was within 2.9%.
+
+Op-amp offset in the trim
+   One ff_hot sample still ended at 3.94%. Its reading was 16.7% low and the op-amp's offset was 30.7 mV, which is a 10% offset in the replica current through R_X.
+   A proportional trim removes only the part of an additive error that the code does not scale, so the sample overshot by 2%.
+   The offset came from the NMOS load mirror, whose threshold mismatch reaches the input multiplied by its transconductance over the degenerated pair's 16 uS.
+   The mirror halves are now 4u/8u instead of 4u/1u. The same sample's offset fell to 10 mV with 4 um and further with 8 um, the worst ff_hot error to 2.67% on the schematic, and the op-amp's open-loop gain rose from 31 to 49 dB.
+   With the op-amp and DAC extracted, the worst ff_hot sample is at 3.13%, above the 3% we aim for on the schematic and below the specification's 4%.
+   The rest is a supply drift on the nominal ff part: from 2.5 to 2.625 V at 85 C, Q1 gains 0.75% on its replica although both have the same Vce (1.316 V against 1.296 V).
+   Both dissipate about 115 uW per emitter, but ten emitters side by side in one Nx=10 device run hotter than a lone Nx=1 replica, so Q1 self-heats more as its Vce rises with vcc.
+   A cascode base that does not follow vcc would remove it. That was not tried in this step.
+
+Noise figure at ss_hot
+   The first cut reached 5.51 dB at 10.6 GHz at ss_hot. The per-device noise at that point put stage 2, R1 and the cascode at a third of the output noise, because stage 1's gain falls as 1/f while its load stays resistive.
+   We tried three things, each at ss_hot with the sparam and noise benches.
+   A peaking coil in series with R1, off core at the new pin lpk1: 1 nH gave 4.93 dB, 2 nH 4.40 dB and 3 nH 4.20 dB, but 3 nH peaked S21 at 31 dB near 8 GHz.
+   With 2 nH, Q3's emitter bypass halved to 0.3 pF keeps the gain within 1.8 dB across the band (16.9 to 19.2 dB at ss_hot) at 4.45 dB.
+   A smaller cascode Qc1 (Nx=5) was worse, 4.65 dB, and was put back to Nx=10.
+   With the output changes below the worst noise figure on the schematic is 4.49 dB at ss_hot, 10.6 GHz. Q1's collector shot noise (27% of the output noise there) and the ladder's coils (11%) are now the largest parts after the source.
+
+mu near 30 GHz
+   mu was 1.058 at 30 GHz at ss_cold, where S21 is -40 dB and mu is 1/|S22|. The mixer's 150 fF, Qc3's collector and the wiring at c3 make the output almost purely reactive there.
+   Lpk went from 0.5 to 0.3 nH (mu 1.086), Qc3 from Nx=10 to Nx=5 (1.094) and R_L from 121 to 100 ohm (1.111, ss_hot).
+   The lower R_L costs about 0.7 dB of gain, and the gain at ss_hot is still 16.5 dB or more.
+
+Stale measures in the loop bench
+   The loop and startup benches loop over codes. A measure that failed at one code kept the previous code's value, so a broken code could pass unseen.
+   Each code now starts with ``destroy all``, so a failed measure leaves its vector undefined and the run stops with an error.
+
+Q1's current after extraction
+   Every bench probed Q1 as the sum of its four device currents, and extraction renames devices.
+   Q1's current is now the mean of the vcc1 pin's current (Q1's collector current less the cascode's base current) and the emitter coil's current (plus Q1's base current), which agree with Q1's own current to about 1/beta squared.
+   In a scratch copy of the tt noise deck with the probe sum added, the mean was 3.509954 mA against 3.510111 mA from the probes, 45 ppm apart.
+   The trim still reads the vcc1 pin alone, as a user would.
+
+Mismatch of the DAC's mirrors
+   The DAC's reference mirrors were written with m=, which gives every copy the same mismatch draw. Each unit is now its own instance.
+
 Open observations
 -----------------
 
-The trim misses at ff_hot. It reads Q1 at 27 C and 2.5 V and the part then runs at 85 C and 2.625 V, so every drift between the two lands in the error (9.8% worst, 6.8% mean over 20 samples in ``signoff run signoff/asalna.toml``).
-In one ff_hot sample, rerun step by step, Q1 gained 2.3% against the replica from 2.5 to 2.625 V and 1.9% from 27 to 85 C, while the replica's own current moved by 0.25% and 0.4%.
-Q1's Vce follows vcc through the cascode-base divider (0.8 V/V) while the replica's sits near vref, and a single Nx=10 device at fixed Vbe gains 0.7% per 100 mV of Vce with self-heating and 0.1% without it.
-That explains about a third of the supply drift. The rest is not traced yet, and the trim budget needs a supply term of this size.
-
-Q1 runs 1.4% above its target at tt with code 6. Q1's Vce is 1.15 V behind its cascode while the replica's is 0.89 V, and the Early effect makes up the difference. The trim absorbs it at about 0.6 LSB of range. A cascode on the replica, with its base on the cascode-base node, would remove it and has not been tried.
-
 The op-amp's operating point starts with the message "The temperature limiting function received NaN" from the HBT self-heating model. The operating point converges and matches the transient's, so the message is noted here and not treated as a failure.
 
-The reference mirrors in trim_dac use m= on the kit's MOS devices, so each group draws one mismatch sample. That overstates the ratio mismatch of the 19:7:4 mirror and will be revisited with the layout.
+Q3's Vce is 0.68 V at ss_cold (dc bench at 2.375 V), the smallest in the signal path, because Q3's emitter carries 0.27 V of degeneration and Qc3's emitter follows the cascode base. Every row holds at ss_cold, but this is the headroom to watch if the cascode base moves.
