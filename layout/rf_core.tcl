@@ -1,0 +1,617 @@
+# rf_core: input HBT row with its replica, Darlington stage and bias, drawn with the kit's PCells
+
+set root $::env(ROOT)
+set here [pwd]
+
+load rf_core
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+}
+
+# One via level over an area, with both metals 0.1 um around it (TopMetal1
+# 0.45 um). Magic puts the cuts of a large via area right at its edge, so the
+# metals must reach beyond it.
+proc via {level x1 y1 x2 y2} {
+    set upper [expr {$level == 5 ? 0.45 : 0.1}]
+    rect metal$level [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    rect metal[expr {$level + 1}] [expr {$x1 - $upper}] [expr {$y1 - $upper}] [expr {$x2 + $upper}] [expr {$y2 + $upper}]
+    rect via$level $x1 $y1 $x2 $y2
+}
+
+# via stack over one area, from metal "from" up to metal "to" (6 is TopMetal1)
+proc stack {x1 y1 x2 y2 from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x1 $y1 $x2 $y2
+    }
+}
+
+# Substrate tie stripe; trim keeps the contacts of crossing stripes apart.
+proc tie {x1 y1 x2 y2 {trim 0}} {
+    rect ptap $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    if {$y2 - $y1 > $x2 - $x1} {
+        set y1 [expr {$y1 + $trim}]
+        set y2 [expr {$y2 - $trim}]
+    } else {
+        set x1 [expr {$x1 + $trim}]
+        set x2 [expr {$x2 - $trim}]
+    }
+    rect ptapc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# KLayout PCell, written once and read as a fixed cell
+proc pcell {device name args} {
+    set path [file join $::here $name.gds]
+    exec env TMPDIR=$::here $::env(PYTHON_EXE) [file join $::root layout pcell.py] $device $name $path {*}$args
+    gds readonly true
+    gds rescale false
+    gds read $path
+    load rf_core
+}
+
+# MIM from the kit's PCell, because Magic's generator stops at 30 um; (x, y) is
+# the MIM's lower-left corner, and Metal5 reaches 0.6 um beyond it
+proc mim {name side x y} {
+    pcell cmim $name w=${side}u l=${side}u
+    place $name $x $y
+}
+
+# cell placed with its own origin at (x, y)
+proc place {cell x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell child 0 0
+    select clear
+}
+
+# Magic's rppd, bounding box centred on (x, y); returns the centre of each head
+proc resistor {name x y w l} {
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [format %.3fum [expr {$x - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+    set head [expr {$l / 2.0 + 0.24}]
+    return [list [expr {$y - $head}] [expr {$y + $head}]]
+}
+
+# Metal2 pad over an rppd head at (x, y), which M2.d needs
+proc head {x y w} {
+    rect metal2 [expr {$x - $w / 2.0 + 0.07}] [expr {$y - 0.3}] [expr {$x + $w / 2.0 - 0.07}] [expr {$y + 0.3}]
+}
+
+# ----------------------------------------------------------------------------
+# devices
+# ----------------------------------------------------------------------------
+
+# npn13G2 origin is the centre of the first emitter; emitters are 1.85 um apart
+foreach n {1 5 9 10} {
+    pcell npn13G2 npn$n Nx=$n
+}
+
+proc span {n} {
+    return [expr {1.85 * ($n - 1)}]
+}
+
+# Emitter down to a Metal3 bus and base down to a Metal2 bus, for a device
+# with Nx=n at (ox, y). The emitter leaves by three straps and the base by two
+# narrow stubs between them, so the two nets hardly overlap.
+proc emitter_base_down {ox y n strap base_y1 base_y2 emitter_y1} {
+    set s [span $n]
+    set x1 [expr {$ox - 0.925}]
+    set x2 [expr {$ox + $s + 0.925}]
+    set middle [expr {$ox + $s / 2.0}]
+    via 2 [expr {$ox - 0.7}] [expr {$y - 0.55}] [expr {$ox + $s + 0.7}] [expr {$y + 0.55}]
+    rect metal3 $x1 [expr {$y - 0.65}] $x2 [expr {$y + 0.65}]
+    foreach left [list $x1 [expr {$middle - $strap / 2.0}] [expr {$x2 - $strap}]] {
+        rect metal3 $left $emitter_y1 [expr {$left + $strap}] $y
+    }
+    set gap_a [expr {($x1 + $strap + $middle - $strap / 2.0) / 2.0}]
+    set gap_b [expr {($middle + $strap / 2.0 + $x2 - $strap) / 2.0}]
+    foreach centre [list $gap_a $gap_b] {
+        rect metal1 [expr {$centre - 0.3}] $base_y1 [expr {$centre + 0.3}] [expr {$y - 1.02}]
+        rect via1 [expr {$centre - 0.2}] [expr {$base_y1 + 0.1}] [expr {$centre + 0.2}] [expr {$base_y2 - 0.1}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# matched row: Q1 (Nx=10) and its replica (Nx=1), interleaved about the centre
+# ----------------------------------------------------------------------------
+
+#   D dummy, R replica, Q input device
+set row_y 40.0
+set row_gap 2.6
+set row {D R Q R Q Q R Q R D}
+set x 22.0
+set row_x {}
+foreach kind $row {
+    set n [expr {$kind eq "Q" ? 10 : 1}]
+    set ox [expr {$x + 3.35}]
+    place npn$n $ox $row_y
+    lappend row_x $kind $ox
+    set x [expr {$ox + [span $n] + 3.35 + $row_gap}]
+}
+set row_x2 [expr {$x - $row_gap}]
+
+# bus heights around the row
+set ce1_y1 [expr {$row_y + 5.2}]
+set ce1_y2 [expr {$row_y + 6.4}]
+set x_y1 [expr {$row_y + 9.0}]
+set x_y2 [expr {$row_y + 9.6}]
+set re_y1 [expr {$row_y + 10.6}]
+set re_y2 [expr {$row_y + 12.0}]
+set b1_y1 [expr {$row_y - 4.4}]
+set b1_y2 [expr {$row_y - 3.8}]
+set rbase_y1 [expr {$row_y - 2.8}]
+set rbase_y2 [expr {$row_y - 2.2}]
+set e1_y1 [expr {$row_y - 8.6}]
+set e1_y2 [expr {$row_y - 6.0}]
+
+set q_x1 {}
+set r_x1 {}
+foreach {kind ox} $row_x {
+    set y $row_y
+    switch $kind {
+        Q {
+            set s [span 10]
+            # collector up to ce1; emitter and base down to e1 and b1
+            foreach centre [list [expr {$ox + $s / 4.0}] [expr {$ox + 3.0 * $s / 4.0}]] {
+                rect metal1 [expr {$centre - 0.8}] [expr {$y + 1.02}] [expr {$centre + 0.8}] $ce1_y2
+                rect via1 [expr {$centre - 0.6}] [expr {$ce1_y1 + 0.15}] [expr {$centre + 0.6}] [expr {$ce1_y2 - 0.15}]
+            }
+            emitter_base_down $ox $y 10 3.0 $b1_y1 $b1_y2 $e1_y1
+            lappend q_x1 $ox
+        }
+        R {
+            # collector up to x, base down to rbase, emitter up to re on Metal4
+            rect metal1 [expr {$ox - 0.4}] [expr {$y + 1.01}] [expr {$ox + 0.4}] $x_y2
+            rect via1 [expr {$ox - 0.3}] [expr {$x_y1 + 0.1}] [expr {$ox + 0.3}] [expr {$x_y2 - 0.1}]
+            rect metal1 [expr {$ox - 0.4}] $rbase_y1 [expr {$ox + 0.4}] [expr {$y - 1.02}]
+            rect via1 [expr {$ox - 0.4}] [expr {$rbase_y1 + 0.2}] [expr {$ox + 0.4}] [expr {$rbase_y2 - 0.2}]
+            stack [expr {$ox - 0.7}] [expr {$y - 0.55}] [expr {$ox + 0.7}] [expr {$y + 0.55}] 2 4
+            rect metal4 [expr {$ox - 0.8}] [expr {$y - 0.6}] [expr {$ox + 0.8}] $re_y2
+            lappend r_x1 $ox
+        }
+        D {
+            # emitter, base and collector shorted to the next tie
+            rect metal1 [expr {$ox - 0.975}] [expr {$y - 1.26}] [expr {$ox + 0.975}] [expr {$y + 1.25}]
+            if {$ox < 100} {
+                rect metal1 [expr {$ox - 4.3}] [expr {$y - 0.3}] $ox [expr {$y + 0.3}]
+            } else {
+                rect metal1 $ox [expr {$y - 0.3}] [expr {$ox + 4.3}] [expr {$y + 0.3}]
+            }
+        }
+    }
+}
+
+# row buses
+set q_left [expr {[lindex $q_x1 0] - 0.925}]
+set q_right [expr {[lindex $q_x1 end] + [span 10] + 0.925}]
+set r_left [expr {[lindex $r_x1 0] - 0.8}]
+set r_right [expr {[lindex $r_x1 end] + 0.8}]
+rect metal2 $q_left $ce1_y1 $q_right $ce1_y2
+rect metal2 $q_left $b1_y1 $q_right $b1_y2
+rect metal3 $q_left $e1_y1 $q_right $e1_y2
+rect metal2 $r_left $x_y1 $r_right $x_y2
+rect metal2 $r_left $rbase_y1 $r_right $rbase_y2
+rect metal4 $r_left $re_y1 $r_right $re_y2
+
+# ties: one stripe in every gap, joined above and below the buses
+set tie_y1 [expr {$row_y - 16.0}]
+set tie_y2 [expr {$row_y + 14.0}]
+set x 22.0
+tie [expr {$x - 1.8}] $tie_y1 [expr {$x - 0.8}] $tie_y2 1.2
+foreach {kind ox} $row_x {
+    set n [expr {$kind eq "Q" ? 10 : 1}]
+    set x2 [expr {$ox + [span $n] + 3.35}]
+    tie [expr {$x2 + 0.8}] $tie_y1 [expr {$x2 + 1.8}] $tie_y2 1.2
+}
+set row_tie_x1 [expr {22.0 - 1.8}]
+set row_tie_x2 [expr {$row_x2 + 1.8}]
+tie $row_tie_x1 $tie_y1 $row_tie_x2 [expr {$tie_y1 + 1.0}]
+tie $row_tie_x1 [expr {$tie_y2 - 1.0}] $row_tie_x2 $tie_y2
+
+# ----------------------------------------------------------------------------
+# input: R_B, Cbe, e1 and gnd pins
+# ----------------------------------------------------------------------------
+
+# b1 bus on to Cbe, x bus to the left edge
+rect metal2 36.5 $b1_y1 $q_left $b1_y2
+rect metal2 0 $x_y1 $r_left $x_y2
+
+# R_B from the bias column up to Cbe's top plate
+lassign [resistor xrb 36.0 12.0 0.5 9.6] rb_lo rb_hi
+rect metal2 35.6 [expr {$rb_hi - 0.35}] 36.4 [expr {$rb_hi + 0.35}]
+stack 35.6 [expr {$rb_hi - 0.35}] 36.4 [expr {$rb_hi + 0.35}] 2 6
+head 36.0 $rb_lo 0.5
+rect metal2 35.6 [expr {$rb_lo - 0.6}] 36.4 [expr {$rb_lo + 0.3}]
+stack 35.6 [expr {$rb_lo - 0.6}] 36.4 [expr {$rb_lo + 0.2}] 2 4
+rect metal4 0.5 [expr {$rb_lo - 0.6}] 36.4 [expr {$rb_lo + 0.2}]
+
+# Cbe: top plate b1 through a stack left of the first Q1, bottom plate onto the e1 bus
+mim cbe 13.8 38.0 4.0
+stack 36.7 [expr {$b1_y1 - 0.1}] 41.3 [expr {$b1_y2 + 0.3}] 2 6
+rect metal6 36.5 17.0 41.5 [expr {$b1_y2 + 1.1}]
+rect metal6 35.1 16.2 41.5 20.0
+pin b1 metal6 39.0 0 43.0 5.0
+rect metal5 44.0 18.0 52.0 $e1_y2
+stack 44.2 [expr {$e1_y1 + 0.2}] 51.8 [expr {$e1_y2 - 0.2}] 3 5
+
+# e1 straight down to the bottom edge, gnd beside it from the bottom tie
+set row_xc 100.5
+pin e1 metal3 [expr {$row_xc - 2.0}] 0 [expr {$row_xc + 2.0}] $e1_y1
+rect metal3 108.0 0 118.0 [expr {$tie_y1 + 1.0}]
+stack 108.2 [expr {$tie_y1 + 0.15}] 117.8 [expr {$tie_y1 + 0.85}] 1 3
+pin gnd metal3 108.0 0 118.0 1.0
+
+# ----------------------------------------------------------------------------
+# replica support: rbase, re, x
+# ----------------------------------------------------------------------------
+
+# rbase: bus to a Metal4 riser, on to rrb's lower head and Crb's bottom plate
+rect metal2 28.0 $rbase_y1 $r_left $rbase_y2
+stack 28.2 $rbase_y1 30.3 $rbase_y2 2 4
+rect metal4 28.0 $rbase_y1 30.5 74.0
+lassign [resistor xrrb 34.0 122.0 0.5 98.46] rrb_lo rrb_hi
+rect metal2 33.6 [expr {$rrb_lo - 0.35}] 34.4 [expr {$rrb_lo + 0.35}]
+stack 33.6 [expr {$rrb_lo - 0.35}] 34.4 [expr {$rrb_lo + 0.35}] 2 4
+rect metal4 28.0 [expr {$rrb_lo - 0.35}] 34.4 74.0
+rect metal3 33.6 [expr {$rrb_lo - 0.35}] 34.4 [expr {$rrb_lo + 0.35}]
+mim crb 25.6 6.0 76.0
+rect metal5 28.0 72.9 32.2 76.0
+stack 28.2 73.1 30.3 74.0 4 5
+
+# re: bus up to rre's lower head; its upper head to a tie
+lassign [resistor xrre 42.0 60.0 20 0.5] rre_lo rre_hi
+rect metal2 34.0 58.0 40.0 [expr {$rre_lo + 0.18}]
+stack 34.2 58.2 39.8 59.0 2 4
+rect metal4 34.0 $re_y1 40.0 59.0
+rect metal1 32.1 $rre_hi 51.9 62.5
+tie 32.0 62.0 54.0 63.0
+rect metal1 52.6 [expr {$tie_y2 - 0.5}] 53.4 62.5
+
+# x: rx from the bus to vref
+lassign [resistor xrx 26.0 65.0 2 6.35] rx_lo rx_hi
+rect metal2 25.1 $x_y2 26.9 [expr {$rx_lo + 0.2}]
+rect metal2 25.1 [expr {$rx_hi - 0.3}] 26.9 [expr {$rx_hi + 0.3}]
+stack 25.2 [expr {$rx_hi - 0.3}] 26.8 [expr {$rx_hi + 0.4}] 2 4
+rect metal4 25.0 [expr {$rx_hi - 0.3}] 27.0 181.5
+
+# ----------------------------------------------------------------------------
+# stage-1 cascode, R1 and Cc
+# ----------------------------------------------------------------------------
+
+set qc1_y 64.0
+set qc1_x [expr {$row_xc - 8.325}]
+set s10 [span 10]
+place npn10 $qc1_x $qc1_y
+
+# ce1 riser from the bus to the cascode's emitter
+stack [expr {$row_xc - 4.6}] [expr {$ce1_y1 + 0.15}] [expr {$row_xc + 4.6}] [expr {$ce1_y2 - 0.15}] 2 3
+rect metal3 [expr {$row_xc - 4.8}] $ce1_y1 [expr {$row_xc + 4.8}] [expr {$qc1_y + 0.77}]
+via 2 [expr {$qc1_x - 0.7}] [expr {$qc1_y - 0.55}] [expr {$qc1_x + $s10 + 0.7}] [expr {$qc1_y + 0.55}]
+
+# Ccb sits above Cc and the Darlington, between the two cascodes
+set ccb_x 130.0
+set ccb_y 106.0
+set ccb_x2 [expr {$ccb_x + 60.0}]
+set ccb_y2 [expr {$ccb_y + 60.0}]
+
+# cb: base plate under the device, out to the right and up to Ccb on TopMetal1
+set qc1_x2 [expr {$qc1_x + $s10 + 0.975}]
+# no plate over the ce1 riser, only a thin link under it
+rect metal1 [expr {$qc1_x - 0.975}] 60.2 [expr {$row_xc - 5.3}] [expr {$qc1_y - 1.02}]
+rect metal1 [expr {$row_xc + 5.3}] 60.2 $qc1_x2 [expr {$qc1_y - 1.02}]
+rect metal1 [expr {$qc1_x - 0.975}] 60.2 $qc1_x2 60.7
+rect metal1 $qc1_x2 60.2 116.0 62.0
+stack 113.2 60.3 115.8 61.9 1 6
+rect metal6 113.0 58.0 156.0 62.0
+rect metal6 152.0 58.0 156.0 [expr {$ccb_y + 1.0}]
+
+# c1: collector up to R1, and a stack to Cc's top plate
+lassign [resistor xr1 $row_xc 70.5 4 1.6] r1_lo r1_hi
+rect metal1 [expr {$row_xc - 2.0}] [expr {$qc1_y + 1.02}] [expr {$row_xc + 2.0}] [expr {$r1_lo + 0.1}]
+rect metal1 [expr {$row_xc + 2.0}] [expr {$qc1_y + 1.02}] 104.6 67.0
+stack 103.1 65.3 104.5 66.7 1 6
+rect metal6 102.65 64.85 104.95 67.15
+rect metal6 102.65 64.85 108.6 67.15
+rect metal6 106.3 64.85 108.6 78.0
+rect metal6 106.3 76.5 111.0 79.0
+set cc_x 108.0
+set cc_y 76.0
+mim cc 26 $cc_x $cc_y
+
+# lpk1: R1's upper head to the left edge
+head $row_xc $r1_hi 4
+rect metal3 [expr {$row_xc - 1.9}] 69.6 [expr {$row_xc + 1.9}] [expr {$r1_hi + 0.3}]
+via 2 [expr {$row_xc - 1.8}] [expr {$r1_hi - 0.3}] [expr {$row_xc + 1.8}] [expr {$r1_hi + 0.3}]
+pin lpk1 metal3 0 69.6 [expr {$row_xc + 1.9}] 71.2
+
+# ----------------------------------------------------------------------------
+# Darlington: Q2, Q3 row, Qc3
+# ----------------------------------------------------------------------------
+
+# Q2 is drawn upside down, so its base faces Cc's bottom plate just above it.
+set q2_x 141.5
+set q2_y 72.0
+set s5 [span 5]
+set s9 [span 9]
+box [format %.3fum $q2_x] [format %.3fum $q2_y] [format %.3fum $q2_x] [format %.3fum $q2_y]
+getcell npn5 v child 0 0
+select clear
+
+# b2: base plate up to Cc's bottom plate
+set q2_x1 [expr {$q2_x - 0.975}]
+set q2_x2 [expr {$q2_x + $s5 + 0.975}]
+rect metal1 $q2_x1 [expr {$q2_y + 1.02}] $q2_x2 74.0
+rect metal1 $q2_x1 [expr {$q2_y + 1.02}] [expr {$q2_x1 + 2.0}] 76.0
+stack [expr {$q2_x1 + 0.2}] 74.4 [expr {$q2_x1 + 1.8}] 75.8 1 5
+rect metal5 [expr {$cc_x + 25.0}] 74.3 [expr {$q2_x1 + 1.9}] 76.5
+
+# rs2 from istack up to b2
+lassign [resistor xrs2 137.0 64.0 0.5 9.6] rs2_lo rs2_hi
+head 137.0 $rs2_hi 0.5
+rect metal1 136.77 [expr {$rs2_hi - 0.1}] 137.23 75.6
+rect metal1 136.77 74.6 [expr {$q2_x1 + 0.1}] 75.6
+
+# istack: rs2's lower head, left under Cc's edge and up to the top edge
+rect metal2 136.6 [expr {$rs2_lo - 0.35}] 137.4 [expr {$rs2_lo + 0.35}]
+stack 136.6 [expr {$rs2_lo - 0.35}] 137.4 [expr {$rs2_lo + 0.35}] 2 4
+rect metal4 136.5 56.5 137.5 [expr {$rs2_lo + 0.45}]
+rect metal4 101.0 56.5 137.5 57.5
+rect metal4 101.0 56.5 102.0 230.0
+pin istack metal4 101.0 229.0 102.0 230.0
+
+# c2 down to rc2, whose lower head goes to vcc
+lassign [resistor xrc2 145.0 65.5 1 1.9] rc2_lo rc2_hi
+rect metal1 144.52 [expr {$rc2_hi - 0.1}] 145.48 [expr {$q2_y - 1.02}]
+head 145.0 $rc2_lo 1
+stack 144.6 [expr {$rc2_lo - 0.3}] 145.4 [expr {$rc2_lo + 0.3}] 2 4
+set vcc_x 154.0
+rect metal4 144.5 [expr {$rc2_lo - 0.4}] [expr {$vcc_x + 1.2}] [expr {$rc2_lo + 0.4}]
+rect metal4 $vcc_x [expr {$rc2_lo - 0.4}] [expr {$vcc_x + 1.2}] 230.0
+pin vcc metal4 $vcc_x 229.0 [expr {$vcc_x + 1.2}] 230.0
+
+# Q3 row, collectors up to ce3, emitters and bases down to e3 and e2
+set q3_y 72.0
+set ce3_y1 [expr {$q3_y + 5.2}]
+set ce3_y2 [expr {$q3_y + 6.4}]
+set e2_y1 [expr {$q3_y - 4.4}]
+set e2_y2 [expr {$q3_y - 3.8}]
+set e3_y1 [expr {$q3_y - 8.6}]
+set e3_y2 [expr {$q3_y - 6.0}]
+set x 156.0
+set q3_x {}
+foreach i {0 1 2 3} {
+    set ox [expr {$x + 3.35}]
+    place npn9 $ox $q3_y
+    lappend q3_x $ox
+    foreach centre [list [expr {$ox + $s9 / 4.0}] [expr {$ox + 3.0 * $s9 / 4.0}]] {
+        rect metal1 [expr {$centre - 0.8}] [expr {$q3_y + 1.02}] [expr {$centre + 0.8}] $ce3_y2
+        rect via1 [expr {$centre - 0.6}] [expr {$ce3_y1 + 0.15}] [expr {$centre + 0.6}] [expr {$ce3_y2 - 0.15}]
+    }
+    emitter_base_down $ox $q3_y 9 2.0 $e2_y1 $e2_y2 $e3_y1
+    set x [expr {$ox + $s9 + 3.35 + $row_gap}]
+}
+set q3_x2 [expr {$x - $row_gap}]
+set q3_left [expr {[lindex $q3_x 0] - 0.925}]
+set q3_right [expr {[lindex $q3_x end] + $s9 + 0.925}]
+rect metal2 $q3_left $ce3_y1 $q3_right $ce3_y2
+rect metal2 150.0 $e2_y1 $q3_right $e2_y2
+rect metal3 $q3_left $e3_y1 $q3_right $e3_y2
+
+# Q2's emitter across to the e2 bus
+rect metal2 [expr {$q2_x + $s5}] [expr {$q2_y - 0.5}] 153.6 [expr {$q2_y + 0.5}]
+rect metal2 152.6 $e2_y1 153.6 [expr {$q2_y + 0.5}]
+
+# ties of the Q3 row
+set t3_y1 [expr {$q3_y - 16.0}]
+set t3_y2 [expr {$q3_y + 14.0}]
+set t3_x1 [expr {156.0 - 1.8}]
+tie $t3_x1 $t3_y1 [expr {$t3_x1 + 1.0}] $t3_y2 1.2
+foreach ox $q3_x {
+    set x2 [expr {$ox + $s9 + 3.35}]
+    tie [expr {$x2 + 0.8}] $t3_y1 [expr {$x2 + 1.8}] $t3_y2 1.2
+}
+set q3_tie_x2 [expr {$q3_x2 + 1.8}]
+tie $t3_x1 $t3_y1 $q3_tie_x2 [expr {$t3_y1 + 1.0}] 0.3
+tie $t3_x1 [expr {$t3_y2 - 1.0}] $q3_tie_x2 $t3_y2 0.3
+foreach x {158.0 176.0} {
+    rect metal1 $x [expr {$tie_y2 - 0.5}] [expr {$x + 1.0}] [expr {$t3_y1 + 0.5}]
+}
+
+# bleeder from e2 down to the input row's tie
+lassign [resistor xrbl 150.5 60.0 0.5 4] rbl_lo rbl_hi
+head 150.5 $rbl_hi 0.5
+rect metal2 150.1 [expr {$rbl_hi - 0.3}] 150.9 $e2_y2
+head 150.5 $rbl_lo 0.5
+rect metal1 150.25 [expr {$tie_y2 - 0.5}] 150.75 [expr {$rbl_lo + 0.1}]
+
+# Qc3 above the row centre
+set qc3_y 96.0
+set q3_xc [expr {([lindex $q3_x 0] - 3.35 + $q3_x2) / 2.0}]
+set qc3_x [expr {$q3_xc - 3.7}]
+place npn5 $qc3_x $qc3_y
+stack [expr {$q3_xc - 4.4}] [expr {$ce3_y1 + 0.2}] [expr {$q3_xc + 4.4}] [expr {$ce3_y2 - 0.2}] 2 3
+rect metal3 [expr {$qc3_x - 0.925}] $ce3_y1 [expr {$qc3_x + $s5 + 0.925}] [expr {$qc3_y + 0.77}]
+via 2 [expr {$qc3_x - 0.7}] [expr {$qc3_y - 0.55}] [expr {$qc3_x + $s5 + 0.7}] [expr {$qc3_y + 0.55}]
+
+# Qc3's base up to Ccb's top plate
+set qc3_x1 [expr {$qc3_x - 0.975}]
+rect metal1 $qc3_x1 [expr {$qc3_y - 5.4}] [expr {$qc3_x + $s5 + 0.975}] [expr {$qc3_y - 1.02}]
+rect metal1 190.0 [expr {$qc3_y - 5.4}] $qc3_x1 [expr {$qc3_y - 3.0}]
+stack 190.2 [expr {$qc3_y - 5.2}] 192.8 [expr {$qc3_y - 3.2}] 1 6
+rect metal6 187.0 [expr {$qc3_y - 5.4}] 193.0 [expr {$ccb_y + 1.0}]
+
+# c3 up to R_L, with a stack to Cout's top plate
+set c3_x1 [expr {$q3_xc - 2.0}]
+lassign [resistor xrl $q3_xc 103.0 4 1.28] rl_lo rl_hi
+rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] [expr {$q3_xc + 2.0}] [expr {$rl_lo + 0.1}]
+rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] 206.5 98.7
+stack 205.0 97.2 206.4 98.6 1 6
+set cout_x 215.0
+set cout_y 108.0
+rect metal6 204.55 96.75 206.85 110.9
+rect metal6 204.55 108.6 [expr {$cout_x + 2.0}] 110.9
+mim cout 50 $cout_x $cout_y
+set right_x [expr {$cout_x + 50.6}]
+pin rf_out metal5 [expr {$right_x - 1.0}] 112.0 $right_x 122.0
+
+# lpk: R_L's upper head to the right edge
+head $q3_xc $rl_hi 4
+via 2 [expr {$q3_xc - 1.8}] [expr {$rl_hi - 0.3}] [expr {$q3_xc + 1.8}] [expr {$rl_hi + 0.3}]
+rect metal3 [expr {$q3_xc - 1.9}] [expr {$rl_hi - 0.4}] $right_x 105.5
+pin lpk metal3 [expr {$right_x - 1.0}] [expr {$rl_hi - 0.4}] $right_x 105.5
+
+# e3: R_E3 and Ce3 below the row, both to a tie
+lassign [resistor xre3 225.0 52.0 4 0.9] re3_lo re3_hi
+head 225.0 $re3_hi 4
+rect metal2 223.2 [expr {$re3_hi - 0.3}] 226.8 [expr {$e3_y1 + 1.0}]
+via 2 223.3 [expr {$e3_y1 + 0.2}] 226.7 [expr {$e3_y1 + 0.9}]
+rect metal1 223.1 32.5 226.9 [expr {$re3_lo + 0.1}]
+mim ce3 14 200.0 36.0
+rect metal6 204.0 49.0 210.0 $e3_y2
+stack 204.2 [expr {$e3_y1 + 0.2}] 209.8 [expr {$e3_y2 - 0.2}] 3 6
+rect metal5 193.0 37.0 199.6 49.0
+stack 193.2 37.2 195.8 48.8 1 5
+tie 193.0 32.0 196.0 [expr {$t3_y1 + 0.5}] 1.2
+tie 193.0 32.0 232.0 33.0 0.3
+
+# ----------------------------------------------------------------------------
+# Ccb and its ground
+# ----------------------------------------------------------------------------
+
+mim ccb 60 $ccb_x $ccb_y
+
+# ground stripes under the bottom and top edges, with no Metal4 where vcc passes
+foreach {y1 y2} [list [expr {$ccb_y - 3.0}] [expr {$ccb_y - 1.5}] [expr {$ccb_y2 + 1.5}] [expr {$ccb_y2 + 3.0}]] {
+    rect metal5 137.0 [expr {min($y1, $ccb_y2)}] 186.0 [expr {max($y2, $ccb_y)}]
+    tie 137.0 $y1 186.0 $y2 0.3
+    stack 137.2 [expr {$y1 + 0.2}] [expr {$vcc_x - 1.2}] [expr {$y2 - 0.2}] 1 5
+    stack [expr {$vcc_x + 2.4}] [expr {$y1 + 0.2}] 185.8 [expr {$y2 - 0.2}] 1 5
+}
+rect metal1 184.6 [expr {$t3_y2 - 0.5}] 185.6 [expr {$ccb_y - 2.0}]
+
+# cb up to the bias band on Metal3
+rect metal6 130.0 [expr {$ccb_y2 - 1.0}] 135.0 176.0
+stack 130.2 172.2 134.8 175.8 3 6
+rect metal3 60.0 172.0 134.8 175.8
+
+# ----------------------------------------------------------------------------
+# bias band: divider, vref follower, Darlington bias stack
+# ----------------------------------------------------------------------------
+
+# cb divider
+lassign [resistor xrcbt 120.0 182.0 0.5 5.6] rcbt_lo rcbt_hi
+rect metal2 119.6 173.0 120.4 [expr {$rcbt_lo + 0.3}]
+via 2 119.6 173.2 120.4 175.6
+rect metal2 119.6 [expr {$rcbt_hi - 0.3}] 120.4 222.0
+via 2 119.6 220.2 120.4 221.8
+lassign [resistor xrcbb 110.0 190.0 0.5 23.6] rcbb_lo rcbb_hi
+rect metal2 109.6 173.0 110.4 [expr {$rcbb_lo + 0.3}]
+via 2 109.6 173.2 110.4 175.6
+rect metal1 109.75 [expr {$rcbb_hi - 0.1}] 110.25 206.5
+head 110.0 $rcbb_hi 0.5
+
+# vref follower: base on cb, emitter to vref, collector through rcf to vcc
+set qf_x 80.0
+set qf_y 190.0
+place npn1 $qf_x $qf_y
+rect metal1 79.6 173.0 80.4 [expr {$qf_y - 1.02}]
+stack 79.6 173.2 80.4 175.6 1 3
+via 2 79.3 [expr {$qf_y - 0.55}] 80.7 [expr {$qf_y + 0.55}]
+rect metal3 79.3 180.0 80.7 [expr {$qf_y + 0.77}]
+lassign [resistor xrcf 80.0 198.0 1 1.4] rcf_lo rcf_hi
+rect metal1 79.6 [expr {$qf_y + 1.01}] 80.4 [expr {$rcf_lo + 0.1}]
+rect metal2 79.7 [expr {$rcf_hi - 0.3}] 80.3 222.0
+head 80.0 $rcf_hi 1
+via 2 79.7 220.2 80.3 221.8
+lassign [resistor xrvs 92.0 190.0 1 9] rvs_lo rvs_hi
+rect metal2 91.6 180.0 92.4 [expr {$rvs_lo + 0.3}]
+head 92.0 $rvs_lo 1
+via 2 91.6 180.2 92.4 181.3
+rect metal1 91.6 [expr {$rvs_hi - 0.1}] 92.4 206.5
+
+# vref bus to the left edge and down to rx
+rect metal3 0 180.0 92.4 181.5
+via 3 25.2 180.2 26.8 181.3
+pin vref metal3 0 180.0 1.0 181.5
+
+# vcc bus along the top
+rect metal3 79.0 220.0 [expr {$vcc_x + 1.2}] 222.0
+via 3 [expr {$vcc_x + 0.1}] 220.2 [expr {$vcc_x + 1.1}] 221.8
+
+# Darlington bias stack: Q2s and Q3s diode-connected, re3s beside them
+foreach {name ox} {q2s 205.0 q3s 220.0} {
+    place npn1 $ox 190.0
+    set xl [expr {$ox - 6.0}]
+    rect metal1 [expr {$ox - 0.4}] 185.5 [expr {$ox + 0.4}] 188.98
+    rect metal1 [expr {$ox - 0.4}] 191.01 [expr {$ox + 0.4}] 193.8
+    rect metal1 $xl 185.5 [expr {$ox + 0.4}] 186.3
+    rect metal1 $xl 193.0 [expr {$ox + 0.4}] 193.8
+    rect metal1 $xl 185.5 [expr {$xl + 0.8}] 193.8
+}
+rect metal1 199.0 193.8 199.8 197.5
+stack 199.0 196.1 199.8 197.4 1 3
+rect metal3 101.0 196.0 199.8 197.5
+via 3 101.1 196.1 101.9 197.4
+rect metal2 205.0 189.4 214.8 190.6
+via 1 214.0 189.5 214.8 190.5
+lassign [resistor xre3s 232.0 190.0 0.5 5] re3s_lo re3s_hi
+rect metal2 220.0 189.4 232.4 190.6
+rect metal2 231.6 [expr {$re3s_lo - 0.3}] 232.4 190.6
+head 232.0 $re3s_hi 0.5
+rect metal1 231.75 [expr {$re3s_hi - 0.1}] 232.25 206.5
+
+# bias band ground, joined to Ccb's upper stripe
+tie 60.0 206.0 240.0 207.5
+rect metal1 183.6 [expr {$ccb_y2 + 2.0}] 184.6 206.5
+
+# ----------------------------------------------------------------------------
+# bias column on the left edge
+# ----------------------------------------------------------------------------
+
+rect metal4 0.5 [expr {$rb_lo - 0.6}] 3.0 172.4
+pin bias metal4 0.0 [expr {$rb_lo - 0.6}] 3.0 [expr {$rb_lo + 1.4}]
+rect metal2 33.6 [expr {$rrb_hi - 0.35}] 34.4 [expr {$rrb_hi + 0.35}]
+via 2 33.6 [expr {$rrb_hi - 0.35}] 34.4 [expr {$rrb_hi + 0.35}]
+rect metal3 0.5 [expr {$rrb_hi - 0.35}] 34.4 [expr {$rrb_hi + 0.55}]
+via 3 0.7 [expr {$rrb_hi - 0.3}] 2.8 [expr {$rrb_hi + 0.5}]
+rect metal6 0.5 80.0 7.0 84.0
+stack 0.7 80.2 2.8 83.8 3 6
+
+# ----------------------------------------------------------------------------
+# ports and probed nets
+# ----------------------------------------------------------------------------
+
+pin x metal2 0 $x_y1 1.0 $x_y2
+foreach {name layer x1 y1 x2 y2} [list \
+    ce1 metal2 $q_left $ce1_y1 [expr {$q_left + 1.0}] $ce1_y2 \
+    re metal4 $r_left $re_y1 [expr {$r_left + 1.0}] $re_y2 \
+    rbase metal2 $r_left $rbase_y1 [expr {$r_left + 1.0}] $rbase_y2 \
+    c1 metal1 [expr {$row_xc - 2.0}] 67.0 [expr {$row_xc + 2.0}] 68.0 \
+    cb metal3 60.0 172.0 61.0 175.8 \
+    b2 metal5 135.0 74.4 136.0 76.5 \
+    c2 metal1 144.6 68.0 145.4 69.0 \
+    e2 metal2 [expr {$q3_right - 1.0}] $e2_y1 $q3_right $e2_y2 \
+    ce3 metal2 [expr {$q3_right - 1.0}] $ce3_y1 $q3_right $ce3_y2 \
+    e3 metal3 [expr {$q3_right - 1.0}] $e3_y1 $q3_right $e3_y2 \
+    c3 metal1 [expr {$q3_xc - 2.0}] 100.0 [expr {$q3_xc + 2.0}] 101.0 \
+    s3 metal2 209.0 189.4 210.0 190.6 \
+    s4 metal2 226.0 189.4 227.0 190.6 \
+    cf metal1 79.6 194.0 80.4 195.0 \
+] {
+    pin $name $layer $x1 $y1 $x2 $y2
+}
+
+gds write [file join $root build layout rf_core.gds]
+quit -noprompt
