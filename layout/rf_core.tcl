@@ -462,8 +462,8 @@ set cout_x 215.0
 set cout_y 108.0
 rect metal6 204.55 96.75 206.85 110.9
 rect metal6 204.55 108.6 [expr {$cout_x + 2.0}] 110.9
-mim cout 50 $cout_x $cout_y
-set right_x [expr {$cout_x + 50.6}]
+mim cout 30 $cout_x $cout_y
+set right_x [expr {$cout_x + 30.6}]
 pin rf_out metal5 [expr {$right_x - 1.0}] 112.0 $right_x 122.0
 
 # lpk: R_L's upper head to the right edge
@@ -535,7 +535,7 @@ rect metal1 79.6 [expr {$qf_y + 1.01}] 80.4 [expr {$rcf_lo + 0.1}]
 rect metal2 79.7 [expr {$rcf_hi - 0.3}] 80.3 222.0
 head 80.0 $rcf_hi 1
 via 2 79.7 220.2 80.3 221.8
-lassign [resistor xrvs 92.0 190.0 1 9] rvs_lo rvs_hi
+lassign [resistor xrvs 92.0 190.0 1 6.4] rvs_lo rvs_hi
 rect metal2 91.6 180.0 92.4 [expr {$rvs_lo + 0.3}]
 head 92.0 $rvs_lo 1
 via 2 91.6 180.2 92.4 181.3
