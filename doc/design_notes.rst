@@ -78,6 +78,13 @@ Op-amp offset in the trim
    Both dissipate about 115 uW per emitter, but ten emitters side by side in one Nx=10 device run hotter than a lone Nx=1 replica, so Q1 self-heats more as its Vce rises with vcc.
    A cascode base that does not follow vcc would remove it. That was not tried in this step.
 
+Trim budget
+   The trim error is the sum of four terms.
+   Half a DAC step is 1/(2 (32 + code)), 1.32% at code 6 and 1.56% at code 0, which the trim picks when Q1 reads 16% or more high.
+   The drift from the reading (27 C, 2.5 V) to the corner is 0.36% at ss_cold, 0.52% at ss_hot, 0.57% at ff_cold and 1.16% at ff_hot on nominal devices (trim bench with no mismatch, op-amp and DAC extracted).
+   An additive error e in the replica current, as a share of it, leaves e (1/(1 - e) - r) after a trim that scales the current by r. The op-amp's offset over R_X is the main one. Over the 20 tt samples with the extracted op-amp its offset was 0.5 mV mean, 3.1 mV sigma and 6.4 mV at worst, so e is at most 2% and the residual at most about 0.5%.
+   The rest comes from mismatch in the drift itself. The sum stays under the specification's 4% at every corner and sample, with the worst at ff_hot.
+
 Noise figure at ss_hot
    The first cut reached 5.51 dB at 10.6 GHz at ss_hot. The per-device noise at that point put stage 2, R1 and the cascode at a third of the output noise, because stage 1's gain falls as 1/f while its load stays resistive.
    We tried three things, each at ss_hot with the sparam and noise benches.

@@ -91,3 +91,136 @@ Second review
      - serious
      - The loop and startup benches run at codes 0, 6 and 15 and print the worst figure. The bias guard is centred on the current that each code sets.
      - loop and startup benches
+
+Review of the first circuit at the corners
+------------------------------------------
+
+The first transistor-level circuit was run at every corner and its results were read against the plan.
+The cases below came out of that reading and out of a review of the planned layout step.
+Each is fixed in the current circuit, and the run that now covers it is named.
+"The CI run" is ``signoff run signoff/asalna.toml`` on the extracted blocks, whose figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The noise figure was 5.51 dB at ss_hot, 10.6 GHz, against 5.0 dB. Stage 1's gain falls at the top of the band, so stage 2, R1 and the cascode made a third of the output noise there.
+     - serious
+     - A 2 nH off-core peaking coil in series with R1 (new pin lpk1), and Q3's bypass halved to 0.3 pF to keep the gain flat. 4.49 dB on the schematic and 4.66 dB extracted, both at ss_hot.
+     - noise bench, row nf_max, the CI run
+   * - C2
+     - The trim missed at ff_hot (9.78%) and at two ff_cold samples, because Q1's Vce followed vcc while the replica's sat at vref. One sample also showed an op-amp offset of -36 mV, which a proportional trim cannot remove.
+     - serious
+     - vref from an npn follower on the cascode base, so both Vce are equal. The op-amp's load mirror lengthened to 8 um, which brought the offset to 3.1 mV sigma (20 samples at tt, extracted op-amp).
+     - trim bench, row ic_trim_error, 20 samples at every corner, the CI run
+   * - C3
+     - The trim DAC's reference mirrors used m=, so each group had one mismatch draw.
+     - minor
+     - Every unit is its own instance, and the drawn array places them in common centroid.
+     - trim bench, and trim_dac's own configuration
+   * - C4
+     - mu was 1.058 at 30 GHz at ss_cold, where it is about 1/|S22|, and extraction adds capacitance at the output.
+     - serious
+     - R_L 100 ohm, Qc3 Nx=5, Lpk 0.3 nH, and after extraction Cout 1.35 pF instead of 3.75 pF. mu is at least 1.104 extracted.
+     - sparam bench, row mu_min, the CI run
+   * - C5
+     - S21 at ss_hot was 13.5 dB at the top of the band, with 5.2 dB of tilt.
+     - minor
+     - The stage-1 peaking of C1 lifts the top of the band. At least 15.0 dB extracted.
+     - sparam bench, row s21_min, the CI run
+   * - C6
+     - The loop bench's loop over codes kept a failed measure's value from the previous code.
+     - minor
+     - ``destroy all`` before each code in the loop and startup benches, so a failed measure stops the run.
+     - loop and startup benches
+   * - C7
+     - Every bench took Q1's current from device probes, which extraction renames, so every run on the drawn core would have been void.
+     - serious
+     - Q1's current is the mean of the vcc1 pin's and the emitter coil's currents, 45 ppm from the probe sum at tt on the schematic. No bench probes a device inside a drawn block, and the trim reads the pin alone.
+     - every bench on the extracted core
+   * - C8
+     - A two-tone run at typical put IIP3 near -19 dBm against the stretch row's -12 dBm.
+     - minor
+     - Not addressed in this step. The gain at 6.5 GHz is about 1 dB lower than before (tone gain 17.8 dB at tt on the schematic), and IIP3 is measured with the model.
+     - model bench, not built yet (signoff/pending)
+
+Findings 10 to 15 of the plan's review
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 60 36
+
+   * - #
+     - What was done
+     - Covered by
+   * - 10
+     - Q1's current is taken from the vcc1 pin and the emitter coil, as in C7.
+     - every bench on the extracted core
+   * - 11
+     - The circuit fault is in the input ladder, which stays schematic. The layout fault is a patch to layout/trim_dac.tcl with ``build = "make build/layout/trim_dac.gds"``.
+     - the faults checks of signoff/asalna.toml and signoff/trim_dac.toml
+   * - 12
+     - The fault that moves a figure of the model comes with the model.
+     - listed in signoff/pending
+   * - 13
+     - No cascoded replica. vref follows the cascode base less one Vbe instead, so x stays at 0.99 to 1.3 V, inside the PMOS pair's range.
+     - startup bench at codes 0, 6 and 15 at every corner, and the crossing runs
+   * - 14
+     - The replica's Vce now equals Q1's, as in C2. A supply drift of 0.75% is left at ff_hot from self-heating (see the design notes).
+     - trim bench at ff_hot and ff_cold
+   * - 15
+     - The stage-1 peaking coil of C1 holds stage 1's gain at the top of the band.
+     - noise bench at ss_hot
+
+Review of the revised plan
+--------------------------
+
+The changes above were written into a revised plan, which one reviewer read with the specification alone and checked with hand calculations and small decks of its own on the kit's models.
+It found no fault that fails a row. Its minor findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The follower's 2.4 kohm sink takes only 0.38 mA at ss_cold, so with all of I_set at code 10 or more flowing into vref during start-up the follower turns off and vref rises by up to 0.14 V toward the PMOS pair's limit.
+     - minor
+     - The sink is 1.7 kohm (0.67 mA at tt), about 0.53 mA at ss_cold against 0.43 mA of I_set at code 15.
+     - startup bench at code 15 at ss_cold
+   * - R2
+     - A 10% bias guard on an untrimmed mismatch sample at code 6 would void legal samples.
+     - minor
+     - No change. The guard runs only in the RF, dc, loop and startup benches, which take no mismatch samples. The trim bench checks settling and repeatability and has no such guard.
+     - trim bench, 20 samples at every corner
+   * - R3
+     - The plan's trim budget took half an LSB as 1.3%, but at code 0 it is 1.56%, and it left out the residual of an additive offset, which closes only for offsets under about 7 mV.
+     - minor
+     - The op-amp's offset was measured after the mirror change, 3.1 mV sigma and 6.4 mV worst over the 20 tt samples. The budget is kept in the design notes with these terms.
+     - trim bench
+   * - R4
+     - The plan quoted the op-amp's input range and the cascode emitters at the cold corners only, and named no resistor type for R1 and R_L.
+     - minor
+     - The README gives the range at every corner. R1 and R_L are rppd.
+     - dc bench
+   * - R5
+     - The 8 um load mirror adds a pole and zero near 12 to 22 MHz that the loop's pole list did not hold.
+     - minor
+     - The loop bench measures the margin at codes 0, 6 and 15 at every corner, with the extracted op-amp.
+     - loop bench, row loop_phase_margin
+   * - R6
+     - With an rsil R1 the peaking would swing from 0.4 to 1.7 over the corners.
+     - minor
+     - R1 is rppd. Flatness is measured with the model.
+     - sparam bench; gain_flatness with the model (signoff/pending)
