@@ -98,6 +98,14 @@ mu near 30 GHz
    Lpk went from 0.5 to 0.3 nH (mu 1.086), Qc3 from Nx=10 to Nx=5 (1.094) and R_L from 121 to 100 ohm (1.111, ss_hot).
    The lower R_L costs about 0.7 dB of gain, and the gain at ss_hot is still 16.5 dB or more.
 
+After extraction
+   With the drawn core the worst S21 fell from 16.4 to 14.9 dB and the noise figure rose from 4.33 to 4.66 dB, both at ss_hot, 10.6 GHz, and mu fell from 1.134 to 1.089 at 30 GHz.
+   The S21 loss sat on b2, e2 and c1, and a first layout gave only 12.7 dB. Cc now sits on Q2's base, Q2 is flipped toward it, and the Darlington's nets run as straps and narrow stubs, which gave 14.9 dB.
+   mu was held by rf_out, which carries Cout's bottom plate, about 24 fF to substrate with a 50 um plate. Cout is now 30 um (1.35 pF). mu rose to 1.104 at ss_hot, and the lowest S21 moved from 14.88 to 15.01 dB at ss_hot and from 17.45 to 17.19 dB at tt.
+   For the noise figure we tried a different Lpk1 on the extracted core at ss_hot: 1.6 nH gave 4.86 dB, 1.8 nH 4.74 dB and 2.3 nH 4.61 dB with S21 down to 14.1 dB, so 2 nH stays.
+   We also tried Cbe 0.5 um smaller, to give back the 14.5 fF that the layout adds between b1 and e1, but the script's straps to the smaller plate no longer met it, and that attempt was dropped.
+   The remaining 0.33 dB comes from b1, e1 and ce1, where about 12 fF sits inside the npn13G2 cells themselves and the rest on the buses along the 120 um matched row. The noise figure stays 0.34 dB inside the specification's 5 dB and above the 4.5 dB we aim for.
+
 Stale measures in the loop bench
    The loop and startup benches loop over codes. A measure that failed at one code kept the previous code's value, so a broken code could pass unseen.
    Each code now starts with ``destroy all``, so a failed measure leaves its vector undefined and the run stops with an error.
