@@ -114,5 +114,5 @@ Results
 The drawn blocks' own rows held too: the op-amp's open-loop gain was 46.7 dB or more (fast_slowpass_hot), the DAC's code-15 to code-0 ratio was within 0.43% of 47/32 (slow_fastpass_hot), and the amplifier's S21 at 6.5 GHz was 16.0 dB or more (slow_fastpass_hot).
 The supply current ran from 8.69 to 9.13 mA.
 
-The smallest margins are S11 at slow_fastpass_hot (-10.35 dB against -7 dB), where the slow HBT's input sees the fast passives' smaller ladder capacitors, and the noise figure at the same crossing (4.10 dB).
+The smallest margins are S11 at slow_fastpass_hot (-10.35 dB against -7 dB, the lowest of any run so far) and the noise figure at the same crossing (4.10 dB). The cause of the S11 shift was not traced.
 The lowest Vce in the signal path is the stage-1 cascode's, 0.77 V at fast_slowpass_hot with 2.375 V.
