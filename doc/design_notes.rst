@@ -73,9 +73,9 @@ Op-amp offset in the trim
    A proportional trim removes only the part of an additive error that the code does not scale, so the sample overshot by 2%.
    The offset came from the NMOS load mirror, whose threshold mismatch reaches the input multiplied by its transconductance over the degenerated pair's 16 uS.
    The mirror halves are now 4u/8u instead of 4u/1u. The same sample's offset fell to 10 mV with 4 um and further with 8 um, the worst ff_hot error to 2.67% on the schematic, and the op-amp's open-loop gain rose from 31 to 49 dB.
-   With the op-amp and DAC extracted, the worst ff_hot sample is at 3.13%, above the 3% we aim for on the schematic and below the specification's 4%.
+   With the op-amp and DAC extracted, the worst ff_hot sample is at 3.13%, and with the whole core extracted at 3.54% (sample 19), above the 3% we aim for and below the specification's 4%. The samples draw differently once the netlist changes, so the worst sample moves between runs.
    The rest is a supply drift on the nominal ff part: from 2.5 to 2.625 V at 85 C, Q1 gains 0.75% on its replica although both have the same Vce (1.316 V against 1.296 V).
-   Both dissipate about 115 uW per emitter, but ten emitters side by side in one Nx=10 device run hotter than a lone Nx=1 replica, so Q1 self-heats more as its Vce rises with vcc.
+   Both dissipate about 115 uW per emitter, but the kit's model scales an npn13G2's thermal resistance as Nx to the power -0.9, so at equal power per emitter an Nx=10 device heats 1.26 times as much as an Nx=1 replica (about 1.6 K against 1.3 K here). Q1 therefore gains on its replica as its Vce and power rise with vcc.
    A cascode base that does not follow vcc would remove it. That was not tried in this step.
 
 Trim budget
