@@ -43,7 +43,7 @@ To trim a part, read the current into vcc1 at 27 C and 2.5 V with code 6 and app
 
 ## Results
 
-The extracted figures come from `signoff run signoff/asalna.toml` in the work tree on 2026-12-24 at 01:01 UTC (commit 978a026), with rf_core, bias_opamp and trim_dac extracted (capacitance only). The schematic figures come from `signoff sim signoff/asalna.toml BENCH --corner CORNER --schematic` on the same circuit, run bench by bench on 2026-12-24 at 01:10 UTC.
+The extracted figures come from `signoff run signoff/asalna.toml` in the work tree on 2026-12-24 at 01:01 UTC (commit 978a026), with rf_core, bias_opamp and trim_dac extracted (capacitance only). `.ci/run` in a fresh clone of commit 0bfe43f on 2026-12-24 at 01:50 UTC gave the same figures to the last digit. The schematic figures come from `signoff sim signoff/asalna.toml BENCH --corner CORNER --schematic` on the same circuit, run bench by bench on 2026-12-24 at 01:10 UTC.
 The five corners are the specification's: tt (2.5 V, 27 C), ss_cold and ss_hot (2.375 V, -20 and 85 C, slow passives and HBTs), ff_cold and ff_hot (2.625 V, -20 and 85 C, fast passives and HBTs).
 The trim rows hold 20 fixed-seed mismatch samples at each corner.
 
@@ -56,8 +56,8 @@ The trim rows hold 20 fixed-seed mismatch samples at each corner.
 | Tone gain, -40 dBm at 6.5 GHz, transient | at least 12 dB | 16.30 dB, ff_hot | 18.29 dB | 16.94 dB, ff_hot | met |
 | Q1 current after trim | within 4% | 2.77%, ff_hot | 1.36% | 3.54%, ff_hot sample 19 | met |
 | Q1 current before trim (printed) | none | 9.27%, ff_hot | | 11.64% | printed |
-| Bias loop phase margin, codes 0, 6, 15 | at least 55 deg | 72.5 deg, ff_cold | | 71.9 deg, ff_cold | met |
-| Start-up to 1%, codes 0, 6, 15 | at most 2 us | 0.36 us, ss_hot | | 0.36 us, ss_hot | met |
+| Bias loop phase margin, codes 0, 6, 15 | at least 55 deg | 72.5 deg, ff_cold | 84.3 deg | 71.9 deg, ff_cold | met |
+| Start-up to 1%, codes 0, 6, 15 | at most 2 us | 0.36 us, ss_hot | 0.19 us | 0.36 us, ss_hot | met |
 | Highest HBT Vce at 2.625 V | at most 1.5 V | 1.40 V, ff_hot | 1.29 V | 1.40 V, ff_hot (Q2) | met |
 | Supply current at 2.5 V, 27 C | at most 10 mA | 8.87 mA | 8.87 mA | (tt only) | met |
 | Model gain against transistors | within 1 dB | | | | not built, pending |
