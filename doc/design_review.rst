@@ -170,7 +170,7 @@ Findings 10 to 15 of the plan's review
      - The fault that moves a figure of the model comes with the model.
      - listed in signoff/pending
    * - 13
-     - No cascoded replica. vref follows the cascode base less one Vbe instead, so x stays at 0.99 to 1.3 V, inside the PMOS pair's range.
+     - No cascoded replica. vref follows the cascode base less one Vbe instead, so x stays at 0.98 to 1.28 V, inside the PMOS pair's range.
      - startup bench at codes 0, 6 and 15 at every corner, and the crossing runs
    * - 14
      - The replica's Vce now equals Q1's, as in C2. A supply drift of 0.75% is left at ff_hot from self-heating (see the design notes).

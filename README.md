@@ -69,7 +69,7 @@ The design notes say why, and what was tried.
 The open rows are in `signoff/pending`, which CI prints.
 The design's failures and their fixes are in `doc/design_notes.rst`, the reviews in `doc/design_review.rst`, and the crossing runs in `doc/crossings.rst`.
 
-The op-amp's inputs (x and vref) sit near 1.13 V at tt and between 0.99 and 1.28 V over the corners, inside the PMOS pair's range. During start-up x rises up to 0.4 V above vref while all of I_set flows through R_X.
+The op-amp's inputs (x and vref) sit near 1.13 V at tt and between 0.98 and 1.28 V over the corners (dc bench, extracted), inside the PMOS pair's range. During start-up x rises up to 0.4 V above vref while all of I_set flows through R_X.
 
 ### Drawn blocks
 
