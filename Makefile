@@ -9,7 +9,7 @@ DRAWN := rf_core bias_opamp trim_dac
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv sim test signoff layout pictures crossings clean
+.PHONY: all venv sim test signoff layout model pictures crossings linearity touchstone datasheet clean
 
 all: test sim
 
@@ -27,12 +27,19 @@ sim: venv
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# the rule-script tests read the drawn blocks, so they are built first
-test: venv layout
+# the rule-script tests read the drawn blocks and the model tests run the compiled model, so both are built first
+test: venv layout model
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv layout
+signoff: venv layout model
 	signoff run $(CONFIG)
+
+# the Verilog-A model, compiled by OpenVAF
+model: build/asalna_lna.osdi
+
+build/asalna_lna.osdi: va/asalna_lna.va
+	@mkdir -p build
+	openvaf va/asalna_lna.va -o $@
 
 # drawn blocks: one Magic script each, run in its own folder, then EXTBlock over the resistors
 layout: $(DRAWN:%=build/layout/%.gds)

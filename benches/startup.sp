@@ -24,6 +24,10 @@ foreach code_value 0 6 15
   tran 2n 12u 0 2n uic
   let q1_ic_t = (i(vvcc1) + i(l.xdut.xle.lcoil))/2
   let x_vref_t = v(xdut.x) - v(xdut.vref)
+  * the waveform, for the datasheet's start-up curve
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup_code$code_value.txt q1_ic_t x_vref_t
   meas tran q1_ic avg q1_ic_t from=10u to=12u
   meas tran x_vref avg x_vref_t from=10u to=12u
 
