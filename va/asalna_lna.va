@@ -1,33 +1,10 @@
-// asalna_lna: behavioural model of the asalna UWB low-noise amplifier, between rf_in and rf_out.
-//
-// The amplifier as a unilateral two-port in admittance form, with currents into the ports:
-//
-//   i1 = y11(s) v1                       input admittance
-//   i2 = y21(s) u(v1) + y22(s) v2        forward transfer and output admittance
-//   u(v) = v (1 + a3 v^2)                third-order term ahead of the forward transfer
-//
-// Reverse transfer y12 is left out: the extracted amplifier's |y12| is over 30 dB below |y21|.
-// Each y(s) is a rational function in partial fractions over its own poles, with s normalised
-// to W0 (2 pi 1 GHz):
-//
-//   y(s) = d + c s + sum_k r_k / (s/W0 - a_k) + sum_k 2 Re{ (rr_k + j ri_k) / (s/W0 - (s_k + j w_k)) }
-//
-// Each pole is a state on an internal node: a real pole is one first-order equation, a complex
-// pair two coupled ones. A section with zero residue is inert. The fit (asalna_meas.fit) writes
-// one .model card per corner.
-//
-// Noise is referred to the input as a series voltage and a shunt current that share part of
-// their source, so that the source-referred noise of a resistance Rs is
-//
-//   S(Rs, f) = en_w + en_f (f / 1 GHz)^2 + en_l / ((f / 1 GHz)^2 + 0.01) + in_w (Rs + rcor)^2
-//
-// in V^2/Hz: a white voltage, one rising with f^2 and one falling as 1/f^2 above 0.1 GHz, and a
-// white current that also drives rcor in series, which makes its correlation.
+// asalna_lna: the asalna amplifier as a unilateral two-port, one .model card a corner
 
 `include "disciplines.vams"
 
 `define W0 6.283185307179586e9
 
+// Each pole is a state on an internal node, with s normalised to W0 (2 pi 1 GHz).
 // x = u / (s/W0 - a)
 `define REAL_POLE(x, a, u) \
     I(x, gnd) <+ ddt(V(x, gnd)) / `W0 - (a) * V(x, gnd) - (u);
@@ -49,6 +26,9 @@ module asalna_lna(rf_in, rf_out, gnd);
     // unit-density noise nodes: the correlated current, the source of the shaped voltages, and
     // the falling voltage behind its 0.1 GHz pole
     electrical ncor, nrise, nfall, nlow;
+
+    // Each y(s) is d + c s + sum r / (s/W0 - a) + sum 2 Re{(rr + j ri) / (s/W0 - (s + j w))}.
+    // A section with zero residue is inert.
 
     // input admittance y11 (S, F, normalised poles)
     parameter real y11_d = 0.0;
@@ -85,11 +65,12 @@ module asalna_lna(rf_in, rf_out, gnd);
     parameter real y22_s5 = -1.0, y22_w5 = 1.0, y22_rr5 = 0.0, y22_ri5 = 0.0;
     parameter real y22_s6 = -1.0, y22_w6 = 1.0, y22_rr6 = 0.0, y22_ri6 = 0.0;
 
-    // cubic term of the input voltage (1/V^2); negative compresses
+    // cubic term u = v1 (1 + a3 v1^2) ahead of y21 (1/V^2); negative compresses
     parameter real a3 = 0.0;
 
-    // input-referred noise densities: V^2/Hz, V^2/Hz at 1 GHz (rising and falling), A^2/Hz;
-    // correlation resistance (ohm)
+    // Input-referred noise seen from a source resistance Rs, with x = f / 1 GHz:
+    // S = en_w + en_f x^2 + en_l / (x^2 + 0.01) + in_w (Rs + rcor)^2 in V^2/Hz.
+    // The current's source also drives rcor in series, which makes the correlation.
     parameter real en_w = 0.0 from [0:inf);
     parameter real en_f = 0.0 from [0:inf);
     parameter real en_l = 0.0 from [0:inf);
@@ -161,7 +142,8 @@ module asalna_lna(rf_in, rf_out, gnd);
             + 2.0 * (y22_rr3 * V(q22_3r, gnd) - y22_ri3 * V(q22_3i, gnd)) + 2.0 * (y22_rr4 * V(q22_4r, gnd) - y22_ri4 * V(q22_4i, gnd))
             + 2.0 * (y22_rr5 * V(q22_5r, gnd) - y22_ri5 * V(q22_5i, gnd)) + 2.0 * (y22_rr6 * V(q22_6r, gnd) - y22_ri6 * V(q22_6i, gnd));
 
-        // the ports: input admittance behind the series noise, forward transfer and output admittance
+        // i1 = y11 v1 and i2 = y21 u + y22 v2, currents into the ports; y12 is left out because
+        // the extracted amplifier's is over 30 dB below y21
         I(n1, gnd) <+ y11_d * v1 + y11_c * ddt(v1) + y11;
         I(rf_out, gnd) <+ y21_d * u + y21 + y22_d * V(rf_out, gnd) + y22_c * ddt(V(rf_out, gnd)) + y22;
     end
