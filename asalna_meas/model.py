@@ -32,7 +32,7 @@ AC_POINTS = 296
 AC_RANGE = (0.5e9, 30e9)
 # two-tone sweep on the model: 50 MHz apart, from well below compression to -20 dBm a tone
 TWO_TONE_SPACING = 50e6
-TWO_TONE_LEVELS = tuple(float(level) for level in np.arange(-50.0, -19.0, 5.0))
+TWO_TONE_LEVELS = tuple(float(level) for level in np.arange(-70.0, -19.0, 5.0))
 
 
 def amplitude(dbm, rs=50.0):
@@ -178,6 +178,8 @@ vs2 s2 s1 dc 0 sin(0 {first_amp} {f2})
 rs1 s2 p1 50
 rmixer p2 0 100
 cmixer p2 0 150f
+* the products at the lowest levels sit 90 dB below the tones
+.options reltol=1e-6
 .control
 set num_threads=1
 set wr_singlescale
@@ -192,7 +194,7 @@ destroy all
 alter @vs1[sin] = [ 0 {amp} {f1} ]
 alter @vs2[sin] = [ 0 {amp} {f2} ]
 save v(p2)
-tran 2p 120n 0 2p
+tran 2p 60n 0 2p
 linearize v(p2)
 wrdata twotone_{index}.txt v(p2)
 """
@@ -352,6 +354,10 @@ def reduce(argv):
     frequency = two_port.f
     y = two_port.y
     two_port.renormalize(50.0)
+    two_port.comments = (
+        f"asalna at {corner} ({vdd:g} V, {temp:g} C), trim code 6, from the extracted netlist\n"
+        "bare amplifier: no mixer load; both ports renormalised to 50 ohm from the 50 and 100 ohm runs"
+    )
     two_port.write_touchstone(str(folder / "asalna"))
 
     small_source, small_output = read_tone(folder / "tone_small.txt")

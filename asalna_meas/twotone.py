@@ -6,8 +6,8 @@ from .errors import MeasError
 from .tone import tone_phasor
 
 RL = 100.0
-# points used for the lines: the fundamental within this of its small-signal gain
-COMPRESSION_DB = 0.5
+# points used for the lines: the highest levels whose gain is within this of the lowest level's
+COMPRESSION_DB = 0.2
 # each line's own slope must come out within this of 1 and of 3
 SLOPE_SLACK = 0.15
 LINE_POINTS = 3
@@ -25,8 +25,9 @@ def iip3(levels, fundamental, product):
     """Input IP3 in dBm a tone from a power sweep.
 
     levels are the available input powers a tone (dBm), fundamental and product the output
-    powers (dBm). The lines of slope 1 and 3 are fitted to the lowest points whose fundamental
-    stays within COMPRESSION_DB of the small-signal gain, and they meet at IIP3.
+    powers (dBm). The lines of slope 1 and 3 are fitted to the highest LINE_POINTS levels whose
+    gain stays within COMPRESSION_DB of the lowest level's, where the product is furthest above
+    the simulator's floor, and they meet at IIP3.
     """
     levels, fundamental, product = (np.asarray(x, dtype=float) for x in (levels, fundamental, product))
     if not (levels.shape == fundamental.shape == product.shape) or levels.ndim != 1:
@@ -38,7 +39,7 @@ def iip3(levels, fundamental, product):
     gain = fundamental - levels
     small = gain[0]
     used = np.flatnonzero(np.abs(gain - small) <= COMPRESSION_DB)
-    used = used[used == np.arange(len(used))][:LINE_POINTS]
+    used = used[used == np.arange(len(used))][-LINE_POINTS:]
     if len(used) < LINE_POINTS:
         raise MeasError(f"two-tone sweep: only {len(used)} levels below {COMPRESSION_DB} dB of compression")
     x = levels[used]

@@ -27,7 +27,7 @@ foreach code_value 0 6 15
   * the waveform, for the datasheet's start-up curve
   set wr_singlescale
   set wr_vecnames
-  wrdata startup_code$code_value.txt q1_ic_t x_vref_t
+  wrdata startup_code{$code_value}.txt q1_ic_t x_vref_t
   meas tran q1_ic avg q1_ic_t from=10u to=12u
   meas tran x_vref avg x_vref_t from=10u to=12u
 

@@ -1,0 +1,77 @@
+The asalna_lna model
+====================
+
+asalna_lna (``va/asalna_lna.va``) is the view that a radio integrator simulates in place of
+our transistors. It is a unilateral two-port in admittance form between rf_in and rf_out,
+with a cubic term ahead of the forward transfer and correlated input-referred noise.
+One compiled module serves every corner, and each corner has its own ``.model`` card, fitted
+to the extracted amplifier by the ``model`` bench of ``signoff/asalna.toml``.
+
+Equations
+---------
+
+With v1 and v2 the port voltages and currents taken into the ports,
+
+.. code-block:: text
+
+   i1 = y11(s) v1
+   i2 = y21(s) u + y22(s) v2,        u = v1 (1 + a3 v1^2)
+
+Each admittance is a sum of partial fractions over its own poles, with s normalised to
+2 pi 1 GHz, and each pole is a state equation with ``ddt()`` on an internal node. The module
+has room for four real poles and six complex pairs per admittance, and a section with zero
+residue is inert. The input and output admittances also have a constant and a capacitance.
+We leave y12 out, because the extracted amplifier's is more than 30 dB below y21 across
+0.5 to 30 GHz (at tt, |y12| is 6 uS against 250 mS for |y21| at 6.5 GHz), and a unilateral
+model whose port admittances have a non-negative real part is stable with any passive
+terminations.
+
+The noise seen from a source resistance Rs, with x = f / 1 GHz, is
+
+.. code-block:: text
+
+   S(Rs, f) = en_w + en_f x^2 + en_l / (x^2 + 0.01) + in_w (Rs + rcor)^2     V^2/Hz
+
+as a series voltage and a shunt current at the input. The current's source also drives rcor
+in series, which gives the correlation between the two. The rising and falling terms come
+from white sources shaped by a ``ddt()`` and by a pole at 0.1 GHz.
+
+The fit
+-------
+
+At each corner the bench simulates the extracted amplifier with trim code 6 and then fits:
+
+* Y-parameters of the bare amplifier (no mixer capacitance) from the two AC runs, 0.5 to
+  30 GHz, port 1 at 50 ohm and port 2 at 100 ohm. Each admittance is fitted on its own by
+  scikit-rf's vector fitting, from few poles upwards, until the rms error is below 0.2% of its
+  largest value. For y11 and y22 the fit must also keep its real part non-negative from DC to
+  300 GHz, as the transistors' is across the sweep; an order that dips below is passed over.
+* The noise from ``.noise`` at source resistances of 25, 50 and 100 ohm, less the source's own
+  noise. For each rcor on a 0.5 ohm grid from -200 to 200 ohm the four densities are fitted by
+  non-negative least squares, and the best rcor is kept.
+* a3 from the tone bench's transient at -40 and -35 dBm. A tone of amplitude A at the model's
+  input node gains 1 + 3/4 a3 A^2, so the ratio of the two gains gives a3. At -35 dBm the
+  transistors compress by about 0.2 dB, where the cubic term still dominates. At -30 dBm they
+  compress by 1.2 dB, more than a cubic predicts, so a fit taken there would read a lower IIP3.
+
+The card is written to ``asalna_lna.model`` in the bench's run folder, and the bench then
+simulates the model in the same deck forms. It prints:
+
+========================  ==================================================================
+Figure                    Meaning
+========================  ==================================================================
+gain_error_db             model against transistors, transducer gain of the -40 dBm, 6.5 GHz
+                          tone from 50 ohm into the mixer load, both by the tone bench's deck
+                          form and reduction (row model_gain_error)
+iip3_dbm                  two-tone sweep on the model at 6.5 GHz, tones 50 MHz apart, -50 to
+                          -20 dBm a tone (row iip3, stretch)
+flatness_db               peak-to-peak S21 of the model from 3.1 to 10.6 GHz with the mixer
+                          load (row gain_flatness, stretch)
+transistor_flatness_db    the same for the transistors' fitted Y-parameters with 150 fF added
+nf_*_db, model_nf_*_db    noise figure at 3.1, 6.5 and 10.6 GHz, transistors and model
+compression_db            the transistors' gain drop from -40 to -35 dBm
+fit_error_*               rms fit error of each admittance
+========================  ==================================================================
+
+The bench also writes ``asalna.s2p``, the bare amplifier's S-parameters renormalised to
+50 ohm, which ``make touchstone`` collects into ``build/touchstone/asalna_CORNER.s2p``.
