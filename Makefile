@@ -15,7 +15,7 @@ all: test sim
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scikit-rf pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy scikit-rf pytest matplotlib
 	touch $@
 
 venv: $(VENV)/.done
@@ -59,6 +59,10 @@ pictures: layout
 	  klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
+# the datasheet's curves from the last sign-off run, which this target does not start
+datasheet: venv
+	$(VENV)/bin/python doc/datasheet_plots.py build/signoff/asalna
+
 # the specification's range crossings, outside CI; every result goes to build/crossings.log, misses too
 CROSSINGS := ss_cold_high ff_hot_low slow_fastpass_hot slow_fastpass_cold fast_slowpass_hot fast_slowpass_cold
 CROSSING_BENCHES := sparam noise tone dc loop startup trim opamp_gain dac_ratio core_gain
@@ -72,6 +76,42 @@ crossings: venv layout
 	  cat build/crossings.one | tee -a build/crossings.log; \
 	  [ $$status -eq 0 ] || echo "FAILED: $$bench at $$corner, exit $$status" | tee -a build/crossings.log; \
 	done; done
+
+# two-tone IIP3 of the extracted amplifier at each of LINEARITY_CORNERS, outside CI; every run is appended
+# to build/linearity.log and each corner's sweep table lands in build/linearity/
+LINEARITY_CORNERS ?= tt
+LINEARITY_RUNS := build/signoff/linearity.sim.twotone/spec/twotone
+
+linearity: venv layout
+	@mkdir -p build/linearity
+	@failed=0; for corner in $(LINEARITY_CORNERS); do \
+	  echo "== twotone at $$corner" | tee -a build/linearity.log; \
+	  rm -f $(LINEARITY_RUNS)/$$corner/sweep.txt build/linearity/twotone_$$corner.txt; \
+	  signoff sim benches/linearity.toml twotone --corner $$corner > build/linearity.one 2>&1; status=$$?; \
+	  cat build/linearity.one | tee -a build/linearity.log; \
+	  [ ! -f $(LINEARITY_RUNS)/$$corner/sweep.txt ] || cp $(LINEARITY_RUNS)/$$corner/sweep.txt build/linearity/twotone_$$corner.txt; \
+	  if [ $$status -ne 0 ]; then \
+	    echo "FAILED: twotone at $$corner, exit $$status" | tee -a build/linearity.log; failed=1; \
+	  elif [ ! -f build/linearity/twotone_$$corner.txt ]; then \
+	    echo "FAILED: twotone at $$corner wrote no sweep.txt" | tee -a build/linearity.log; failed=1; \
+	  fi; \
+	done; exit $$failed
+
+# S-parameters of the bare extracted amplifier at every corner, renormalised to 50 ohm, and
+# the model cards, as the model bench writes them
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+touchstone: venv layout model
+	@mkdir -p build/touchstone build/model
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS))
+	@for corner in $(CORNERS); do \
+	  cp build/signoff/asalna.sim.model/spec/model/$$corner/asalna.s2p build/touchstone/asalna_$$corner.s2p || exit 1; \
+	  cp build/signoff/asalna.sim.model/spec/model/$$corner/asalna_lna.model build/model/asalna_lna_$$corner.model || exit 1; \
+	  echo "wrote build/touchstone/asalna_$$corner.s2p and build/model/asalna_lna_$$corner.model"; \
+	done
 
 clean:
 	rm -rf build spec

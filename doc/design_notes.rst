@@ -119,6 +119,40 @@ Q1's current after extraction
 Mismatch of the DAC's mirrors
    The DAC's reference mirrors were written with m=, which gives every copy the same mismatch draw. Each unit is now its own instance.
 
+Model and its fit
+-----------------
+
+The figures in this section come from scratch runs of the model bench on the extracted core at tt and ss_hot, and from ``signoff sim signoff/asalna.toml model --corner tt``.
+
+The cubic term read a compression it could not describe
+   The first fit took a3 from the tone at -40 and -25 dBm. At -25 dBm the transistors compress by 3.7 dB, far beyond what a cubic gives, and the model's IIP3 read -20.5 dBm.
+   A second run of the tone at -30 and -35 dBm gave 1.17 and 0.19 dB of compression, so the compression grows faster than a cubic above -35 dBm.
+   The large tone is now -35 dBm, and the model's IIP3 at tt is -20.0 dBm.
+
+Too few small-signal levels at ss_hot
+   The two-tone sweep started at -50 dBm, and at ss_hot the model's gain was 0.6 dB down at -40 dBm, so only two levels were left for the lines and the bench stopped.
+   The sweep now starts at -70 dBm, and the lines go through the three highest levels within 0.2 dB of the lowest level's gain, where the product stands furthest above the simulator's floor. The two-tone deck runs at reltol=1e-6 for the same reason. At ss_hot the model's IIP3 is -23.9 dBm.
+
+Output admittance fitted with negative conductance beyond the sweep
+   At tt the fits of y22 that met the 0.2% tolerance with up to five complex pairs dipped to -1.3 to -4.7 mS between 70 and 300 GHz, outside the 30 GHz sweep. A port with negative conductance can oscillate in a user's deck.
+   The fit now passes over any order whose port conductance dips below zero from DC to 300 GHz (a dip of up to 2% of the port's admittance is lifted by a shunt conductance), and the module has room for six complex pairs. At tt y22 takes a real pole and six pairs with 2e-6 rms error.
+
+Noise figure off at the bottom of the band
+   With a white voltage, a voltage rising as f squared and a white current, the model's noise figure at tt was 2.27 dB at 3.1 GHz against 2.93 dB for the transistors.
+   The transistors' input-referred noise rises towards the bottom of the band, so a voltage falling as 1/f squared above 0.1 GHz was added. Fitting the correlation as a linear term then gave a negative white voltage, so rcor is now searched on a grid with every density kept non-negative. The model now gives 2.59, 2.38 and 3.16 dB at 3.1, 6.5 and 10.6 GHz against 2.93, 2.36 and 3.12 dB.
+
+The load resistor counted in the noise
+   The model bench's noise deck left port 2's 100 ohm noisy, so its noise was referred to the input as if it were the amplifier's. The model-code test found the model's noise 3 to 9% above its own equations, which showed it.
+   The port resistor is now ``noisy=0`` in the transistors' and the model's decks, as in the noise bench.
+
+A variable in a file name
+   The start-up bench's ``wrdata startup_code$code_value.txt`` stopped every run, because ngspice read ``code_value.txt`` as the variable's name. The name is now written ``startup_code{$code_value}.txt``.
+
+Gain slope and Q3's bypass
+   The model's flatness is 6.7 dB at tt, and the transistors' fitted response gives the same.
+   With Ce3 at a tenth of its area (the planted fault) the model's gain at 6.5 GHz falls from 18.25 to 15.58 dB and its flatness from 6.74 to 2.40 dB at tt, while S21 at ss_hot drops to 10.4 dB, below the 12 dB limit.
+   The bypass therefore sets most of the slope. A smaller bypass that keeps S21 above 12 dB at ss_hot was not tried.
+
 Open observations
 -----------------
 
