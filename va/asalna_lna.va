@@ -65,7 +65,7 @@ module asalna_lna(rf_in, rf_out, gnd);
     parameter real y22_s5 = -1.0, y22_w5 = 1.0, y22_rr5 = 0.0, y22_ri5 = 0.0;
     parameter real y22_s6 = -1.0, y22_w6 = 1.0, y22_rr6 = 0.0, y22_ri6 = 0.0;
 
-    // cubic term u = v1 (1 + a3 v1^2) ahead of y21 (1/V^2); negative compresses
+    // third-order term a3 of u(v1) ahead of y21 (1/V^2); negative compresses
     parameter real a3 = 0.0;
 
     // Input-referred noise seen from a source resistance Rs, with x = f / 1 GHz:
@@ -77,7 +77,7 @@ module asalna_lna(rf_in, rf_out, gnd);
     parameter real in_w = 0.0 from [0:inf);
     parameter real rcor = 0.0;
 
-    real v1, u, y11, y21, y22;
+    real v1, u, vsat, y11, y21, y22;
 
     analog begin
         // noise: V(rf_in, n1) is the series voltage, V(ncor) the shared current (1 ohm nodes)
@@ -92,8 +92,15 @@ module asalna_lna(rf_in, rf_out, gnd);
                         + sqrt(en_l) * V(nlow, gnd) + rcor * V(ncor, gnd);
         I(rf_in, gnd) <+ V(ncor, gnd);
 
+        // A compressing term saturates as vsat tanh(v1 / vsat), whose cubic term is a3, so the
+        // model limits above compression instead of folding back as a bare cubic would.
         v1 = V(n1, gnd);
-        u = v1 * (1.0 + a3 * v1 * v1);
+        if (a3 < 0.0) begin
+            vsat = 1.0 / sqrt(-3.0 * a3);
+            u = vsat * tanh(v1 / vsat);
+        end else begin
+            u = v1 * (1.0 + a3 * v1 * v1);
+        end
 
         `REAL_POLE(p11_1, y11_a1, v1)
         `REAL_POLE(p11_2, y11_a2, v1)
@@ -142,7 +149,7 @@ module asalna_lna(rf_in, rf_out, gnd);
             + 2.0 * (y22_rr3 * V(q22_3r, gnd) - y22_ri3 * V(q22_3i, gnd)) + 2.0 * (y22_rr4 * V(q22_4r, gnd) - y22_ri4 * V(q22_4i, gnd))
             + 2.0 * (y22_rr5 * V(q22_5r, gnd) - y22_ri5 * V(q22_5i, gnd)) + 2.0 * (y22_rr6 * V(q22_6r, gnd) - y22_ri6 * V(q22_6i, gnd));
 
-        // i1 = y11 v1 and i2 = y21 u + y22 v2, currents into the ports; y12 is left out because
+        // i1 = y11 v1 and i2 = y21 u(v1) + y22 v2, currents into the ports; y12 is left out because
         // the extracted amplifier's is over 30 dB below y21
         I(n1, gnd) <+ y11_d * v1 + y11_c * ddt(v1) + y11;
         I(rf_out, gnd) <+ y21_d * u + y21 + y22_d * V(rf_out, gnd) + y22_c * ddt(V(rf_out, gnd)) + y22;
