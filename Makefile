@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 CONFIG := signoff/asalna.toml
-BENCHES := sparam noise tone dc loop startup
+BENCHES := sparam noise tone dc loop startup model
 CORNER ?= tt
 DRAWN := rf_core bias_opamp trim_dac
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -21,7 +21,7 @@ $(VENV)/.done: pyproject.toml
 venv: $(VENV)/.done
 
 # the whole amplifier on every bench at one corner (tt unless CORNER is given)
-sim: venv
+sim: venv model
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \

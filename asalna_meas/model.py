@@ -168,7 +168,8 @@ wrdata model_noise.txt inoise_spectrum
 .end
 """
 
-# two tones 50 MHz apart about 6.5 GHz; 100 ns holds whole cycles of both and of the 50 MHz beat
+# two tones 50 MHz apart about 6.5 GHz; each level settles for 20 ns, and the last 40 ns hold
+# whole cycles of the 25 MHz grid that both tones and their products sit on
 TWO_TONE_DECK = """\
 * asalna model at {corner}: two-tone sweep at 6.5 GHz, tones 50 MHz apart
 {includes}

@@ -15,7 +15,12 @@ With v1 and v2 the port voltages and currents taken into the ports,
 .. code-block:: text
 
    i1 = y11(s) v1
-   i2 = y21(s) u + y22(s) v2,        u = v1 (1 + a3 v1^2)
+   i2 = y21(s) u(v1) + y22(s) v2
+   u(v) = vsat tanh(v / vsat),  vsat = 1 / sqrt(-3 a3)     for a3 < 0
+   u(v) = v (1 + a3 v^2)                                   otherwise
+
+The tanh has the cubic term a3 and saturates above compression, where a bare cubic would
+fold back and give a user's deck a gain that falls to zero and then rises again.
 
 Each admittance is a sum of partial fractions over its own poles, with s normalised to
 2 pi 1 GHz, and each pole is a state equation with ``ddt()`` on an internal node. The module
@@ -50,7 +55,7 @@ At each corner the bench simulates the extracted amplifier with trim code 6 and 
   noise. For each rcor on a 0.5 ohm grid from -200 to 200 ohm the four densities are fitted by
   non-negative least squares, and the best rcor is kept.
 * a3 from the tone bench's transient at -40 and -35 dBm. A tone of amplitude A at the model's
-  input node gains 1 + 3/4 a3 A^2, so the ratio of the two gains gives a3. At -35 dBm the
+  input node gains 1 + 3/4 a3 A^2 to third order, so the ratio of the two gains gives a3. At -35 dBm the
   transistors compress by about 0.2 dB, where the cubic term still dominates. At -30 dBm they
   compress by 1.2 dB, more than a cubic predicts, so a fit taken there would read a lower IIP3.
 

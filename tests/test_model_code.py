@@ -97,3 +97,53 @@ def test_noise_follows_equations(model_run):
     ratio = table["inoise_spectrum"] ** 2 / expected
     error = np.max(np.abs(ratio - 1))
     assert error < 1e-3, f"model noise is {error:.3g} off its equation"
+
+
+TONE_DECK = """\
+* asalna_lna third-order term
+.model lna asalna_lna y11_d=1e-9 y21_d=0.1 y22_d=0.01 a3={a3}
+nlna p1 p2 0 lna
+vs1 p1 0 dc 0 sin(0 {amplitude} 1e9)
+rl p2 0 100
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+tran 5p 20n 0 5p
+linearize v(p1) v(p2)
+wrdata tone.txt v(p1) v(p2)
+.endc
+.end
+"""
+
+
+def fundamental(time, values, frequency=1e9):
+    last = time >= 10e-9
+    return 2 * abs(np.mean(values[last] * np.exp(-2j * np.pi * frequency * time[last])))
+
+
+@pytest.mark.parametrize("a3", [-100.0, 30.0])
+def test_third_order_term(tmp_path, a3):
+    if not OSDI.is_file():
+        pytest.fail(f"{OSDI} is missing: run make model")
+    gains = []
+    for amplitude in (2e-3, 20e-3):
+        (tmp_path / "tone.cir").write_text(TONE_DECK.format(a3=a3, amplitude=amplitude, osdi=OSDI))
+        done = subprocess.run(["ngspice", "-b", "tone.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+        assert done.returncode == 0, done.stdout + done.stderr
+        table = read_table(tmp_path / "tone.txt", [("time", False), ("v(p1)", False), ("v(p2)", False)])
+        gains.append(fundamental(table["time"], table["v(p2)"]) / fundamental(table["time"], table["v(p1)"]))
+
+    # u(v) from the module's equation, its fundamental taken over one period
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+
+    def u(v):
+        if a3 < 0:
+            vsat = 1 / math.sqrt(-3 * a3)
+            return vsat * np.tanh(v / vsat)
+        return v * (1 + a3 * v**2)
+
+    expected = [2 * abs(np.mean(u(a * np.cos(phase)) * np.cos(phase))) / a for a in (2e-3, 20e-3)]
+    assert gains[1] / gains[0] == pytest.approx(expected[1] / expected[0], rel=2e-4)
+    # the small-signal third-order term is a3 either way
+    assert expected[1] / expected[0] == pytest.approx(1 + 0.75 * a3 * (20e-3**2 - 2e-3**2), rel=2e-3)

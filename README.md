@@ -6,40 +6,10 @@ The input is an inductively degenerated npn13G2 stage whose input capacitance is
 A cascoded Darlington stage with a shunt-peaked resistive load follows and drives the mixer (100 ohm in parallel with 150 fF).
 An op-amp servo holds a replica of the input device at a reference current that a 4-bit DAC scales, and the input device mirrors the replica.
 
-This release is the whole amplifier and its bias loop at transistor level, with the core drawn: rf_core, bias_opamp and trim_dac are laid out in Magic, clean in the kit's DRC and in LVS, and every row is judged on their extracted netlists. The input ladder and the coils stay as models off the core. There is no Verilog-A model yet.
+This release adds the Verilog-A model fitted to the extracted amplifier at every corner, its IIP3 and flatness sweeps, Touchstone files and the datasheet (`doc/datasheet.md`), which also holds the block diagram, the pins and the trim procedure.
+The core is drawn: rf_core, bias_opamp and trim_dac are laid out in Magic, clean in the kit's DRC and in LVS, and every row is judged on their extracted netlists. The input ladder and the coils stay as models off the core.
 
-## Block diagram
-
-```
-           input_ladder                     rf_core (drawn)                               off-core coils
-rf_in --C1--L1--+--Cdc--Lb--+-- b1 [Q1 x4, Cbe] -- cascode -- R1 -- lpk1 -- Lpk1 -- vcc1
-                |           |         |                        |
-             L2 || C2      R_B        e1 -- Le -- gnd          Cc -- Q2 -> Q3 (degenerated) -- cascode -- R_L -- lpk -- Lpk -- vcc
-                |           |                                                                        |
-               gnd        bias                                                                     Cout -- rf_out
-                            |
-   iref -> trim_dac --I_set--> x: replica Qr (Q1 / 10, 10 R_B with bypass, 10 R_Le) -------------- bias_opamp (+)
-          (drawn)  trim[3:0]    R_X from x to vref; vref = cascode base - Vbe (npn follower Qf) -- bias_opamp (-)
-                                bias_opamp (drawn) out ------------------------------------------ bias
-```
-
-The cascode base cb sets both Q1's Vce (cb less the cascode's Vbe) and the replica's (vref, cb less Qf's Vbe), so the two stay equal over supply and temperature.
-Lpk1 (2 nH) resonates with the stage-1 collector near 9 GHz and lifts stage 1's gain at the top of the band, where its transconductance falls.
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| rf_in | input | 50 ohm RF input, DC-blocked by C1 |
-| rf_out | output | to the mixer input (100 ohm in parallel with 150 fF), DC-blocked by Cout |
-| vcc | supply | 2.375 to 2.625 V |
-| vcc1 | supply | supply end of the stage-1 load R1 through its peaking coil Lpk1; tie to vcc. The trim reads Q1's current as the current into this pin |
-| gnd | ground | |
-| iref | input | 50 uA reference current, sunk into an NMOS diode |
-| trim3 .. trim0 | input | static DAC code at 0 or vcc, trim3 is the MSB, nominal code 6 |
-
-The DAC sets I_set = iref * 7 * (32 + code) / 38, so one LSB is 2.6% of the nominal current and the codes span -16% to +24%.
-To trim a part, read the current into vcc1 at 27 C and 2.5 V with code 6 and apply the code nearest to 38 * 3.5 mA / reading - 32.
+There is no logic in asalna. The trim code is a static pin held by the radio's register bank, so there is no RTL, no OpenROAD flow and no logic bench.
 
 ## Results
 
@@ -60,9 +30,9 @@ The trim rows hold 20 fixed-seed mismatch samples at each corner.
 | Start-up to 1%, codes 0, 6, 15 | at most 2 us | 0.36 us, ss_hot | 0.19 us | 0.36 us, ss_hot | met |
 | Highest HBT Vce at 2.625 V | at most 1.5 V | 1.40 V, ff_hot | 1.29 V | 1.40 V, ff_hot (Q2) | met |
 | Supply current at 2.5 V, 27 C | at most 10 mA | 8.87 mA | 8.87 mA | (tt only) | met |
-| Model gain against transistors | within 1 dB | | | | not built, pending |
-| IIP3 (stretch, model) | at least -12 dBm | | | | not built |
-| Gain flatness (stretch, model) | within 1.5 dB | | | | not built |
+| Model gain against transistors, 6.5 GHz | within 1 dB | | 0.032 dB | 0.102 dB, ff_hot | met |
+| IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | | -19.9 dBm | -23.9 dBm, ss_hot | missed |
+| Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | | 6.74 dB | 10.40 dB, ff_cold | missed |
 
 Every binding row is met on the extracted core. We aim for more margin on the schematic than the specification asks (noise figure 4.5 dB, mu 1.1, trimmed current 3%), and two of those aims are missed after extraction or mismatch: the noise figure at ss_hot (4.66 dB) and the trimmed current at ff_hot (3.54% in one sample). mu holds 1.104.
 The design notes say why, and what was tried.
@@ -82,20 +52,38 @@ The op-amp's inputs (x and vref) sit near 1.13 V at tt and between 0.98 and 1.28
 Each configuration of kind analog runs the block's row at tt, ss_hot and ff_cold and ends SIGNOFF PASS. Our own scripts for rule LU.b and the wide-metal spacing (`layout/rules.py`) find nothing in the three GDS files, and their tests in `tests/test_rules.py` plant small cases that break each rule.
 Pictures of the blocks are in `doc/plots/`.
 
-Two faults are planted by signoff in a copy of the project, as patches in `tests/faults/`: the ladder's shunt capacitor at a tenth of its area, which row s11_max catches (S11 near -2.7 dB), and one unit of the DAC array typed into the wrong bit in the layout script, which LVS catches.
+Four faults are planted by signoff in a copy of the project, as patches in `tests/faults/`:
+
+| Fault | Caught by |
+|---|---|
+| the ladder's shunt capacitor at a tenth of its area | row s11_max (S11 near -2.1 dB at ss_hot) |
+| one unit of the DAC array typed into the wrong bit in the layout script | LVS of trim_dac |
+| Q3's emitter bypass Ce3 at a tenth of its area, in the layout script and the schematic | row s21_min (10.4 dB at ss_hot) |
+| the model's forward transfer counted twice in the Verilog-A code | the model-code test, `tests/test_model_code.py` |
+
+With Ce3 at a tenth, the model at tt follows the transistors: its gain at 6.5 GHz falls from 18.25 to 15.58 dB and its flatness from 6.74 to 2.40 dB.
 
 ## Getting started
 
 The project needs the machine's EDA image: ngspice 45, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`.
-`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN for asalna, since the model's row stands open, and SIGNOFF PASS for each drawn block.
+`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. This release ends SIGNOFF PASS for asalna and for each drawn block. The two stretch rows that the model misses, IIP3 and gain flatness, are printed and gate nothing.
 
 ```
 make sim     # the whole amplifier on every bench at tt (CORNER=ss_hot for another corner)
 make test    # the drawn blocks from their scripts, then the tests
 ```
 
-`make sim` and `make test` set up a Python environment in `.venv` with numpy, scikit-rf and pytest. `make layout` draws the three blocks into `build/layout/`, `make signoff` runs the whole sign-off at every corner, and `.ci/run` does all of it from a fresh clone, with every configuration in `signoff/`.
-Outside CI, `make crossings` runs the benches at the range crossings (results in `build/crossings.log`, recorded in `doc/crossings.rst`) and `make pictures` redraws `doc/plots/`.
+`make sim` and `make test` set up a Python environment in `.venv` with numpy, scipy, scikit-rf, matplotlib and pytest. `make layout` draws the three blocks into `build/layout/`, `make model` compiles the Verilog-A model with OpenVAF into `build/asalna_lna.osdi`, `make signoff` runs the whole sign-off at every corner, and `.ci/run` does all of it from a fresh clone, with every configuration in `signoff/`.
+
+Outside CI:
+
+| Target | What it does |
+|---|---|
+| `make crossings` | the benches at the range crossings, results in `build/crossings.log`, recorded in `doc/crossings.rst` |
+| `make linearity` | the two-tone sweep on the extracted transistors at `LINEARITY_CORNERS` (tt unless given), recorded in `doc/model.rst` |
+| `make touchstone` | the model bench at every corner, then `build/touchstone/asalna_CORNER.s2p` and the model cards in `build/model/` |
+| `make datasheet` | the datasheet's curves in `doc/plots/` from the last sign-off run in `build/signoff/asalna` |
+| `make pictures` | the layout pictures in `doc/plots/` |
 
 ## Layout of the repository
 
@@ -103,11 +91,12 @@ Outside CI, `make crossings` runs the benches at the range crossings (results in
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block: asalna (top), input_ladder, coil, rf_core, bias_opamp, trim_dac |
 | layout/ | one Magic script per drawn block, the PCell and EXTBlock helpers they call, and our own LU.b and wide-metal rule scripts |
-| benches/ | ngspice testbenches: sparam, noise, tone, dc, loop, startup, their shared fixture, the drawn blocks' own benches (core_gain, opamp_gain, dac_ratio) and the crossing corners |
-| asalna_meas/ | Python reduction of the benches' output (S-parameters, mu, noise figure, tone gain, bias guard) and the trim procedure |
-| tests/ | pytest tests of asalna_meas and of the rule scripts, their inputs in tests/cases, and the planted faults in tests/faults |
+| va/ | the Verilog-A model asalna_lna |
+| benches/ | ngspice testbenches: sparam, noise, tone, dc, loop, startup, their shared fixture, the drawn blocks' own benches (core_gain, opamp_gain, dac_ratio), the crossing corners and the transistors' two-tone sweep |
+| asalna_meas/ | Python reduction of the benches' output (S-parameters, mu, noise figure, tone gain, two-tone IIP3, bias guard), the trim procedure and the model bench with its fit |
+| tests/ | pytest tests of asalna_meas, of the compiled model and of the rule scripts, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (asalna, and one per drawn block), the locked limits and the list of open items |
-| doc/ | design review, design notes, crossing runs and the layout pictures |
+| doc/ | datasheet and its curves with their scripts, the model, design review, design notes, crossing runs and the layout pictures |
 
 ## Benches
 
@@ -124,3 +113,4 @@ Q1's current is the mean of the current into vcc1 (Q1's collector current less t
 | loop | Tian's loop gain at the bias node, loop left closed, codes 0, 6 and 15 | phase_margin_deg (worst) |
 | startup | supply and iref ramped in 1 us, codes 0, 6 and 15 | settle_us (worst) |
 | trim | reading at 27 C and 2.5 V with code 6, code picked in Python, Q1's current at the corner | ic_error_pct, ic_untrimmed_pct |
+| model | the extracted amplifier's Y-parameters, noise at 25, 50 and 100 ohm and tone at -40 and -35 dBm; the model fitted, then run in the same deck forms and in a two-tone sweep (`doc/model.rst`) | gain_error_db, iip3_dbm, flatness_db, noise figures of both |
