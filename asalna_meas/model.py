@@ -69,12 +69,11 @@ echo "x_vref = $&x_vref" >> bias.txt
 echo "code = 6" >> bias.txt
 """
 
-TRANSISTOR_AC = """\
-* asalna transistors at {corner}: Y-parameters and noise of the bare amplifier
-.include "{header}"
-.include "{netlist}"
-{cells}
-{fixture}
+# two AC runs from port 1 then port 2 (port 2 at 100 ohm, not counted in the noise), then .noise
+AC_DECK = """\
+* asalna {what} at {corner}: S-parameters and noise
+{includes}
+{dut}
 vs1 s1 0 dc 0 ac 1
 rs1 s1 p1 50
 rs2 p2 s2 100 noisy=0
@@ -86,11 +85,11 @@ set wr_vecnames
 {guard}
 save v(s1) v(p1) v(s2) v(p2)
 ac lin {points} {start} {stop}
-wrdata sp1.txt v(s1) v(p1) v(s2) v(p2)
+wrdata {prefix}sp1.txt v(s1) v(p1) v(s2) v(p2)
 alter @vs1[acmag]=0
 alter @vs2[acmag]=1
 ac lin {points} {start} {stop}
-wrdata sp2.txt v(s1) v(p1) v(s2) v(p2)
+wrdata {prefix}sp2.txt v(s1) v(p1) v(s2) v(p2)
 alter @vs2[acmag]=0
 alter @vs1[acmag]=1
 {noise}
@@ -103,7 +102,7 @@ save all
 alter rs1 = {rs}
 noise v(p2) vs1 lin 76 3.1e9 10.6e9
 setplot previous
-wrdata noise_{tag}.txt inoise_spectrum
+wrdata {prefix}noise_{tag}.txt inoise_spectrum
 """
 
 # the tone bench's deck form: 50 ohm source, mixer load of 100 ohm and 150 fF, 20 ns, last 10 ns read
@@ -129,41 +128,6 @@ alter @vs1[sin] = [ 0 {large} {freq} ]
 tran 1p 20n 0 1p
 linearize v(s1) v(p2)
 wrdata {prefix}tone_large.txt v(s1) v(p2)
-.endc
-.end
-"""
-
-# the model: one OSDI instance between the ports
-MODEL_DUT = """\
-.model {card} {module} {parameters}
-nlna p1 p2 0 {card}
-"""
-
-MODEL_AC = """\
-* asalna model at {corner}: S-parameters, noise and two-tone sweep
-{includes}
-{dut}
-vs1 s1 0 dc 0 ac 1
-rs1 s1 p1 50
-rs2 p2 s2 100 noisy=0
-vs2 s2 0 dc 0 ac 0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(s1) v(p1) v(s2) v(p2)
-ac lin {points} {start} {stop}
-wrdata model_sp1.txt v(s1) v(p1) v(s2) v(p2)
-alter @vs1[acmag]=0
-alter @vs2[acmag]=1
-ac lin {points} {start} {stop}
-wrdata model_sp2.txt v(s1) v(p1) v(s2) v(p2)
-alter @vs2[acmag]=0
-alter @vs1[acmag]=1
-save all
-noise v(p2) vs1 lin 76 3.1e9 10.6e9
-setplot previous
-wrdata model_noise.txt inoise_spectrum
 .endc
 .end
 """
@@ -256,14 +220,14 @@ def flatness(frequency, gain_db):
 def transistor_decks(corner, vdd, header, netlist, cells):
     includes = "\n".join([f'.include "{header}"', f'.include "{netlist}"'] + [f'.include "{path}"' for path in cells])
     fixture = FIXTURE.format(vdd=vdd)
-    noise = "".join(NOISE_STEP.format(rs=rs, tag=f"{rs:g}") for rs in NOISE_RS)
-    ac = TRANSISTOR_AC.format(
+    noise = "".join(NOISE_STEP.format(rs=rs, tag=f"{rs:g}", prefix="") for rs in NOISE_RS)
+    ac = AC_DECK.format(
+        what="transistors",
         corner=corner,
-        header=header,
-        netlist=netlist,
-        cells="\n".join(f'.include "{path}"' for path in cells),
-        fixture=fixture,
+        includes=includes,
+        dut=fixture,
         guard=GUARD,
+        prefix="",
         points=AC_POINTS,
         start=AC_RANGE[0],
         stop=AC_RANGE[1],
@@ -287,8 +251,17 @@ def transistor_decks(corner, vdd, header, netlist, cells):
 def model_decks(corner, temp, osdi, card):
     includes = f'.include "{card}"\n.temp {temp}\n.control\npre_osdi {osdi}\n.endc'
     dut = "nlna p1 p2 0 lna\n"
-    ac = MODEL_AC.format(
-        corner=corner, includes=includes, dut=dut + "cmixer p2 0 150f", points=AC_POINTS, start=AC_RANGE[0], stop=AC_RANGE[1]
+    ac = AC_DECK.format(
+        what="model",
+        corner=corner,
+        includes=includes,
+        dut=dut + "cmixer p2 0 150f",
+        guard="",
+        prefix="model_",
+        points=AC_POINTS,
+        start=AC_RANGE[0],
+        stop=AC_RANGE[1],
+        noise=NOISE_STEP.format(rs=50, tag="50", prefix="model_"),
     )
     tone = TONE_DECK.format(
         what="model",
@@ -393,7 +366,7 @@ def reduce(argv):
     model_s21 = magnitude_db(model_port.s[:, 1, 0])
     model_source, model_output = read_tone(folder / "model_tone_small.txt")
     model_gain = transducer_gain_db(model_source, model_output)
-    model_frequency, model_spectrum = read_noise(folder / "model_noise.txt")
+    model_frequency, model_spectrum = read_noise(folder / "model_noise_50.txt")
     model_nf = nf_db(model_frequency, model_spectrum, temp, 50.0, NF_POINTS)
     iip3, _, _ = two_tone_iip3(folder)
 

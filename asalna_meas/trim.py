@@ -1,15 +1,13 @@
 """Bias trim for one corner and mismatch sample, as a signoff command bench."""
 
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import cli
 from .bias import CODE_MAX, CODE_NOMINAL, IC_TARGET
 from .errors import MeasError
+from .spice import environment, existing, number, run
 
 READ_TEMP = 27.0
 READ_VDD = 2.5
@@ -90,12 +88,6 @@ meas tran {name}_ic avg q1_ic from=5.5u to=6u
 print {name}_early {name}_read {name}_ic_early {name}_ic >> {results}
 """
 
-ERROR_LINE = re.compile(
-    r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
-    r"no such vector|Undefined parameter|Unable to open|Too (few|many) parameters for subcircuit"
-)
-
-
 def pick_code(reading):
     """Code that brings a code-6 reading to the target, with I_set in proportion to 32 + code."""
     if not reading > 0:
@@ -148,41 +140,10 @@ def read_results(path, names):
 
 
 def simulate(folder, stem, title, paths, steps):
-    deck = folder / f"{stem}.cir"
     results = f"{stem}_results.txt"
     (folder / results).unlink(missing_ok=True)
-    deck.write_text(deck_text(title, *paths, steps, results))
-    log = folder / f"{stem}.log"
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    for line in log.read_text(errors="replace").splitlines():
-        if ERROR_LINE.search(line):
-            raise MeasError(f"{log}: {line.strip()[:160]}")
-    if done.returncode != 0:
-        raise MeasError(f"{log}: ngspice exited with {done.returncode}")
+    run(folder, stem, deck_text(title, *paths, steps, results))
     return read_results(folder / results, [name for name, *_ in steps])
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasError(f"{name} is not set")
-    return value
-
-
-def number(name):
-    value = environment(name)
-    try:
-        return float(value)
-    except ValueError:
-        raise MeasError(f"{name} is not a number: {value!r}") from None
-
-
-def existing(path):
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise MeasError(f"{path}: file not found")
-    return path
 
 
 def reduce(argv):

@@ -167,20 +167,13 @@ def finish(figure):
     return buffer.getvalue()
 
 
-def plot_s21(networks, specs):
-    figure, axes = new_axes("S21", "Frequency (GHz)", "S21 (dB)")
+def plot_s_parameter(networks, specs, name, port_out, port_in, row, side):
+    figure, axes = new_axes(name, "Frequency (GHz)", f"{name} (dB)")
     shade_band(axes)
-    per_corner(axes, {name: (net.f / 1e9, sparam.magnitude_db(net.s[:, 1, 0])) for name, net in networks.items()})
-    band_limit(axes, *limit(specs, "s21_min", "min", "dB"))
-    axes.set_xlim(*(edge / 1e9 for edge in sparam.MU_BAND))
-    return finish(figure)
-
-
-def plot_s11(networks, specs):
-    figure, axes = new_axes("S11", "Frequency (GHz)", "S11 (dB)")
-    shade_band(axes)
-    per_corner(axes, {name: (net.f / 1e9, sparam.magnitude_db(net.s[:, 0, 0])) for name, net in networks.items()})
-    band_limit(axes, *limit(specs, "s11_max", "max", "dB"))
+    per_corner(
+        axes, {corner: (net.f / 1e9, sparam.magnitude_db(net.s[:, port_out, port_in])) for corner, net in networks.items()}
+    )
+    band_limit(axes, *limit(specs, row, side, "dB"))
     axes.set_xlim(*(edge / 1e9 for edge in sparam.MU_BAND))
     return finish(figure)
 
@@ -265,8 +258,8 @@ def build(folder, specs, corners):
     startup = {name: read_startup(folder, name) for name in corners}
     sweep = read_two_tone(folder)
     return {
-        "s21.png": plot_s21(networks, specs),
-        "s11.png": plot_s11(networks, specs),
+        "s21.png": plot_s_parameter(networks, specs, "S21", 1, 0, "s21_min", "min"),
+        "s11.png": plot_s_parameter(networks, specs, "S11", 0, 0, "s11_max", "max"),
         "nf.png": plot_nf(noise_curves, specs),
         "mu.png": plot_mu(networks, specs),
         "trim.png": plot_trim(trim, specs),
