@@ -17,7 +17,7 @@ ROWS = [
     ("mu_min", "Stability factor mu, 0.5 to 30 GHz, least", "{:.3f}"),
     ("tone_gain", "Transducer gain, -40 dBm at 6.5 GHz, transient", "{:.2f}"),
     ("supply_current", "Supply current, 2.5 V, 27 C", "{:.2f}"),
-    ("vce_max", "Highest HBT Vce", "{:.2f}"),
+    ("vce_max", "Highest HBT Vce, 2.625 V", "{:.2f}"),
     ("ic_untrimmed_spread", "Q1 current error before trim (code 6)", "{:.2f}"),
     ("ic_trim_error", "Q1 current error after trim", "{:.2f}"),
     ("loop_phase_margin", "Bias loop phase margin, codes 0, 6, 15", "{:.1f}"),
@@ -58,7 +58,7 @@ def read_limits(path):
 
 def typical(entries):
     """The tt figure; for sampled rows, the median of the tt samples."""
-    at_tt = sorted(value for where, value, _ in entries if where == "tt" or where.startswith("tt sample"))
+    at_tt = sorted(value for where, value, _ in entries if where.split(" ")[0] == "tt")
     if not at_tt:
         return None
     return at_tt[len(at_tt) // 2]
@@ -66,9 +66,9 @@ def typical(entries):
 
 def table(values, limits, run):
     lines = [
-        f"Figures from {run}, read from its spec/values.csv. Min and max are over the five corners and,",
-        "for the trim rows, over their 20 mismatch samples at each corner; typical is tt (the median of",
-        "its samples for the trim rows).",
+        f"Figures from {run}, read from its spec/values.csv.",
+        "Min and max are over the five corners and, for the trim rows, over their 20 mismatch samples at each corner.",
+        "Typical is tt, or the median of its samples for the trim rows.",
         "",
         "| Parameter | Min | Typical | Max | Unit | Limit | Status |",
         "|---|---|---|---|---|---|---|",

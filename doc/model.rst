@@ -80,3 +80,28 @@ fit_error_*               rms fit error of each admittance
 
 The bench also writes ``asalna.s2p``, the bare amplifier's S-parameters renormalised to
 50 ohm, which ``make touchstone`` collects into ``build/touchstone/asalna_CORNER.s2p``.
+
+Results at the five corners
+---------------------------
+
+From the model bench in the CI run of commit d9f9998 (``.ci/run`` in a fresh clone, started on
+2026-12-24 at 03:26 UTC). Gains are the tone bench's transducer gain at -40 dBm and 6.5 GHz.
+
+=======  ==========  ==========  ==========  =========  =========  ===========  ===========
+Corner   Transistor  Model       Gain error  Model      Model      NF 3.1 GHz   NF 10.6 GHz
+         gain (dB)   gain (dB)   (dB)        IIP3       flatness   transistor   transistor
+                                             (dBm)      (dB)       / model (dB) / model (dB)
+=======  ==========  ==========  ==========  =========  =========  ===========  ===========
+tt       18.286      18.255      0.031       -19.9      6.74       2.88 / 2.49  3.11 / 3.14
+ss_cold  19.586      19.499      0.087       -22.8      5.22       2.48 / 2.17  3.20 / 2.94
+ss_hot   17.185      17.163      0.023       -23.8      4.06       3.41 / 3.04  4.66 / 4.31
+ff_cold  18.752      18.688      0.064       -15.9      10.40      2.51 / 2.09  2.18 / 2.29
+ff_hot   16.938      16.837      0.101       -17.6      8.11       3.42 / 2.92  3.27 / 3.42
+=======  ==========  ==========  ==========  =========  =========  ===========  ===========
+
+Row model_gain_error (at most 1 dB) is met at every corner. The stretch rows iip3 (at least
+-12 dBm) and gain_flatness (at most 1.5 dB) are missed at every corner. The transistors' own
+flatness, from their fitted Y-parameters with the mixer's 150 fF, is within 0.05 dB of the
+model's at each corner. At 6.5 GHz the model's noise figure is within 0.08 dB of the
+transistors', but at 3.1 GHz it reads 0.3 to 0.5 dB low, because the fitted noise shapes do not
+follow the steep rise of the input-referred noise towards the bottom edge of the band.

@@ -1,0 +1,152 @@
+# asalna: 3.1 to 10.6 GHz UWB low-noise amplifier, IHP SG13G2
+
+asalna is a low-noise amplifier for the receive front end of an ultra-wideband radio.
+It takes a 50 ohm antenna signal from 3.1 to 10.6 GHz and drives a mixer input of 100 ohm in parallel with 150 fF.
+It is delivered as one hard IP block with a trimmed bias, a Verilog-A model and Touchstone files.
+
+The input device is an inductively degenerated npn13G2 whose input capacitance is the last resonator of a third-order Chebyshev bandpass ladder, so the match is wideband while the device stays near its noise match.
+A cascoded Darlington stage with a shunt-peaked load follows.
+An op-amp servo holds a replica of the input device at a current that a 4-bit DAC scales from the reference, and the input device mirrors the replica.
+
+## Block diagram
+
+```
+           input_ladder                     rf_core (drawn)                               off-core coils
+rf_in --C1--L1--+--Cdc--Lb--+-- b1 [Q1 x4, Cbe] -- cascode -- R1 -- lpk1 -- Lpk1 -- vcc1
+                |           |         |                        |
+             L2 || C2      R_B        e1 -- Le -- gnd          Cc -- Q2 -> Q3 (degenerated) -- cascode -- R_L -- lpk -- Lpk -- vcc
+                |           |                                                                        |
+               gnd        bias                                                                     Cout -- rf_out
+                            |
+   iref -> trim_dac --I_set--> x: replica Qr (Q1 / 10, 10 R_B with bypass, 10 R_Le) -------------- bias_opamp (+)
+          (drawn)  trim[3:0]    R_X from x to vref; vref = cascode base - Vbe (npn follower Qf) -- bias_opamp (-)
+                                bias_opamp (drawn) out ------------------------------------------ bias
+```
+
+The input ladder (C1, L1, L2, C2, Cdc, Lb) and the coils Le, Lpk and Lpk1 are placed outside the drawn core.
+They are simulated here as the kit's MIM capacitors and as coil models with series resistance.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_in | input | 50 ohm RF input, DC-blocked by C1 |
+| rf_out | output | to the mixer input (100 ohm in parallel with 150 fF), DC-blocked by Cout |
+| vcc | supply | 2.375 to 2.625 V |
+| vcc1 | supply | supply end of the stage-1 load R1 through Lpk1. Tie it to vcc in use. The trim reads Q1's current as the current into this pin |
+| gnd | ground | |
+| iref | input | 50 uA reference current, sunk into an NMOS diode |
+| trim3 .. trim0 | input | static DAC code at 0 or vcc, trim3 is the MSB, nominal code 6 |
+
+## Operating conditions
+
+| Condition | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply vcc (and vcc1) | 2.375 | 2.5 | 2.625 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Reference current iref | | 50 | | uA |
+| Source impedance | | 50 | | ohm |
+| Load | | 100 ohm in parallel with 150 fF | | |
+
+## Electrical characteristics
+
+Each row is judged on the extracted core at the five corners of the specification: tt (2.5 V, 27 C), ss_cold and ss_hot (2.375 V, -20 and 85 C, slow devices, passives and HBTs), ff_cold and ff_hot (2.625 V, -20 and 85 C, fast devices, passives and HBTs).
+The benches run with trim code 6, except the trim rows, which pick each part's code as described below.
+
+<!-- table: written by doc/datasheet_table.py -->
+Figures from the CI run of commit d9f9998 (.ci/run in a fresh clone, started 2026-12-24 at 03:26 UTC), read from its spec/values.csv.
+Min and max are over the five corners and, for the trim rows, over their 20 mismatch samples at each corner.
+Typical is tt, or the median of its samples for the trim rows.
+
+| Parameter | Min | Typical | Max | Unit | Limit | Status |
+|---|---|---|---|---|---|---|
+| S21, 3.1 to 10.6 GHz, least in band | 15.01 | 17.19 | 18.33 | dB | at least 12 | met |
+| S11, 3.1 to 10.6 GHz, highest in band | -14.71 | -13.31 | -11.76 | dB | at most -7 | met |
+| Noise figure, 3.1 to 10.6 GHz, highest in band | 2.51 | 3.11 | 4.66 | dB | at most 5 | met |
+| Stability factor mu, 0.5 to 30 GHz, least | 1.104 | 1.115 | 1.127 |  | at least 1 | met |
+| Transducer gain, -40 dBm at 6.5 GHz, transient | 16.94 | 18.29 | 19.59 | dB | at least 12 | met |
+| Supply current, 2.5 V, 27 C |  | 8.87 |  | mA | at most 10 | met |
+| Highest HBT Vce, 2.625 V | 1.20 | 1.29 | 1.40 | V | at most 1.5 | met |
+| Q1 current error before trim (code 6) | 0.01 | 2.65 | 11.64 | % | none | printed |
+| Q1 current error after trim | 0.01 | 0.62 | 3.54 | % | at most 4 | met |
+| Bias loop phase margin, codes 0, 6, 15 | 71.9 | 84.3 | 100.8 | deg | at least 55 | met |
+| Start-up, Q1 current within 1% | 0.13 | 0.19 | 0.36 | us | at most 2 | met |
+| Model gain error against transistors, 6.5 GHz | 0.023 | 0.031 | 0.101 | dB | at most 1 | met |
+| Input IP3, 6.5 GHz, model | -23.8 | -19.9 | -15.9 | dBm | at least -12 | missed (stretch) |
+| Gain flatness, 3.1 to 10.6 GHz, model | 4.06 | 6.74 | 10.40 | dB | at most 1.5 | missed (stretch) |
+<!-- end of table -->
+
+Two stretch rows of the specification are missed, and they gate nothing.
+The model's IIP3 at 6.5 GHz is below the -12 dBm aim at every corner, lowest at ss_hot.
+The transistors agree (see `doc/model.rst`). Which stage limits the intercept has not been analysed.
+The gain rises from the bottom to the top of the band by several dB, so the flatness aim of 1.5 dB is missed too, worst at ff_cold.
+Most of that slope comes from Q3's emitter bypass, which lifts the second stage's gain towards the top of the band.
+With a tenth of the bypass the model's flatness falls from 6.7 to 2.4 dB at tt, but S21 at ss_hot then drops to 10.4 dB, below the 12 dB limit, so the bypass stays as drawn.
+
+## Curves
+
+![S21](plots/s21.png)
+
+![S11](plots/s11.png)
+
+![Noise figure](plots/nf.png)
+
+![Stability factor mu](plots/mu.png)
+
+![Q1 current error before and after trim](plots/trim.png)
+
+![Start-up](plots/startup.png)
+
+![Two-tone sweep of the model](plots/twotone.png)
+
+## Trim
+
+The DAC sets I_set = iref x 7 x (32 + code) / 38, and Q1's current follows as 3.5 mA x (32 + code) / 38.
+One LSB is 2.6% of the nominal current, and the codes span -16% to +24% about code 6.
+
+| Code | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| Q1 current at target process (mA) | 2.947 | 3.132 | 3.316 | 3.500 | 3.684 | 3.868 | 4.053 | 4.237 | 4.329 |
+
+Each part is trimmed once, at 27 C and 2.5 V.
+Set code 6, read the current into vcc1, and apply the code nearest to 38 x 3.5 mA / reading - 32, limited to 0 to 15.
+For example, a reading of 3.62 mA gives 38 x 3.5 / 3.62 - 32 = 4.74, so the part takes code 5.
+The code is held on the trim pins by the register bank from then on.
+
+## Layout
+
+| Block | Size | Matching |
+|---|---|---|
+| rf_core | 57,875 um2 | Q1's four devices and the replica's four interleaved in one row about its centre, with dummies |
+| bias_opamp | 94.8 x 62.0 um | input pair and load mirror as common-centroid rows with dummies |
+| trim_dac | 82.3 x 127.5 um | 60 PMOS units in one common-centroid array in a ring of dummies |
+
+Each block is clean in the kit's DRC and matches its schematic in LVS.
+
+![rf_core layout](plots/rf_core_layout.png)
+
+## Verilog-A model
+
+`va/asalna_lna.va` is a unilateral two-port between rf_in, rf_out and gnd, and one `.model` card describes each corner with trim code 6.
+It holds the input admittance, the forward transfer and the output admittance as rational functions, a cubic term ahead of the forward transfer, and correlated input-referred noise.
+The reverse transfer is left out, because the extracted amplifier's is more than 30 dB below its forward transfer.
+`make model` compiles it with OpenVAF into `build/asalna_lna.osdi`, and `make touchstone` writes the cards into `build/model/asalna_lna_CORNER.model`.
+
+```
+.include asalna_lna_tt.model
+nlna rf_in rf_out 0 lna
+.control
+pre_osdi build/asalna_lna.osdi
+.endc
+```
+
+The card is fitted to the extracted amplifier's Y-parameters from 0.5 to 30 GHz and its noise at source resistances of 25, 50 and 100 ohm.
+The third-order term is fitted to the gain drop from -40 to -35 dBm at 6.5 GHz, and above compression the model saturates as a tanh with that term.
+The transistors compress faster than that above -35 dBm, so the model's gain there reads high by up to a few tenths of a dB at -30 dBm.
+The model has no supply or bias pins and does not show start-up, trim or supply sensitivity.
+`doc/model.rst` gives the equations and the fit.
+
+## Touchstone files
+
+`make touchstone` writes `build/touchstone/asalna_CORNER.s2p` at each corner from the extracted core, for the bare amplifier with trim code 6 and without the mixer's 150 fF.
+Both ports are renormalised to 50 ohm.
