@@ -36,7 +36,7 @@ The trim rows hold 20 fixed-seed mismatch samples at each corner.
 
 Every binding row is met on the extracted core. We aim for more margin on the schematic than the specification asks (noise figure 4.5 dB, mu 1.1, trimmed current 3%), and two of those aims are missed after extraction or mismatch: the noise figure at ss_hot (4.66 dB) and the trimmed current at ff_hot (3.54% in one sample). mu holds 1.104.
 The design notes say why, and what was tried.
-The open rows are in `signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints, holds no open row in this release.
 The design's failures and their fixes are in `doc/design_notes.rst`, the reviews in `doc/design_review.rst`, and the crossing runs in `doc/crossings.rst`.
 
 The op-amp's inputs (x and vref) sit near 1.13 V at tt and between 0.98 and 1.28 V over the corners (dc bench, extracted), inside the PMOS pair's range. During start-up x rises up to 0.4 V above vref while all of I_set flows through R_X.
