@@ -154,16 +154,33 @@ def port_dip(rational):
     return float(min(rational(grid).real.min(), rational.d))
 
 
-def cubic_term(ratio, small, large):
-    """a3 of u = v (1 + a3 v^2) from the gain ratio of two single tones.
+def cubic_term(amplitudes, fundamental, product):
+    """a3 of u = v (1 + a3 v^2) from two-tone runs at two levels below compression.
 
-    ratio is the large tone's voltage gain over the small one's; small and large are the peak
-    amplitudes at the model's input node. A tone of amplitude A gains (1 + 3/4 a3 A^2).
+    amplitudes are each level's peak voltage a tone at the model's input node, fundamental and
+    product the output phasors of the lower tone and of 2 f1 - f2. For a cubic with a tone of
+    amplitude A the product over the fundamental is 3/4 |a3| A^2 / (1 + 9/4 a3 A^2). The
+    highest level gives a3; the lower one must show the product's slope of 3 to within 1 dB,
+    and the sign follows the fundamental's gain from the lower level to the higher.
     """
-    if not (ratio > 0 and small > 0 and large > small):
-        raise MeasError(f"cubic term: ratio {ratio:g}, amplitudes {small:g} and {large:g} V are not usable")
-    k = (ratio - 1) / (large**2 - ratio * small**2)
-    return k / 0.75
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    fundamental = np.asarray(fundamental, dtype=complex)
+    product = np.asarray(product, dtype=complex)
+    if not (len(amplitudes) == len(fundamental) == len(product) >= 2):
+        raise MeasError("cubic term: two or more levels with a fundamental and a product each are needed")
+    if not (np.all(amplitudes > 0) and np.all(np.diff(amplitudes) > 0)):
+        raise MeasError("cubic term: the levels must be positive and rising")
+    if not (np.all(np.abs(fundamental) > 0) and np.all(np.abs(product) > 0)):
+        raise MeasError("cubic term: a fundamental or a product is zero")
+    ratio = np.abs(product) / np.abs(fundamental)
+    step = 20 * np.log10(ratio[-1] / ratio[0]) - 40 * np.log10(amplitudes[-1] / amplitudes[0])
+    if abs(step) > 1.0:
+        raise MeasError(f"cubic term: the product's slope is {step:+.2f} dB off a cube over the levels")
+    gain = np.abs(fundamental) / amplitudes
+    sign = 1.0 if gain[-1] > gain[0] else -1.0
+    amplitude = amplitudes[-1]
+    # r = 3/4 |a| A^2 / (1 + sign 9/4 |a| A^2), solved for |a|
+    return sign * ratio[-1] / (amplitude**2 * (0.75 - sign * 2.25 * ratio[-1]))
 
 
 @dataclass

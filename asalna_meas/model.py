@@ -24,8 +24,6 @@ CELLS = ("cells/asalna.spice", "cells/input_ladder.spice", "cells/coil.spice")
 MODULE = "asalna_lna"
 TONE = 6.5e9
 SMALL_DBM = -40.0
-# the large level compresses the transistors by about 0.2 dB at tt, where the cubic term still rules
-LARGE_DBM = -35.0
 NOISE_RS = (25.0, 50.0, 100.0)
 NF_POINTS = (3.1e9, 6.5e9, 10.6e9)
 AC_POINTS = 296
@@ -33,6 +31,8 @@ AC_RANGE = (0.5e9, 30e9)
 # two-tone sweep on the model: 50 MHz apart, from well below compression to -20 dBm a tone
 TWO_TONE_SPACING = 50e6
 TWO_TONE_LEVELS = tuple(float(level) for level in np.arange(-70.0, -19.0, 5.0))
+# the transistors' two-tone levels for the cubic term, below compression and far above the floor
+FIT_LEVELS = (-50.0, -45.0)
 
 
 def amplitude(dbm, rs=50.0):
@@ -107,7 +107,7 @@ wrdata {prefix}noise_{tag}.txt inoise_spectrum
 
 # the tone bench's deck form: 50 ohm source, mixer load of 100 ohm and 150 fF, 20 ns, last 10 ns read
 TONE_DECK = """\
-* asalna {what} at {corner}: transducer gain of a 6.5 GHz tone at {levels} dBm
+* asalna {what} at {corner}: transducer gain of a 6.5 GHz tone at {level} dBm
 {includes}
 {dut}
 vs1 s1 0 dc 0 sin(0 {small} {freq})
@@ -122,12 +122,7 @@ set wr_vecnames
 save v(s1) v(p2)
 tran 1p 20n 0 1p
 linearize v(s1) v(p2)
-wrdata {prefix}tone_small.txt v(s1) v(p2)
-destroy all
-alter @vs1[sin] = [ 0 {large} {freq} ]
-tran 1p 20n 0 1p
-linearize v(s1) v(p2)
-wrdata {prefix}tone_large.txt v(s1) v(p2)
+wrdata {prefix}tone.txt v(s1) v(p2)
 .endc
 .end
 """
@@ -135,7 +130,7 @@ wrdata {prefix}tone_large.txt v(s1) v(p2)
 # two tones 50 MHz apart about 6.5 GHz; each level settles for 20 ns, and the last 40 ns hold
 # whole cycles of the 25 MHz grid that both tones and their products sit on
 TWO_TONE_DECK = """\
-* asalna model at {corner}: two-tone sweep at 6.5 GHz, tones 50 MHz apart
+* asalna {what} at {corner}: two-tone sweep at 6.5 GHz, tones 50 MHz apart
 {includes}
 {dut}
 vs1 s1 0 dc 0 sin(0 {first_amp} {f1})
@@ -143,12 +138,12 @@ vs2 s2 s1 dc 0 sin(0 {first_amp} {f2})
 rs1 s2 p1 50
 rmixer p2 0 100
 cmixer p2 0 150f
-* the products at the lowest levels sit 90 dB below the tones
-.options reltol=1e-6
+{options}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{guard}
 {steps}
 .endc
 .end
@@ -161,7 +156,7 @@ alter @vs2[sin] = [ 0 {amp} {f2} ]
 save v(p2)
 tran 2p 60n 0 2p
 linearize v(p2)
-wrdata twotone_{index}.txt v(p2)
+wrdata {prefix}twotone_{index}.txt v(p2)
 """
 
 BOLTZMANN = 1.380649e-23
@@ -217,6 +212,14 @@ def flatness(frequency, gain_db):
     return float(gain_db[band].max() - gain_db[band].min())
 
 
+def two_tone_steps(levels, prefix):
+    f1, f2 = TONE - TWO_TONE_SPACING / 2, TONE + TWO_TONE_SPACING / 2
+    return "".join(
+        TWO_TONE_STEP.format(amp=amplitude(level), f1=f1, f2=f2, index=index, prefix=prefix)
+        for index, level in enumerate(levels)
+    )
+
+
 def transistor_decks(corner, vdd, header, netlist, cells):
     includes = "\n".join([f'.include "{header}"', f'.include "{netlist}"'] + [f'.include "{path}"' for path in cells])
     fixture = FIXTURE.format(vdd=vdd)
@@ -236,16 +239,27 @@ def transistor_decks(corner, vdd, header, netlist, cells):
     tone = TONE_DECK.format(
         what="transistors",
         corner=corner,
-        levels=f"{SMALL_DBM:g} and {LARGE_DBM:g}",
+        level=f"{SMALL_DBM:g}",
         includes=includes,
         dut=fixture,
         small=amplitude(SMALL_DBM),
-        large=amplitude(LARGE_DBM),
         freq=TONE,
         guard=GUARD,
         prefix="",
     )
-    return ac, tone
+    two_tone = TWO_TONE_DECK.format(
+        what="transistors",
+        corner=corner,
+        includes=includes,
+        dut=fixture,
+        first_amp=amplitude(FIT_LEVELS[0]),
+        f1=TONE - TWO_TONE_SPACING / 2,
+        f2=TONE + TWO_TONE_SPACING / 2,
+        options="",
+        guard=GUARD,
+        steps=two_tone_steps(FIT_LEVELS, "fit_"),
+    )
+    return ac, tone, two_tone
 
 
 def model_decks(corner, temp, osdi, card):
@@ -266,38 +280,49 @@ def model_decks(corner, temp, osdi, card):
     tone = TONE_DECK.format(
         what="model",
         corner=corner,
-        levels=f"{SMALL_DBM:g} and {LARGE_DBM:g}",
+        level=f"{SMALL_DBM:g}",
         includes=includes,
         dut=dut,
         small=amplitude(SMALL_DBM),
-        large=amplitude(LARGE_DBM),
         freq=TONE,
         guard="",
         prefix="model_",
     )
-    f1, f2 = TONE - TWO_TONE_SPACING / 2, TONE + TWO_TONE_SPACING / 2
-    steps = "".join(
-        TWO_TONE_STEP.format(amp=amplitude(level), f1=f1, f2=f2, index=index)
-        for index, level in enumerate(TWO_TONE_LEVELS)
-    )
     two_tone = TWO_TONE_DECK.format(
-        corner=corner, includes=includes, dut=dut, first_amp=amplitude(TWO_TONE_LEVELS[0]), f1=f1, f2=f2, steps=steps
+        what="model",
+        corner=corner,
+        includes=includes,
+        dut=dut,
+        first_amp=amplitude(TWO_TONE_LEVELS[0]),
+        f1=TONE - TWO_TONE_SPACING / 2,
+        f2=TONE + TWO_TONE_SPACING / 2,
+        # the products at the lowest levels sit 90 dB below the tones
+        options=".options reltol=1e-6",
+        guard="",
+        steps=two_tone_steps(TWO_TONE_LEVELS, ""),
     )
     return ac, tone, two_tone
 
 
-def two_tone_iip3(folder):
+def two_tone_phasors(folder, levels, prefix):
+    """Output phasors of the lower tone and of 2 f1 - f2 at each level, from the last 40 ns."""
     f1, f2 = TONE - TWO_TONE_SPACING / 2, TONE + TWO_TONE_SPACING / 2
     fundamental, product = [], []
-    for index, _ in enumerate(TWO_TONE_LEVELS):
-        path = folder / f"twotone_{index}.txt"
+    for index, _ in enumerate(levels):
+        path = folder / f"{prefix}twotone_{index}.txt"
         table = read_table(path, [("time", False), ("v(p2)", False)])
         # the last 40 ns hold whole cycles of both tones and their products (25 MHz grid)
         last = window_samples(path, table["time"], 1 / 40e-9, 40e-9)
-        powers = twotone.tone_powers(table["time"][last], table["v(p2)"][last], f1, f2)
-        fundamental.append(powers[0])
-        product.append(powers[1])
-    return twotone.iip3(TWO_TONE_LEVELS, fundamental, product), fundamental, product
+        fundamental.append(tone_phasor(table["time"][last], table["v(p2)"][last], f1))
+        product.append(tone_phasor(table["time"][last], table["v(p2)"][last], 2 * f1 - f2))
+    return np.array(fundamental), np.array(product)
+
+
+def two_tone_iip3(folder):
+    """The model's IIP3 and its sweep in dBm, output powers into the mixer's 100 ohm."""
+    fundamental, product = two_tone_phasors(folder, TWO_TONE_LEVELS, "")
+    power = lambda phasor: 10 * np.log10(np.maximum(np.abs(phasor), 1e-30) ** 2 / (2 * twotone.RL) / 1e-3)
+    return twotone.iip3(TWO_TONE_LEVELS, power(fundamental), power(product)), power(fundamental), power(product)
 
 
 def reduce(argv):
@@ -318,11 +343,12 @@ def reduce(argv):
     vdd = number("SIGNOFF_VDD")
 
     # the transistors
-    ac, tone = transistor_decks(corner, vdd, header, netlist, cells)
+    ac, tone, two_tone = transistor_decks(corner, vdd, header, netlist, cells)
     run(folder, "transistors_ac", ac)
     bias = read_bias(folder)
     check_bias(bias["q1_ic"], bias["code"])
     run(folder, "transistors_tone", tone)
+    run(folder, "transistors_twotone", two_tone)
 
     two_port = network(read_run(folder / "sp1.txt", 1), read_run(folder / "sp2.txt", 2))
     frequency = two_port.f
@@ -334,10 +360,9 @@ def reduce(argv):
     )
     two_port.write_touchstone(str(folder / "asalna"))
 
-    small_source, small_output = read_tone(folder / "tone_small.txt")
-    large_source, large_output = read_tone(folder / "tone_large.txt")
-    transistor_gain = transducer_gain_db(small_source, small_output)
-    ratio = abs(large_output / large_source) / abs(small_output / small_source)
+    source, output = read_tone(folder / "tone.txt")
+    transistor_gain = transducer_gain_db(source, output)
+    fundamental, product = two_tone_phasors(folder, FIT_LEVELS, "fit_")
 
     spectra, transistor_nf = {}, None
     for rs in NOISE_RS:
@@ -350,8 +375,8 @@ def reduce(argv):
     y11 = fit.fit_rational(frequency, y[:, 0, 0], "y11", proportional=True, port=True)
     y21 = fit.fit_rational(frequency, y[:, 1, 0], "y21")
     y22 = fit.fit_rational(frequency, y[:, 1, 1], "y22", proportional=True, port=True)
-    node = 1 / (1 + 50.0 * y11(np.array([TONE]))[0])
-    a3 = fit.cubic_term(ratio, abs(small_source * node), abs(large_source * node))
+    node = abs(1 / (1 + 50.0 * y11(np.array([TONE]))[0]))
+    a3 = fit.cubic_term([amplitude(level) * node for level in FIT_LEVELS], fundamental, product)
     noise = fit.fit_noise(noise_frequency, spectra)
     card = folder / "asalna_lna.model"
     card.write_text(f"* asalna_lna at {corner}, fitted by asalna_meas.model\n" + fit.model_card("lna", MODULE, y11, y21, y22, a3, noise))
@@ -364,7 +389,7 @@ def reduce(argv):
 
     model_port = network(read_run(folder / "model_sp1.txt", 1), read_run(folder / "model_sp2.txt", 2))
     model_s21 = magnitude_db(model_port.s[:, 1, 0])
-    model_source, model_output = read_tone(folder / "model_tone_small.txt")
+    model_source, model_output = read_tone(folder / "model_tone.txt")
     model_gain = transducer_gain_db(model_source, model_output)
     model_frequency, model_spectrum = read_noise(folder / "model_noise_50.txt")
     model_nf = nf_db(model_frequency, model_spectrum, temp, 50.0, NF_POINTS)
@@ -377,7 +402,7 @@ def reduce(argv):
         "iip3_dbm": iip3,
         "flatness_db": flatness(model_port.f, model_s21),
         "transistor_flatness_db": flatness(frequency, s21_db(with_mixer(y, frequency), frequency)),
-        "compression_db": -20 * np.log10(ratio),
+        "im3_dbc": 20 * np.log10(abs(product[-1] / fundamental[-1])),
     }
     for point, transistor, model in zip(NF_POINTS, transistor_nf, model_nf):
         tag = f"{point / 1e9:.1f}".replace(".", "g")

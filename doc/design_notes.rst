@@ -127,7 +127,12 @@ The figures in this section come from scratch runs of the model bench on the ext
 The cubic term read a compression it could not describe
    The first fit took a3 from the tone at -40 and -25 dBm. At -25 dBm the transistors compress by 3.7 dB, far beyond what a cubic gives, and the model's IIP3 read -20.5 dBm.
    A second run of the tone at -30 and -35 dBm gave 1.17 and 0.19 dB of compression, so the compression grows faster than a cubic above -35 dBm.
-   The large tone is now -35 dBm, and the model's IIP3 at tt is -20.0 dBm.
+   The large tone became -35 dBm, and the model's IIP3 at tt read -20.0 dBm.
+
+The model's intercept 2 dB above the transistors'
+   ``make linearity`` at tt gave the transistors an IIP3 of -21.92 dBm against the model's -19.89 dBm in the CI run of d9f9998. Their compression agreed (the two-tone gain at -40 dBm was 18.08 dB on the transistors and 18.06 dB on the model), but the transistors' third-order product stood about 4 dB higher at -55 to -45 dBm.
+   A memoryless cubic ties the product to the compression, and the transistors break that tie. The likely cause, not separated here, is second-order mixing through the bias network at the 50 MHz beat.
+   a3 now comes from the transistors' third-order product in a two-tone run at -50 and -45 dBm, so the model's IIP3 follows the transistors' and its compression reads somewhat high. With it the model's IIP3 at tt is -22.06 dBm (``signoff sim signoff/asalna.toml model --corner tt``, 2026-12-24 04:00 UTC), and the gain error at -40 dBm rose from 0.031 to 0.085 dB.
 
 Too few small-signal levels at ss_hot
    The two-tone sweep started at -50 dBm, and at ss_hot the model's gain was 0.6 dB down at -40 dBm, so only two levels were left for the lines and the bench stopped.
@@ -150,7 +155,7 @@ A variable in a file name
 
 Gain slope and Q3's bypass
    The model's flatness is 6.7 dB at tt, and the transistors' fitted response gives the same.
-   With Ce3 at a tenth of its area (the planted fault) the model's gain at 6.5 GHz falls from 18.25 to 15.58 dB and its flatness from 6.74 to 2.40 dB at tt, while S21 at ss_hot drops to 10.4 dB, below the 12 dB limit.
+   With Ce3 at a tenth of its area (the planted fault) the model's gain at 6.5 GHz falls from 18.25 to 15.59 dB and its flatness from 6.74 to 2.40 dB at tt (``signoff sim`` in a patched copy, 03:44 UTC), while S21 at ss_hot drops to 10.4 dB, below the 12 dB limit.
    The bypass therefore sets most of the slope. A smaller bypass that keeps S21 above 12 dB at ss_hot was not tried.
 
 Open observations

@@ -54,10 +54,11 @@ At each corner the bench simulates the extracted amplifier with trim code 6 and 
 * The noise from ``.noise`` at source resistances of 25, 50 and 100 ohm, less the source's own
   noise. For each rcor on a 0.5 ohm grid from -200 to 200 ohm the four densities are fitted by
   non-negative least squares, and the best rcor is kept.
-* a3 from the tone bench's transient at -40 and -35 dBm. A tone of amplitude A at the model's
-  input node gains 1 + 3/4 a3 A^2 to third order, so the ratio of the two gains gives a3. At -35 dBm the
-  transistors compress by about 0.2 dB, where the cubic term still dominates. At -30 dBm they
-  compress by 1.2 dB, more than a cubic predicts, so a fit taken there would read a lower IIP3.
+* a3 from a two-tone transient on the transistors at -50 and -45 dBm a tone, 6.475 and
+  6.525 GHz. For a cubic the third-order product over the fundamental is
+  3/4 |a3| A^2 / (1 + 9/4 a3 A^2), with A a tone's amplitude at the model's input node, so the
+  -45 dBm run gives a3. The -50 dBm run must show the product's slope of 3 to within 1 dB, and
+  the fundamental's gain between the two gives the sign.
 
 The card is written to ``asalna_lna.model`` in the bench's run folder, and the bench then
 simulates the model in the same deck forms. It prints:
@@ -74,7 +75,7 @@ flatness_db               peak-to-peak S21 of the model from 3.1 to 10.6 GHz wit
                           load (row gain_flatness, stretch)
 transistor_flatness_db    the same for the transistors' fitted Y-parameters with 150 fF added
 nf_*_db, model_nf_*_db    noise figure at 3.1, 6.5 and 10.6 GHz, transistors and model
-compression_db            the transistors' gain drop from -40 to -35 dBm
+im3_dbc                   the transistors' third-order product against the tone at -45 dBm
 fit_error_*               rms fit error of each admittance
 ========================  ==================================================================
 

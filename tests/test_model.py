@@ -6,7 +6,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from asalna_meas import fit, model, twotone
+from asalna_meas import fit, model, tone, twotone
 from asalna_meas.errors import MeasError
 
 from conftest import CASES, failure, run_module, write_table
@@ -92,12 +92,35 @@ def test_known_cubic_iip3():
     assert twotone.iip3(case["levels_dbm"], fundamental, product) == pytest.approx(expected, abs=0.2)
 
 
-def test_cubic_term_from_two_levels():
-    a3, small, large = -100.0, 6.3e-3, 35e-3
-    ratio = (1 + 0.75 * a3 * large**2) / (1 + 0.75 * a3 * small**2)
-    assert fit.cubic_term(ratio, small, large) == pytest.approx(a3, rel=1e-9)
-    with pytest.raises(MeasError, match="not usable"):
-        fit.cubic_term(ratio, large, small)
+def two_tone_phasors(a3, gain, amplitudes):
+    f1, f2 = model.TONE - model.TWO_TONE_SPACING / 2, model.TONE + model.TWO_TONE_SPACING / 2
+    time = np.arange(20000) * 2e-12
+    fundamental, product = [], []
+    for amplitude in amplitudes:
+        v = amplitude * (np.cos(2 * np.pi * f1 * time) + np.cos(2 * np.pi * f2 * time + 0.3))
+        out = gain * v * (1 + a3 * v**2)
+        fundamental.append(tone.tone_phasor(time, out, f1))
+        product.append(tone.tone_phasor(time, out, 2 * f1 - f2))
+    return fundamental, product
+
+
+@pytest.mark.parametrize("a3", [-1300.0, 400.0])
+def test_cubic_term_from_two_tones(a3):
+    amplitudes = [model.amplitude(level) for level in model.FIT_LEVELS]
+    fundamental, product = two_tone_phasors(a3, 8.0, amplitudes)
+    assert fit.cubic_term(amplitudes, fundamental, product) == pytest.approx(a3, rel=1e-6)
+
+
+def test_cubic_term_refuses_other_slopes():
+    amplitudes = [model.amplitude(level) for level in model.FIT_LEVELS]
+    fundamental, product = two_tone_phasors(-1300.0, 8.0, amplitudes)
+    # a product that does not grow as the cube, as at the simulator's floor
+    with pytest.raises(MeasError, match="off a cube"):
+        fit.cubic_term(amplitudes, fundamental, [product[1], product[1]])
+    with pytest.raises(MeasError, match="rising"):
+        fit.cubic_term(amplitudes[::-1], fundamental, product)
+    with pytest.raises(MeasError, match="two or more levels"):
+        fit.cubic_term(amplitudes[:1], fundamental[:1], product[:1])
 
 
 def test_two_tone_needs_small_signal_points():

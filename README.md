@@ -61,7 +61,7 @@ Four faults are planted by signoff in a copy of the project, as patches in `test
 | Q3's emitter bypass Ce3 at a tenth of its area, in the layout script and the schematic | row s21_min (10.4 dB at ss_hot) |
 | the model's forward transfer counted twice in the Verilog-A code | the model-code test, `tests/test_model_code.py` |
 
-With Ce3 at a tenth, the model at tt follows the transistors: its gain at 6.5 GHz falls from 18.25 to 15.58 dB and its flatness from 6.74 to 2.40 dB (`signoff sim signoff/asalna.toml model --corner tt` in a patched copy of the work tree on 2026-12-24 at 02:57 UTC, with the model's bare cubic term of that time, which does not move the gain at -40 dBm).
+With Ce3 at a tenth, the model at tt follows the transistors: its gain at 6.5 GHz falls from 18.26 to 15.59 dB and its flatness from 6.74 to 2.40 dB. The first figure of each pair is from the CI run above, the second from `signoff sim signoff/asalna.toml model --corner tt` in a copy of the work tree with the patch applied, finished on 2026-12-24 at 03:44 UTC.
 
 ## Getting started
 
