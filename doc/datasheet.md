@@ -142,7 +142,7 @@ pre_osdi build/asalna_lna.osdi
 
 The card is fitted to the extracted amplifier's Y-parameters from 0.5 to 30 GHz and its noise at source resistances of 25, 50 and 100 ohm.
 The third-order term is fitted to the transistors' third-order product of two tones at -50 and -45 dBm about 6.5 GHz, and above compression the model saturates as a tanh with that term.
-The model's IIP3 therefore follows the transistors', while its compression near -35 dBm reads somewhat stronger than theirs.
+The model's IIP3 therefore follows the transistors'. In a two-tone test at tt its gain is up to 0.17 dB below theirs at -45 and -40 dBm a tone, equal at -35 dBm and 0.5 dB above at -30 dBm (`doc/model.rst`).
 The model has no supply or bias pins and does not show start-up, trim or supply sensitivity.
 `doc/model.rst` gives the equations and the fit.
 
