@@ -7,7 +7,6 @@ import numpy as np
 from . import cli, twotone
 from .bias import guard
 from .datafile import read_table
-from .errors import MeasError
 from .model import TONE, TWO_TONE_LEVELS, TWO_TONE_SPACING
 from .tone import window_samples
 

@@ -9,7 +9,7 @@ import pytest
 from asalna_meas import fit, model, tone, twotone
 from asalna_meas.errors import MeasError
 
-from conftest import CASES, failure, run_module, write_table
+from conftest import CASES, failure, run_module
 
 CASE = CASES / "model"
 
