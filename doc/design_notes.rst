@@ -156,7 +156,17 @@ A variable in a file name
 Gain slope and Q3's bypass
    The model's flatness is 6.7 dB at tt, and the transistors' fitted response gives the same.
    With Ce3 at a tenth of its area (the planted fault) the model's gain at 6.5 GHz falls from 18.25 to 15.59 dB and its flatness from 6.74 to 2.40 dB at tt (``signoff sim`` in a patched copy, 03:44 UTC), while S21 at ss_hot drops to 10.4 dB, below the 12 dB limit.
-   The bypass therefore sets most of the slope. A smaller bypass that keeps S21 above 12 dB at ss_hot was not tried.
+   We then tried smaller bypasses on the schematic (``signoff sim signoff/asalna.toml sparam --corner tt,ss_hot,ff_cold --schematic`` in a scratch copy, 2026-12-24 04:00 UTC), reading S21's spread from 3.1 to 10.6 GHz with the mixer's 150 fF:
+
+   ==========  ===============  ===============  ===============  ===========================
+   Ce3 side    tt spread (dB)   ss_hot (dB)      ff_cold (dB)     least S21, ss_hot (dB)
+   ==========  ===============  ===============  ===============  ===========================
+   14 um       9.87             5.15             7.47             16.43
+   10 um       5.95             2.47             5.31             14.63
+   7 um        4.59             1.71             4.65             13.95
+   ==========  ===============  ===============  ===============  ===========================
+
+   The schematic peaks more than the extracted core (9.87 against 6.74 dB at tt), since extraction loads the peaking nodes. Even at a quarter of the bypass the spread stays above 4 dB at tt and ff_cold, because stage 1's peaking coil Lpk1 lifts the top of the band too, while the least S21 at ss_hot falls towards the 12 dB limit once extraction takes its 1.4 dB. Meeting 1.5 dB would need the gain shaping of both stages designed again for it, which this issue does not take on, so Ce3 stays at 14 um and the stretch row stays missed.
 
 Open observations
 -----------------
