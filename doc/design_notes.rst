@@ -132,7 +132,7 @@ The cubic term read a compression it could not describe
 The model's intercept 2 dB above the transistors'
    ``make linearity`` at tt gave the transistors an IIP3 of -21.92 dBm against the model's -19.89 dBm in the CI run of d9f9998. Their compression agreed (the two-tone gain at -40 dBm was 18.08 dB on the transistors and 18.06 dB on the model), but the transistors' third-order product stood about 4 dB higher at -55 to -45 dBm.
    A memoryless cubic ties the product to the compression, and the transistors break that tie. The likely cause, not separated here, is second-order mixing through the bias network at the 50 MHz beat.
-   a3 now comes from the transistors' third-order product in a two-tone run at -50 and -45 dBm, so the model's IIP3 follows the transistors'. Its two-tone gain is now up to 0.17 dB below theirs at -45 and -40 dBm a tone, equal at -35 dBm and 0.5 dB above at -30 dBm. With it the model's IIP3 at tt is -22.06 dBm (``signoff sim signoff/asalna.toml model --corner tt``, 2026-12-24 04:00 UTC), and the gain error at -40 dBm rose from 0.031 to 0.085 dB.
+   a3 now comes from the transistors' third-order product in a two-tone run at -50 and -45 dBm, so the model's IIP3 follows the transistors'. Its two-tone gain is now up to 0.17 dB below theirs at -45 and -40 dBm a tone, equal at -35 dBm and 0.5 dB above at -30 dBm. With it the model's IIP3 at tt is -22.06 dBm (``signoff sim signoff/asalna.toml model --corner tt``, finished 2026-12-24 03:51 UTC), and the gain error at -40 dBm rose from 0.031 to 0.085 dB.
 
 Too few small-signal levels at ss_hot
    The two-tone sweep started at -50 dBm, and at ss_hot the model's gain was 0.6 dB down at -40 dBm, so only two levels were left for the lines and the bench stopped.
@@ -156,7 +156,7 @@ A variable in a file name
 Gain slope and Q3's bypass
    The model's flatness is 6.7 dB at tt, and the transistors' fitted response gives the same.
    With Ce3 at a tenth of its area (the planted fault) the model's gain at 6.5 GHz falls from 18.25 to 15.59 dB and its flatness from 6.74 to 2.40 dB at tt (``signoff sim`` in a patched copy, 03:44 UTC), while S21 at ss_hot drops to 10.4 dB, below the 12 dB limit.
-   We then tried smaller bypasses on the schematic (``signoff sim signoff/asalna.toml sparam --corner tt,ss_hot,ff_cold --schematic`` in a scratch copy, 2026-12-24 04:00 UTC), reading S21's spread from 3.1 to 10.6 GHz with the mixer's 150 fF:
+   We then tried smaller bypasses on the schematic (``signoff sim signoff/asalna.toml sparam --corner tt,ss_hot,ff_cold --schematic`` in a scratch copy, 2026-12-24 03:53 UTC), reading S21's spread from 3.1 to 10.6 GHz with the mixer's 150 fF:
 
    ==========  ===============  ===============  ===============  ===========================
    Ce3 side    tt spread (dB)   ss_hot (dB)      ff_cold (dB)     least S21, ss_hot (dB)
