@@ -85,24 +85,66 @@ The bench also writes ``asalna.s2p``, the bare amplifier's S-parameters renormal
 Results at the five corners
 ---------------------------
 
-From the model bench in the CI run of commit d9f9998 (``.ci/run`` in a fresh clone, started on
-2026-12-24 at 03:26 UTC). Gains are the tone bench's transducer gain at -40 dBm and 6.5 GHz.
+From the model bench in the CI run of commit f91f601 (``.ci/run`` in a fresh clone, started on
+2026-12-24 at 03:53 UTC). Gains are the tone bench's transducer gain at -40 dBm and 6.5 GHz.
 
 =======  ==========  ==========  ==========  =========  =========  ===========  ===========
 Corner   Transistor  Model       Gain error  Model      Model      NF 3.1 GHz   NF 10.6 GHz
          gain (dB)   gain (dB)   (dB)        IIP3       flatness   transistor   transistor
                                              (dBm)      (dB)       / model (dB) / model (dB)
 =======  ==========  ==========  ==========  =========  =========  ===========  ===========
-tt       18.286      18.255      0.031       -19.9      6.74       2.88 / 2.49  3.11 / 3.14
-ss_cold  19.586      19.499      0.087       -22.8      5.22       2.48 / 2.17  3.20 / 2.94
-ss_hot   17.185      17.163      0.023       -23.8      4.06       3.41 / 3.04  4.66 / 4.31
-ff_cold  18.752      18.688      0.064       -15.9      10.40      2.51 / 2.09  2.18 / 2.29
-ff_hot   16.938      16.837      0.101       -17.6      8.11       3.42 / 2.92  3.27 / 3.42
+tt       18.286      18.200      0.085       -22.1      6.74       2.88 / 2.49  3.11 / 3.14
+ss_cold  19.586      19.420      0.166       -24.5      5.22       2.48 / 2.17  3.20 / 2.94
+ss_hot   17.185      17.103      0.082       -25.0      4.06       3.41 / 3.04  4.66 / 4.31
+ff_cold  18.752      18.657      0.095       -18.7      10.40      2.51 / 2.09  2.18 / 2.29
+ff_hot   16.938      16.806      0.132       -19.7      8.11       3.42 / 2.92  3.27 / 3.42
 =======  ==========  ==========  ==========  =========  =========  ===========  ===========
 
-Row model_gain_error (at most 1 dB) is met at every corner. The stretch rows iip3 (at least
--12 dBm) and gain_flatness (at most 1.5 dB) are missed at every corner. The transistors' own
-flatness, from their fitted Y-parameters with the mixer's 150 fF, is within 0.05 dB of the
+Row model_gain_error (at most 1 dB) is met at every corner. The model's gain sits 0.08 to
+0.17 dB below the transistors', most of it the model's own compression at -40 dBm, which the
+fitted a3 sets a little stronger than the transistors' (see below). The stretch rows iip3 (at
+least -12 dBm) and gain_flatness (at most 1.5 dB) are missed at every corner. The transistors'
+own flatness, from their fitted Y-parameters with the mixer's 150 fF, is within 0.05 dB of the
 model's at each corner. At 6.5 GHz the model's noise figure is within 0.08 dB of the
 transistors', but at 3.1 GHz it reads 0.3 to 0.5 dB low, because the fitted noise shapes do not
 follow the steep rise of the input-referred noise towards the bottom edge of the band.
+
+Transistors against the model in the two-tone sweep
+----------------------------------------------------
+
+``make linearity LINEARITY_CORNERS="tt ss_hot"`` runs the same two-tone sweep (6.475 and
+6.525 GHz, -70 to -20 dBm a tone, the same reduction) on the extracted transistors, at tt and at
+ss_hot, the corner with the lowest model IIP3. The run finished on 2026-12-24 at 04:04 UTC, and
+the model's figures are from the CI run above.
+
+======  ===================  =============  ==========
+Corner  Transistors (dBm)    Model (dBm)    Difference
+======  ===================  =============  ==========
+tt      -21.92               -22.06         -0.14 dB
+ss_hot  -25.01               -24.98         +0.03 dB
+======  ===================  =============  ==========
+
+A first model took a3 from the gain drop of a single tone at -35 dBm. Its IIP3 at tt was
+-19.89 dBm (CI run of commit d9f9998), 2.0 dB above the transistors', because the transistors'
+third-order product stands about 4 dB higher than their compression implies. The fit now takes
+a3 from the transistors' own product, as described above.
+
+The two sweeps at tt, output power a tone into the mixer's 100 ohm (model from the CI run above):
+
+========  =====================  =====================  =====================  =====================
+Level     Transistors,           Model,                 Transistors,           Model,
+(dBm)     fundamental (dBm)      fundamental (dBm)      product (dBm)          product (dBm)
+========  =====================  =====================  =====================  =====================
+-55       -36.675                -36.700                -103.422               -102.563
+-50       -31.689                -31.728                -87.816                -87.582
+-45       -26.733                -26.818                -72.343                -72.766
+-40       -21.921                -22.092                -56.098                -58.373
+-35       -17.851                -17.861                -40.336                -45.115
+-30       -15.137                -14.670                -32.490                -34.350
+-25       -12.924                -12.870                -28.595                -27.323
+========  =====================  =====================  =====================  =====================
+
+Below -45 dBm the two agree to 0.9 dB in the product and 0.1 dB in the fundamental. Above
+-40 dBm the transistors' product rises faster than a cube, and their fundamental compresses
+differently from the tanh, so the model is a small-signal and intercept model, not a
+large-signal one.

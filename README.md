@@ -13,7 +13,7 @@ There is no logic in asalna. The trim code is a static pin held by the radio's r
 
 ## Results
 
-The extracted figures come from `.ci/run` in a fresh clone of commit d9f9998, started on 2026-12-24 at 03:26 UTC, with rf_core, bias_opamp and trim_dac extracted (capacitance only). The circuit is that of commit 978a026, and every row that existed there gives the same figure to the last digit as its work-tree sign-off on 2026-12-24 at 01:01 UTC. The schematic figures come from `signoff sim signoff/asalna.toml BENCH --corner CORNER --schematic` on the same circuit, run bench by bench on 2026-12-24 at 01:10 UTC.
+The extracted figures come from `.ci/run` in a fresh clone of commit f91f601, started on 2026-12-24 at 03:53 UTC, with rf_core, bias_opamp and trim_dac extracted (capacitance only). The circuit is that of commit 978a026, and every row that existed there gives the same figure to the last digit as its work-tree sign-off on 2026-12-24 at 01:01 UTC. The schematic figures come from `signoff sim signoff/asalna.toml BENCH --corner CORNER --schematic` on the same circuit, run bench by bench on 2026-12-24 at 01:10 UTC.
 The five corners are the specification's: tt (2.5 V, 27 C), ss_cold and ss_hot (2.375 V, -20 and 85 C, slow passives and HBTs), ff_cold and ff_hot (2.625 V, -20 and 85 C, fast passives and HBTs).
 The trim rows hold 20 fixed-seed mismatch samples at each corner.
 
@@ -30,8 +30,8 @@ The trim rows hold 20 fixed-seed mismatch samples at each corner.
 | Start-up to 1%, codes 0, 6, 15 | at most 2 us | 0.36 us, ss_hot | 0.19 us | 0.36 us, ss_hot | met |
 | Highest HBT Vce at 2.625 V | at most 1.5 V | 1.40 V, ff_hot | 1.29 V | 1.40 V, ff_hot (Q2) | met |
 | Supply current at 2.5 V, 27 C | at most 10 mA | 8.87 mA | 8.87 mA | (tt only) | met |
-| Model gain against transistors, 6.5 GHz | within 1 dB | | 0.031 dB | 0.101 dB, ff_hot | met |
-| IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | | -19.9 dBm | -23.8 dBm, ss_hot | missed |
+| Model gain against transistors, 6.5 GHz | within 1 dB | | 0.085 dB | 0.166 dB, ss_cold | met |
+| IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | | -22.1 dBm | -25.0 dBm, ss_hot | missed |
 | Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | | 6.74 dB | 10.40 dB, ff_cold | missed |
 
 Every binding row is met on the extracted core. We aim for more margin on the schematic than the specification asks (noise figure 4.5 dB, mu 1.1, trimmed current 3%), and two of those aims are missed after extraction or mismatch: the noise figure at ss_hot (4.66 dB) and the trimmed current at ff_hot (3.54% in one sample). mu holds 1.104.
@@ -61,7 +61,7 @@ Four faults are planted by signoff in a copy of the project, as patches in `test
 | Q3's emitter bypass Ce3 at a tenth of its area, in the layout script and the schematic | row s21_min (10.4 dB at ss_hot) |
 | the model's forward transfer counted twice in the Verilog-A code | the model-code test, `tests/test_model_code.py` |
 
-With Ce3 at a tenth, the model at tt follows the transistors: its gain at 6.5 GHz falls from 18.26 to 15.59 dB and its flatness from 6.74 to 2.40 dB. The first figure of each pair is from the CI run above, the second from `signoff sim signoff/asalna.toml model --corner tt` in a copy of the work tree with the patch applied, finished on 2026-12-24 at 03:44 UTC.
+With Ce3 at a tenth, the model at tt follows the transistors: its gain at 6.5 GHz falls from 18.26 to 15.59 dB and its flatness from 6.74 to 2.40 dB. Both pairs come from the model bench at tt on commit d9f9998, whose third-order fit came before the one in this release: the first figure from its CI run (started 03:26 UTC), the second from `signoff sim signoff/asalna.toml model --corner tt` in a copy with the patch applied, finished on 2026-12-24 at 03:44 UTC.
 
 ## Getting started
 

@@ -54,7 +54,7 @@ Each row is judged on the extracted core at the five corners of the specificatio
 The benches run with trim code 6, except the trim rows, which pick each part's code as described below.
 
 <!-- table: written by doc/datasheet_table.py -->
-Figures from the CI run of commit d9f9998 (.ci/run in a fresh clone, started 2026-12-24 at 03:26 UTC), read from its spec/values.csv.
+Figures from the CI run of commit f91f601 (.ci/run in a fresh clone, started 2026-12-24 at 03:53 UTC), read from its spec/values.csv.
 Min and max are over the five corners and, for the trim rows, over their 20 mismatch samples at each corner.
 Typical is tt, or the median of its samples for the trim rows.
 
@@ -71,8 +71,8 @@ Typical is tt, or the median of its samples for the trim rows.
 | Q1 current error after trim | 0.01 | 0.62 | 3.54 | % | at most 4 | met |
 | Bias loop phase margin, codes 0, 6, 15 | 71.9 | 84.3 | 100.8 | deg | at least 55 | met |
 | Start-up, Q1 current within 1% | 0.13 | 0.19 | 0.36 | us | at most 2 | met |
-| Model gain error against transistors, 6.5 GHz | 0.023 | 0.031 | 0.101 | dB | at most 1 | met |
-| Input IP3, 6.5 GHz, model | -23.8 | -19.9 | -15.9 | dBm | at least -12 | missed (stretch) |
+| Model gain error against transistors, 6.5 GHz | 0.082 | 0.085 | 0.166 | dB | at most 1 | met |
+| Input IP3, 6.5 GHz, model | -25.0 | -22.1 | -18.7 | dBm | at least -12 | missed (stretch) |
 | Gain flatness, 3.1 to 10.6 GHz, model | 4.06 | 6.74 | 10.40 | dB | at most 1.5 | missed (stretch) |
 <!-- end of table -->
 
