@@ -212,96 +212,66 @@ def flatness(frequency, gain_db):
     return float(gain_db[band].max() - gain_db[band].min())
 
 
-def two_tone_steps(levels, prefix):
-    f1, f2 = TONE - TWO_TONE_SPACING / 2, TONE + TWO_TONE_SPACING / 2
-    return "".join(
-        TWO_TONE_STEP.format(amp=amplitude(level), f1=f1, f2=f2, index=index, prefix=prefix)
-        for index, level in enumerate(levels)
-    )
-
-
-def transistor_decks(corner, vdd, header, netlist, cells):
-    includes = "\n".join([f'.include "{header}"', f'.include "{netlist}"'] + [f'.include "{path}"' for path in cells])
-    fixture = FIXTURE.format(vdd=vdd)
-    noise = "".join(NOISE_STEP.format(rs=rs, tag=f"{rs:g}", prefix="") for rs in NOISE_RS)
+def deck_set(what, corner, includes, dut, guard, prefix, ac_extra, noise, levels, sweep_prefix, options=""):
+    """The AC, tone and two-tone decks of one side, transistors or model."""
     ac = AC_DECK.format(
-        what="transistors",
+        what=what,
         corner=corner,
         includes=includes,
-        dut=fixture,
-        guard=GUARD,
-        prefix="",
+        dut=dut + ac_extra,
+        guard=guard,
+        prefix=prefix,
         points=AC_POINTS,
         start=AC_RANGE[0],
         stop=AC_RANGE[1],
         noise=noise,
     )
     tone = TONE_DECK.format(
-        what="transistors",
+        what=what,
         corner=corner,
         level=f"{SMALL_DBM:g}",
         includes=includes,
-        dut=fixture,
+        dut=dut,
         small=amplitude(SMALL_DBM),
         freq=TONE,
-        guard=GUARD,
-        prefix="",
+        guard=guard,
+        prefix=prefix,
+    )
+    f1, f2 = TONE - TWO_TONE_SPACING / 2, TONE + TWO_TONE_SPACING / 2
+    steps = "".join(
+        TWO_TONE_STEP.format(amp=amplitude(level), f1=f1, f2=f2, index=index, prefix=sweep_prefix)
+        for index, level in enumerate(levels)
     )
     two_tone = TWO_TONE_DECK.format(
-        what="transistors",
+        what=what,
         corner=corner,
         includes=includes,
-        dut=fixture,
-        first_amp=amplitude(FIT_LEVELS[0]),
-        f1=TONE - TWO_TONE_SPACING / 2,
-        f2=TONE + TWO_TONE_SPACING / 2,
-        options="",
-        guard=GUARD,
-        steps=two_tone_steps(FIT_LEVELS, "fit_"),
+        dut=dut,
+        first_amp=amplitude(levels[0]),
+        f1=f1,
+        f2=f2,
+        options=options,
+        guard=guard,
+        steps=steps,
     )
     return ac, tone, two_tone
+
+
+def transistor_decks(corner, vdd, header, netlist, cells):
+    """The bare amplifier for the Y-parameters, and the tone bench's fixture with its mixer for the tones."""
+    includes = "\n".join([f'.include "{header}"', f'.include "{netlist}"'] + [f'.include "{path}"' for path in cells])
+    noise = "".join(NOISE_STEP.format(rs=rs, tag=f"{rs:g}", prefix="") for rs in NOISE_RS)
+    return deck_set("transistors", corner, includes, FIXTURE.format(vdd=vdd), GUARD, "", "", noise, FIT_LEVELS, "fit_")
 
 
 def model_decks(corner, temp, osdi, card):
     includes = f'.include "{card}"\n.temp {temp}\n.control\npre_osdi {osdi}\n.endc'
-    dut = "nlna p1 p2 0 lna\n"
-    ac = AC_DECK.format(
-        what="model",
-        corner=corner,
-        includes=includes,
-        dut=dut + "cmixer p2 0 150f",
-        guard="",
-        prefix="model_",
-        points=AC_POINTS,
-        start=AC_RANGE[0],
-        stop=AC_RANGE[1],
-        noise=NOISE_STEP.format(rs=50, tag="50", prefix="model_"),
+    noise = NOISE_STEP.format(rs=50, tag="50", prefix="model_")
+    # the products at the lowest levels of the sweep sit 90 dB below the tones
+    return deck_set(
+        "model", corner, includes, "nlna p1 p2 0 lna\n", "", "model_", "cmixer p2 0 150f", noise,
+        TWO_TONE_LEVELS, "", options=".options reltol=1e-6",
     )
-    tone = TONE_DECK.format(
-        what="model",
-        corner=corner,
-        level=f"{SMALL_DBM:g}",
-        includes=includes,
-        dut=dut,
-        small=amplitude(SMALL_DBM),
-        freq=TONE,
-        guard="",
-        prefix="model_",
-    )
-    two_tone = TWO_TONE_DECK.format(
-        what="model",
-        corner=corner,
-        includes=includes,
-        dut=dut,
-        first_amp=amplitude(TWO_TONE_LEVELS[0]),
-        f1=TONE - TWO_TONE_SPACING / 2,
-        f2=TONE + TWO_TONE_SPACING / 2,
-        # the products at the lowest levels sit 90 dB below the tones
-        options=".options reltol=1e-6",
-        guard="",
-        steps=two_tone_steps(TWO_TONE_LEVELS, ""),
-    )
-    return ac, tone, two_tone
 
 
 def two_tone_phasors(folder, levels, prefix):
