@@ -119,7 +119,7 @@ def read_two_tone(folder):
     levels = np.array(model.TWO_TONE_LEVELS)
     fundamental, product = np.array(fundamental), np.array(product)
 
-    # iip3 fits its lines to the top LINE_POINTS levels of the leading run within COMPRESSION_DB of
+    # iip3 fits its lines to the top LINE_POINTS levels of the first unbroken stretch within COMPRESSION_DB of
     # the lowest level's gain; the check below fails the plot if that rule ever moves
     linear = np.abs(fundamental - levels - (fundamental[0] - levels[0])) <= twotone.COMPRESSION_DB
     run = len(levels) if linear.all() else int(np.argmin(linear))
