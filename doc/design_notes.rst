@@ -166,7 +166,7 @@ Gain slope and Q3's bypass
    7 um        4.59             1.71             4.65             13.95
    ==========  ===============  ===============  ===============  ===========================
 
-   The schematic peaks more than the extracted core (9.87 against 6.74 dB at tt), since extraction loads the peaking nodes. Even at a quarter of the bypass the spread stays above 4 dB at tt and ff_cold, because stage 1's peaking coil Lpk1 lifts the top of the band too, while the least S21 at ss_hot falls towards the 12 dB limit once extraction takes its 1.4 dB. Meeting 1.5 dB would need the gain shaping of both stages designed again for it, which this issue does not take on, so Ce3 stays at 14 um and the stretch row stays missed.
+   The schematic peaks more than the extracted core (9.87 against 6.74 dB at tt), since extraction loads the peaking nodes. Even at a quarter of the bypass the spread stays above 4 dB at tt and ff_cold, because stage 1's peaking coil Lpk1 lifts the top of the band too, while the least S21 at ss_hot falls towards the 12 dB limit once extraction takes its 1.4 dB. Meeting 1.5 dB would need the gain shaping of both stages designed again for it, which is a larger change than this release makes, so Ce3 stays at 14 um and the stretch row stays missed.
 
 Open observations
 -----------------
