@@ -1,4 +1,4 @@
-"""S-parameters, match and stability from the two AC runs."""
+"""S-parameters, match, stability and group delay from the two AC runs."""
 
 import sys
 
@@ -14,6 +14,8 @@ Z0 = (50.0, 100.0)
 BAND = (3.1e9, 10.6e9)
 MU_BAND = (0.5e9, 30e9)
 COLUMNS = [("frequency", False), ("v(s1)", True), ("v(p1)", True), ("v(s2)", True), ("v(p2)", True)]
+# the most phase that S21 may turn between neighbouring points before unwrapping is unsafe
+PHASE_STEP_MAX = np.pi / 2
 
 
 def read_run(path, port):
@@ -56,8 +58,44 @@ def mu(s):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def group_delay(frequency, s21):
+    """Group delay in s of S21, from central differences of the unwrapped phase.
+
+    This assumes a grid as fine as the sparam bench's 100 MHz, on which a delay of up to 2.5 ns
+    turns the phase less than a quarter turn a step. A coarser grid or a longer delay fails
+    rather than slip a turn in the unwrap.
+    """
+    frequency, s21 = np.asarray(frequency, dtype=float), np.asarray(s21, dtype=complex)
+    if len(frequency) < 3 or frequency.shape != s21.shape:
+        raise MeasError(f"group delay: {len(frequency)} points, at least 3 needed")
+    if np.any(np.abs(s21) == 0):
+        raise MeasError(f"group delay: S21 is zero at {frequency[np.abs(s21) == 0][0] / 1e9:.4g} GHz, its phase is undefined")
+    steps = np.angle(s21[1:] / s21[:-1])
+    worst = int(np.argmax(np.abs(steps)))
+    if abs(steps[worst]) > PHASE_STEP_MAX:
+        raise MeasError(
+            f"group delay: S21 turns {np.degrees(steps[worst]):.4g} deg from {frequency[worst] / 1e9:.4g} to "
+            f"{frequency[worst + 1] / 1e9:.4g} GHz, more than {np.degrees(PHASE_STEP_MAX):.4g} deg (sweep too coarse)"
+        )
+    phase = np.unwrap(np.angle(s21))
+    return -np.gradient(phase, 2 * np.pi * frequency)
+
+
+def near_band(frequency, low, high):
+    """The points that the band's central differences reach, so a notch far outside it cannot fail the unwrap."""
+    first = max(np.searchsorted(frequency, low, side="right") - 2, 0)
+    last = min(np.searchsorted(frequency, high, side="left") + 2, len(frequency))
+    return slice(first, last)
+
+
+def band_delay(frequency, s21, low, high):
+    """Group delay in s inside the band, plus both edges interpolated."""
+    near = near_band(frequency, low, high)
+    return band_values(frequency[near], group_delay(frequency[near], s21[near]), low, high)
+
+
 def reduce(argv):
-    parser = cli.parser("asalna_meas.sparam", "S21, S11 and mu from sp1.txt and sp2.txt")
+    parser = cli.parser("asalna_meas.sparam", "S21, S11, mu and group delay from sp1.txt and sp2.txt")
     parser.add_argument("--band", nargs=2, type=float, default=BAND, metavar=("LOW", "HIGH"))
     parser.add_argument("--mu-band", nargs=2, type=float, default=MU_BAND, metavar=("LOW", "HIGH"))
     arguments = parser.parse_args(argv)
@@ -77,6 +115,7 @@ def reduce(argv):
         "s21_min_db": band_values(frequency, magnitude_db(two_port.s[:, 1, 0]), low, high).min(),
         "s11_max_db": band_values(frequency, magnitude_db(two_port.s[:, 0, 0]), low, high).max(),
         "mu_min": band_values(frequency, mu(two_port.s), *arguments.mu_band).min(),
+        "group_delay_ps": np.ptp(band_delay(frequency, two_port.s[:, 1, 0], low, high)) * 1e12,
     }
 
 

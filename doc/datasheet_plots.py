@@ -21,7 +21,7 @@ from asalna_meas import cli, model, noise, sparam, twotone
 from asalna_meas.datafile import check_band, read_table
 from asalna_meas.errors import MeasError
 
-LIMITS = ROOT / "signoff" / "asalna.limits.toml"
+CONFIG = ROOT / "signoff" / "asalna.toml"
 SIZE = (6.4, 3.6)
 DPI = 100
 MAX_BYTES = 150_000
@@ -33,7 +33,8 @@ STARTUP_COLUMNS = [("time", False), ("q1_ic_t", False), ("x_vref_t", False)]
 SETTLED = 0.01
 
 
-def read_limits(path):
+def read_config(path):
+    """Corners and rows of a configuration, with those of the files that it includes."""
     try:
         with open(path, "rb") as stream:
             table = tomllib.load(stream)
@@ -41,17 +42,27 @@ def read_limits(path):
         raise MeasError(f"{path}: file not found") from None
     except tomllib.TOMLDecodeError as error:
         raise MeasError(f"{path}: not valid TOML ({error})") from None
-    corners = {corner["name"]: float(corner["temp"]) for corner in table.get("corner", [])}
-    if not corners:
-        raise MeasError(f"{path}: no [[corner]] tables")
-    specs = {spec["name"]: spec for spec in table.get("spec", [])}
+    includes = table.get("include", [])
+    corners, specs = list(table.get("corner", [])), list(table.get("spec", []))
+    for include in [includes] if isinstance(includes, str) else includes:
+        more_corners, more_specs = read_config(ROOT / include)
+        corners += more_corners
+        specs += more_specs
     return corners, specs
+
+
+def read_limits(path):
+    corners, specs = read_config(path)
+    corners = {corner["name"]: float(corner["temp"]) for corner in corners}
+    if not corners:
+        raise MeasError(f"{path}: no [[corner]] tables, in it or in what it includes")
+    return corners, {spec["name"]: spec for spec in specs}
 
 
 def limit(specs, name, side, unit=""):
     """A row's limit and its legend entry."""
     if name not in specs or side not in specs[name]:
-        raise MeasError(f"{LIMITS}: row {name} has no {side} limit")
+        raise MeasError(f"{CONFIG}: row {name} has no {side} limit")
     value = float(specs[name][side])
     words = "at least" if side == "min" else "at most"
     label = f"{name}: {words} {value:g}{' ' + unit if unit else ''}"
@@ -167,14 +178,36 @@ def finish(figure):
     return buffer.getvalue()
 
 
-def plot_s_parameter(networks, specs, name, port_out, port_in, row, side):
+def plot_s_parameter(networks, specs, name, port_out, port_in, row=None, side=None):
     figure, axes = new_axes(name, "Frequency (GHz)", f"{name} (dB)")
     shade_band(axes)
     per_corner(
         axes, {corner: (net.f / 1e9, sparam.magnitude_db(net.s[:, port_out, port_in])) for corner, net in networks.items()}
     )
-    band_limit(axes, *limit(specs, row, side, "dB"))
+    if row:
+        band_limit(axes, *limit(specs, row, side, "dB"))
     axes.set_xlim(*(edge / 1e9 for edge in sparam.MU_BAND))
+    return finish(figure)
+
+
+def plot_group_delay(networks, specs):
+    low, high = sparam.BAND
+
+    # the row bounds each curve's spread rather than its level, so the limit goes in the title
+    ceiling, _ = limit(specs, "group_delay_variation", "max", "ps")
+    stretch = " (stretch)" if specs["group_delay_variation"].get("stretch") else ""
+    figure, axes = new_axes(f"Group delay, variation at most {ceiling:g} ps{stretch}", "Frequency (GHz)", "Group delay (ps)")
+
+    curves = {}
+    for corner, net in networks.items():
+        s21 = net.s[:, 1, 0]
+        near = sparam.near_band(net.f, low, high)
+        frequency, delay = net.f[near], sparam.group_delay(net.f[near], s21[near])
+        inside = (frequency >= low) & (frequency <= high)
+        variation = np.ptp(sparam.band_delay(net.f, s21, low, high))
+        curves[f"{corner}, varies {variation * 1e12:.0f} ps"] = (frequency[inside] / 1e9, delay[inside] * 1e12)
+    per_corner(axes, curves)
+    axes.set_xlim(low / 1e9, high / 1e9)
     return finish(figure)
 
 
@@ -260,6 +293,8 @@ def build(folder, specs, corners):
     return {
         "s21.png": plot_s_parameter(networks, specs, "S21", 1, 0, "s21_min", "min"),
         "s11.png": plot_s_parameter(networks, specs, "S11", 0, 0, "s11_max", "max"),
+        "s22.png": plot_s_parameter(networks, specs, "S22", 1, 1),
+        "group_delay.png": plot_group_delay(networks, specs),
         "nf.png": plot_nf(noise_curves, specs),
         "mu.png": plot_mu(networks, specs),
         "trim.png": plot_trim(trim, specs),
@@ -277,7 +312,7 @@ def main(argv):
         arguments = parser.parse_args(argv)
         if not arguments.run_folder.is_dir():
             raise MeasError(f"{arguments.run_folder}: run folder not found")
-        corners, specs = read_limits(LIMITS)
+        corners, specs = read_limits(CONFIG)
 
         # everything is read and drawn before the first file is written, so a failure leaves the old set whole
         pictures = build(arguments.run_folder, specs, corners)

@@ -6,6 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- table: written by doc/datasheet_table.py -->"
 END = "<!-- end of table -->"
 
@@ -15,6 +16,7 @@ ROWS = [
     ("s11_max", "S11, 3.1 to 10.6 GHz, highest in band", "{:.2f}"),
     ("nf_max", "Noise figure, 3.1 to 10.6 GHz, highest in band", "{:.2f}"),
     ("mu_min", "Stability factor mu, 0.5 to 30 GHz, least", "{:.3f}"),
+    ("group_delay_variation", "S21 group delay variation, 3.1 to 10.6 GHz", "{:.1f}"),
     ("tone_gain", "Transducer gain, -40 dBm at 6.5 GHz, transient", "{:.2f}"),
     ("supply_current", "Supply current, 2.5 V, 27 C", "{:.2f}"),
     ("vce_max", "Highest HBT Vce, 2.625 V", "{:.2f}"),
@@ -51,9 +53,15 @@ def read_values(path):
 
 
 def read_limits(path):
+    """Rows of a configuration and of the files that it includes, by name."""
     if not path.is_file():
         fail(f"{path}: file not found")
-    return {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    config = tomllib.loads(path.read_text())
+    rows = {row["name"]: row for row in config.get("spec", [])}
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        rows.update(read_limits(ROOT / include))
+    return rows
 
 
 def typical(entries):
@@ -75,7 +83,7 @@ def table(values, limits, run):
     ]
     for name, words, form in ROWS:
         if name not in limits:
-            fail(f"row {name} is not in the limits file")
+            fail(f"row {name} is not in the configuration or the files it includes")
         entries = values.get(name)
         if not entries:
             fail(f"row {name} has no value in the run")
@@ -108,14 +116,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=Path, help="spec/values.csv of the run")
     parser.add_argument("--run", required=True, help="the run that made the figures, as the datasheet names it")
-    parser.add_argument("--limits", type=Path, default=Path("signoff/asalna.limits.toml"))
+    parser.add_argument("--config", type=Path, default=Path("signoff/asalna.toml"), help="sign-off configuration with the rows")
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
     arguments = parser.parse_args()
 
     text = arguments.datasheet.read_text() if arguments.datasheet.is_file() else fail(f"{arguments.datasheet}: not found")
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
         fail(f"{arguments.datasheet}: needs one '{BEGIN}' line before one '{END}' line")
-    block = table(read_values(arguments.values), read_limits(arguments.limits), arguments.run)
+    block = table(read_values(arguments.values), read_limits(arguments.config), arguments.run)
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     arguments.datasheet.write_text(f"{head}{BEGIN}\n{block}\n{END}{tail}")

@@ -10,10 +10,10 @@ from asalna_meas.model import TONE, TWO_TONE_LEVELS, TWO_TONE_SPACING
 
 from conftest import ROOT, failure, write_table
 from test_noise import write_noise
-from test_sparam import GRID, write_runs
+from test_sparam import BENCH_GRID, GRID, write_runs
 
 SCRIPT = ROOT / "doc" / "datasheet_plots.py"
-PICTURES = ("s21.png", "s11.png", "nf.png", "mu.png", "trim.png", "startup.png", "twotone.png")
+PICTURES = ("s21.png", "s11.png", "s22.png", "group_delay.png", "nf.png", "mu.png", "trim.png", "startup.png", "twotone.png")
 MAX_BYTES = 150_000
 GAIN_DB = 15.0
 IIP3_DBM = -5.0
@@ -56,6 +56,10 @@ def write_two_tone(folder):
         write_table(folder / f"twotone_{index}.txt", [("time", False), ("v(p2)", False)], list(zip(time, output)))
 
 
+def delayed(gain, delay, pole=8e9, grid=BENCH_GRID):
+    return gain * np.exp(-2j * np.pi * grid * delay) / (1 + 1j * grid / pole)
+
+
 @pytest.fixture
 def run_folder(tmp_path):
     """A small sign-off run folder with every file the datasheet reads, at every corner."""
@@ -63,8 +67,8 @@ def run_folder(tmp_path):
     for offset, (corner, temp) in enumerate(corners().items()):
         for bench in ("sparam", "noise", "startup"):
             (spec / bench / corner).mkdir(parents=True)
-        s21 = 10 ** ((GAIN_DB + offset) / 20)
-        write_runs(spec / "sparam" / corner, GRID, 0.2, s21, 0.01, 0.2)
+        s21 = delayed(10 ** ((GAIN_DB + offset) / 20), 150e-12 + 10e-12 * offset)
+        write_runs(spec / "sparam" / corner, BENCH_GRID, 0.2, s21, 0.01, 0.2)
         write_noise(spec / "noise" / corner, GRID, np.full(len(GRID), 2.0 + 0.1 * offset), temp)
         write_startup(spec / "startup" / corner)
     (spec / "model" / "tt").mkdir(parents=True)
@@ -84,7 +88,7 @@ def plots(run_folder, out):
     )
 
 
-def test_seven_small_pictures(run_folder, tmp_path):
+def test_nine_small_pictures(run_folder, tmp_path):
     out = tmp_path / "plots"
     result = plots(run_folder, out)
     assert result.returncode == 0, result.stderr
@@ -105,8 +109,9 @@ def test_seven_small_pictures(run_folder, tmp_path):
         (lambda run: (run / "spec" / "noise" / "ff_cold" / "noise.txt").write_text(" frequency inoise_spectrum\n 1e9 x\n"), "garbled"),
         (lambda run: (run / "spec" / "model" / "tt" / "twotone_3.txt").unlink(), "file not found"),
         (lambda run: (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"), "the same samples"),
+        (lambda run: write_runs(run / "spec" / "sparam" / "ss_cold", BENCH_GRID, 0.2, delayed(5.0, 3e-9), 0.01, 0.2), "too coarse"),
     ],
-    ids=["missing startup", "garbled noise", "missing two-tone", "no trim rows"],
+    ids=["missing startup", "garbled noise", "missing two-tone", "no trim rows", "delay too long for the grid"],
 )
 def test_bad_run_writes_nothing(run_folder, tmp_path, spoil, words):
     spoil(run_folder)

@@ -2,8 +2,9 @@ import math
 
 import numpy as np
 import pytest
+from scipy.special import erf
 
-from asalna_meas.sparam import COLUMNS, Z0, mu
+from asalna_meas.sparam import COLUMNS, Z0, group_delay, mu
 
 from conftest import failure, figures, run_module, write_bias, write_table
 
@@ -158,3 +159,80 @@ def test_missing_file_fails(pad_copy):
     (pad_copy / "sp2.txt").unlink()
     line = failure(run_module("sparam", pad_copy))
     assert "sp2.txt: file not found" in line
+
+
+# group delay on the bench's own 100 MHz grid
+BENCH_GRID = np.linspace(0.5e9, 30e9, 296)
+BAND = (3.1e9, 10.6e9)
+
+
+def test_pure_delay_gives_its_delay():
+    s21 = 10 * np.exp(-2j * np.pi * BENCH_GRID * 150e-12)
+    assert group_delay(BENCH_GRID, s21) == pytest.approx(np.full(len(BENCH_GRID), 150e-12), rel=1e-9)
+
+
+def test_delay_and_pole(tmp_path):
+    # 150 ps plus a pole at 2 GHz, whose delay is tau / (1 + (f / fp)^2) with tau = 1 / (2 pi fp)
+    pole, delay = 2e9, 150e-12
+    s21 = 10 * np.exp(-2j * np.pi * BENCH_GRID * delay) / (1 + 1j * BENCH_GRID / pole)
+    tau = 1 / (2 * np.pi * pole)
+    expected = tau / (1 + (np.array(BAND) / pole) ** 2)
+    assert expected[0] - expected[1] == pytest.approx(20.6e-12, abs=0.1e-12)
+
+    curve = group_delay(BENCH_GRID, s21)
+    assert np.interp(6.5e9, BENCH_GRID, curve) == pytest.approx(delay + tau / (1 + (6.5e9 / pole) ** 2), rel=1e-3)
+    write_runs(tmp_path, BENCH_GRID, 0.1, s21, 0.001, 0.1)
+    values = figures(run_module("sparam", tmp_path))
+    assert values["group_delay_ps"] == pytest.approx((expected[0] - expected[1]) * 1e12, rel=1e-3)
+    assert values["s21_min_db"] == pytest.approx(20 * math.log10(10 / math.hypot(1, 10.6 / 2)), abs=1e-3)
+
+
+def bumps(frequency, peak_at, dip_at, peak=30e-12, dip=50e-12, width=0.8e9, base=200e-12):
+    """S21 whose delay is base, plus a bump of peak at peak_at and less a dip of dip at dip_at."""
+    def integral(centre, height):
+        return height * width * math.sqrt(math.pi) / 2 * erf((frequency - centre) / width)
+
+    phase = -2 * np.pi * (base * frequency + integral(peak_at, peak) - integral(dip_at, dip))
+    delay = base + peak * np.exp(-(((frequency - peak_at) / width) ** 2)) - dip * np.exp(-(((frequency - dip_at) / width) ** 2))
+    return 8 * np.exp(1j * phase), delay
+
+
+@pytest.mark.parametrize("peak_at, dip_at", [(4.5e9, 9.0e9), (9.0e9, 4.5e9)], ids=["peak first", "dip first"])
+def test_group_delay_extremes_in_both_orders(tmp_path, peak_at, dip_at):
+    s21, _ = bumps(BENCH_GRID, peak_at, dip_at)
+    dense = np.linspace(*BAND, 7501)
+    _, exact = bumps(dense, peak_at, dip_at)
+    assert np.ptp(exact) == pytest.approx(80e-12, abs=0.5e-12)
+
+    write_runs(tmp_path, BENCH_GRID, 0.1, s21, 0.001, 0.1)
+    assert figures(run_module("sparam", tmp_path))["group_delay_ps"] == pytest.approx(np.ptp(exact) * 1e12, abs=0.5)
+
+
+def test_group_delay_skips_a_notch_outside_the_band(tmp_path):
+    # half a turn in one step at 20 GHz, far from the band's differences
+    s21 = 10 * np.exp(-2j * np.pi * BENCH_GRID * 150e-12)
+    s21[BENCH_GRID > 20e9] *= -1
+    write_runs(tmp_path, BENCH_GRID, 0.1, s21, 0.001, 0.1)
+    assert figures(run_module("sparam", tmp_path))["group_delay_ps"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_coarse_sweep_fails(tmp_path):
+    # 3 ns turns the phase 108 degrees a 100 MHz step, too far to unwrap safely
+    s21 = 10 * np.exp(-2j * np.pi * BENCH_GRID * 3e-9)
+    write_runs(tmp_path, BENCH_GRID, 0.1, s21, 0.001, 0.1)
+    line = failure(run_module("sparam", tmp_path))
+    assert "group delay" in line and "too coarse" in line
+
+
+def test_zero_s21_in_band_fails(tmp_path):
+    s21 = np.full(len(BENCH_GRID), 10, dtype=complex)
+    s21[np.argmin(np.abs(BENCH_GRID - 6.5e9))] = 0
+    write_runs(tmp_path, BENCH_GRID, 0.1, s21, 0.001, 0.1)
+    line = failure(run_module("sparam", tmp_path))
+    assert "S21 is zero at 6.5 GHz" in line
+
+
+def test_sweep_of_two_points_fails(tmp_path):
+    write_runs(tmp_path, np.array([0.5e9, 30e9]), 0.1, 10, 0.001, 0.1)
+    line = failure(run_module("sparam", tmp_path))
+    assert "group delay: 2 points" in line
