@@ -77,32 +77,35 @@ crossings: venv layout
 	  [ $$status -eq 0 ] || echo "FAILED: $$bench at $$corner, exit $$status" | tee -a build/crossings.log; \
 	done; done
 
-# two-tone IIP3 of the extracted amplifier at each of LINEARITY_CORNERS, outside CI; every run is appended
-# to build/linearity.log and each corner's sweep table lands in build/linearity/
+# two-tone IIP3 and input P1dB of the extracted amplifier at each of LINEARITY_CORNERS, outside CI; every run
+# is appended to build/linearity.log and each bench's sweep table at each corner lands in build/linearity/
 LINEARITY_CORNERS ?= tt
-LINEARITY_RUNS := build/signoff/linearity.sim.twotone/spec/twotone
+comma := ,
+empty :=
+space := $(empty) $(empty)
+LINEARITY_BENCHES := twotone compression
 
 linearity: venv layout
 	@mkdir -p build/linearity
-	@failed=0; for corner in $(LINEARITY_CORNERS); do \
-	  echo "== twotone at $$corner" | tee -a build/linearity.log; \
-	  rm -f $(LINEARITY_RUNS)/$$corner/sweep.txt build/linearity/twotone_$$corner.txt; \
-	  signoff sim benches/linearity.toml twotone --corner $$corner > build/linearity.one 2>&1; status=$$?; \
+	@failed=0; for bench in $(LINEARITY_BENCHES); do \
+	  echo "== $$bench at $(LINEARITY_CORNERS)" | tee -a build/linearity.log; \
+	  for corner in $(LINEARITY_CORNERS); do \
+	    rm -f build/signoff/linearity.sim.$$bench/spec/$$bench/$$corner/sweep.txt build/linearity/$${bench}_$$corner.txt; \
+	  done; \
+	  signoff sim benches/linearity.toml $$bench --corner $(subst $(space),$(comma),$(strip $(LINEARITY_CORNERS))) \
+	    > build/linearity.one 2>&1; status=$$?; \
 	  cat build/linearity.one | tee -a build/linearity.log; \
-	  [ ! -f $(LINEARITY_RUNS)/$$corner/sweep.txt ] || cp $(LINEARITY_RUNS)/$$corner/sweep.txt build/linearity/twotone_$$corner.txt; \
-	  if [ $$status -ne 0 ]; then \
-	    echo "FAILED: twotone at $$corner, exit $$status" | tee -a build/linearity.log; failed=1; \
-	  elif [ ! -f build/linearity/twotone_$$corner.txt ]; then \
-	    echo "FAILED: twotone at $$corner wrote no sweep.txt" | tee -a build/linearity.log; failed=1; \
-	  fi; \
+	  [ $$status -eq 0 ] || { echo "FAILED: $$bench, exit $$status" | tee -a build/linearity.log; failed=1; }; \
+	  for corner in $(LINEARITY_CORNERS); do \
+	    runs=build/signoff/linearity.sim.$$bench/spec/$$bench/$$corner; table=build/linearity/$${bench}_$$corner.txt; \
+	    [ ! -f $$runs/sweep.txt ] || cp $$runs/sweep.txt $$table; \
+	    [ -f $$table ] || { echo "FAILED: $$bench at $$corner wrote no sweep.txt" | tee -a build/linearity.log; failed=1; }; \
+	  done; \
 	done; exit $$failed
 
 # S-parameters of the bare extracted amplifier at every corner, renormalised to 50 ohm, and
 # the model cards, as the model bench writes them
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-comma := ,
-empty :=
-space := $(empty) $(empty)
 
 touchstone: venv layout model
 	@mkdir -p build/touchstone build/model
@@ -112,6 +115,28 @@ touchstone: venv layout model
 	  cp build/signoff/asalna.sim.model/spec/model/$$corner/asalna_lna.model build/model/asalna_lna_$$corner.model || exit 1; \
 	  echo "wrote build/touchstone/asalna_$$corner.s2p and build/model/asalna_lna_$$corner.model"; \
 	done
+
+# the noise and sparam benches at every corner on rf_core's extraction with the resistor
+# networks that layout/wiring.py measures on its RF nets, outside CI. The table in
+# build/wiring/table.md is judged against the specification's limits.
+.PHONY: wiring
+WIRING_BENCHES := noise sparam
+
+wiring: venv layout model
+	rm -rf build/wiring
+	mkdir -p build/wiring
+	signoff extract $(CONFIG) rf_core --out build/wiring/extract --to build/wiring/extracted > build/wiring/extract.log 2>&1 \
+	  || { cat build/wiring/extract.log; exit 1; }
+	$(PYTHON_EXE) layout/wiring.py build/layout/rf_core.gds --work build/wiring/magic --details build/wiring/terminals.txt \
+	  --netlist build/wiring/extracted/rf_core.spice --write build/wiring/rf_core.spice > build/wiring/resistance.txt
+	@cat build/wiring/resistance.txt
+	@for corner in $(CORNERS); do for bench in $(WIRING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim benches/wiring.toml $$bench --corner $$corner > build/wiring/$${bench}_$$corner.log 2>&1; status=$$?; \
+	  cat build/wiring/$${bench}_$$corner.log; \
+	  [ $$status -eq 0 ] || echo "signoff sim exit $$status; the table below judges the figures"; \
+	done; done
+	$(VENV)/bin/python -m asalna_meas.wiring build/wiring --table build/wiring/table.md
 
 clean:
 	rm -rf build spec

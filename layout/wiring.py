@@ -1,0 +1,679 @@
+"""Series resistance of rf_core's RF nets, from Magic's resistance extraction of a built GDS."""
+
+import argparse
+import heapq
+import itertools
+import json
+import os
+import platform
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+# one core: the machine's simulations share it
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
+import pya  # noqa: E402
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+EMITTER = (33, 0)
+POLYRES = (128, 0)
+PIN, LABEL = 2, 25
+
+NETS = ["b1", "e1", "c1", "rf_out"]
+GROUND = "gnd"
+INPUT_BASE, INPUT_EMITTER = "b1", "e1"
+
+# ground returns: name, what lies between the named net and gnd
+RETURNS = [
+    ("q1_ties", "ties", None),
+    ("q3_emitter_resistor", "rppd", "e3"),
+    ("q3_emitter_bypass", "cap_cmim", "e3"),
+    ("replica_emitter_resistor", "rppd", "re"),
+]
+
+PROBE = 0.05
+TIE_REACH = 6.0
+MAGIC_MINUTES = 10
+KINDS = {"b": "base", "c": "collector", "e": "emitter", "h": "head", "s": "substrate ties", "top": "top plate", "bottom": "bottom plate"}
+
+MAGIC_SCRIPT = """\
+crashbackups stop
+drc off
+gds read flat.gds
+load flat
+select top cell
+expand
+puts "UNIT [cif scale out]"
+port makeall
+extract do local
+extract all
+extresist threshold 0
+extresist tolerance 1e-6
+extresist all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o flat.spice
+puts "WIRING DONE"
+quit -noprompt
+"""
+
+
+class WiringError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# layout: flatten, find device terminals, place a probe on each
+# ----------------------------------------------------------------------------
+
+def region(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return pya.Region()
+    return pya.Region(cell.shapes(index)).merged()
+
+
+def center(box, dbu):
+    return box.center().x * dbu, box.center().y * dbu
+
+
+def along(box):
+    """The finger axis of an HBT, from the shape of one emitter window: 0 for x, 1 for y."""
+    return 0 if box.height() >= box.width() else 1
+
+
+def span(box, axis):
+    return (box.left, box.right) if axis == 0 else (box.bottom, box.top)
+
+
+def hbt_probes(layout, top):
+    """Probes on every HBT finger's base, collector and emitter contacts, and the outline of each HBT."""
+    dbu = layout.dbu
+    base, emitter, cont = (region(layout, top, spec) for spec in (NSD_BLOCK, EMITTER, CONT))
+    probes, outlines = [], {}
+    for number, shape in enumerate(base.interacting(emitter).each()):
+        device = f"q{number}"
+        inside = pya.Region(shape)
+        windows = sorted((emitter & inside).each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y))
+        axis = along(windows[0].bbox())
+        reach = round(0.5 / dbu)
+        outline = shape.bbox().enlarged(reach if axis else 0, 0 if axis else reach)
+        outlines[device] = (outline, axis)
+        base_contacts = [p.bbox() for p in (cont & inside).each()]
+        collector_contacts = [p.bbox() for p in (cont & pya.Region(outline)).not_interacting(inside).each()]
+        for finger, window in enumerate(windows):
+            position = window.bbox().center()
+            middle = position.x if axis == 0 else position.y
+            probes.append(dict(device=device, kind="e", finger=finger, at=center(window.bbox(), dbu)))
+            for kind, contacts in (("b", base_contacts), ("c", collector_contacts)):
+                hits = [box for box in contacts if span(box, axis)[0] <= middle <= span(box, axis)[1]]
+                if len(hits) != 1:
+                    x, y = center(window.bbox(), dbu)
+                    raise WiringError(f"the HBT finger at ({x:.3f}, {y:.3f}) has {len(hits)} {KINDS[kind]} contacts, expected 1")
+                probes.append(dict(device=device, kind=kind, finger=finger, at=center(hits[0], dbu)))
+    return probes, outlines
+
+
+def head_probes(layout, top):
+    dbu = layout.dbu
+    bodies = region(layout, top, POLYRES)
+    heads = region(layout, top, GATPOLY) - bodies
+    cont = region(layout, top, CONT)
+    probes = []
+    for number, body in enumerate(bodies.each()):
+        for end, head in enumerate(heads.interacting(pya.Region(body)).each()):
+            contacts = cont & pya.Region(head)
+            if contacts.is_empty():
+                continue
+            probes.append(dict(device=f"r{number}", kind="h", finger=end, at=center(contacts.bbox(), dbu)))
+    return probes
+
+
+def tie_probes(layout, top, outlines):
+    """The substrate tie contact nearest to each end of every HBT's row of fingers, within TIE_REACH."""
+    dbu = layout.dbu
+    ties = region(layout, top, ACTIV) & region(layout, top, PSD)
+    for outline, _ in outlines.values():
+        ties -= pya.Region(outline)
+    contacts = [p.bbox().center() for p in (region(layout, top, CONT) & ties).each()]
+    reach = TIE_REACH / dbu
+    probes = []
+    for device, (outline, axis) in outlines.items():
+        ends = (outline.left, outline.right) if axis == 0 else (outline.bottom, outline.top)
+        middle = outline.center().y if axis == 0 else outline.center().x
+        for side, end in enumerate(ends):
+            near = []
+            for point in contacts:
+                along_row, across = (point.x, point.y) if axis == 0 else (point.y, point.x)
+                beyond = end - along_row if side == 0 else along_row - end
+                if 0 < beyond <= reach and abs(across - middle) <= reach:
+                    near.append((beyond + abs(across - middle), point.x, point.y))
+            if near:
+                _, x, y = min(near)
+                probes.append(dict(device=device, kind="s", finger=side, at=(x * dbu, y * dbu)))
+    return probes
+
+
+def prepare(gds, work):
+    layout = pya.Layout()
+    try:
+        layout.read(str(gds))
+    except Exception as error:
+        raise WiringError(f"{gds}: can't read: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise WiringError(f"{gds}: {len(tops)} top cells, expected one")
+    top = tops[0]
+    labels = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype in (PIN, LABEL):
+            labels += [(shape.text_string, info.layer, shape.text_dpos) for shape in top.shapes(index).each(pya.Shapes.STexts)]
+    if not labels:
+        raise WiringError(f"{gds}: no net labels in {top.name}")
+
+    # Labels below the top cell and the pin and label layers are dropped, because
+    # Magic would take the pins for metal and join every like-named label.
+    top.flatten(True)
+    for index in layout.layer_indexes():
+        top.shapes(index).clear(pya.Shapes.STexts)
+        if layout.get_info(index).datatype in (PIN, LABEL):
+            top.shapes(index).clear()
+    layout.cleanup()
+
+    hbts, outlines = hbt_probes(layout, top)
+    probes = hbts + head_probes(layout, top) + tie_probes(layout, top, outlines)
+
+    # Each probe is a cell of its own holding a tiny square of metal with a port.
+    # Magic's extresist ends a net's network at every subcell connection, while it
+    # leaves an npn13G2's base and collector on the net's first node and its emitter open.
+    metal1 = layout.layer(8, 0)
+    metal1_label = layout.layer(8, LABEL)
+    half = PROBE / 2
+    for number, probe in enumerate(probes):
+        probe["name"] = f"wp{number}"
+        cell = layout.create_cell(probe["name"])
+        cell.shapes(metal1).insert(pya.DBox(-half, -half, half, half))
+        cell.shapes(metal1_label).insert(pya.DText("p", 0, 0))
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(*probe["at"])))
+    for text, layer, position in labels:
+        top.shapes(layout.layer(layer, LABEL)).insert(pya.DText(text, position.x, position.y))
+    top.name = "flat"
+    work.mkdir(parents=True, exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(work / "flat.gds"), options)
+    (work / "probes.json").write_text(json.dumps(probes, indent=1) + "\n")
+
+
+def run_magic(work):
+    rcfile = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not rcfile.exists():
+        raise WiringError(f"no Magic setup at {rcfile}; PDK_ROOT must point at the kit")
+    if not shutil.which("magic"):
+        raise WiringError("magic is not on PATH")
+    (work / "extract.tcl").write_text(MAGIC_SCRIPT)
+    for name in ("flat.ext", "flat.res.ext", "flat.spice"):
+        (work / name).unlink(missing_ok=True)
+    log = work / "magic.log"
+    # Magic's extresist splits a net differently from run to run (about 2% on gnd here)
+    # unless address randomisation is off, so it runs under setarch -R where there is one.
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"]
+    if shutil.which("setarch"):
+        command = ["setarch", platform.machine(), "-R", *command]
+    try:
+        done = subprocess.run(command, cwd=work,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=MAGIC_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise WiringError(f"Magic took over {MAGIC_MINUTES} minutes; see {log}") from None
+    log.write_text(done.stdout)
+    if done.returncode != 0 or "WIRING DONE" not in done.stdout:
+        raise WiringError(f"Magic failed (exit {done.returncode}); see {log}")
+    for name in ("flat.ext", "flat.res.ext"):
+        if not (work / name).exists():
+            raise WiringError(f"Magic wrote no {name}; see {log}")
+
+
+# ----------------------------------------------------------------------------
+# Magic's files
+# ----------------------------------------------------------------------------
+
+class Joined:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, name):
+        self.parent.setdefault(name, name)
+        while self.parent[name] != name:
+            self.parent[name] = self.parent[self.parent[name]]
+            name = self.parent[name]
+        return name
+
+    def join(self, a, b):
+        a, b = self.find(a), self.find(b)
+        if a != b:
+            self.parent[a] = b
+
+    def lead(self, name):
+        """Make name the one that its group is known by."""
+        root = self.find(name)
+        self.parent[root] = name
+        self.parent[name] = name
+
+
+def words(path, number, line):
+    try:
+        return shlex.split(line)
+    except ValueError:
+        raise WiringError(f"{path}:{number}: can't parse: {line.strip()[:80]}") from None
+
+
+def read_ext(path):
+    nets, ports = Joined(), []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        fields = words(path, number, line)
+        if not fields:
+            continue
+        if fields[0] == "merge":
+            if len(fields) < 3:
+                raise WiringError(f"{path}:{number}: can't parse: {line.strip()[:80]}")
+            nets.join(fields[1], fields[2])
+        elif fields[0] == "port":
+            if len(fields) < 8:
+                raise WiringError(f"{path}:{number}: can't parse: {line.strip()[:80]}")
+            ports.append(fields[1])
+    for port in ports:
+        nets.lead(port)
+    return nets, ports
+
+
+def read_res_ext(path):
+    resistors, places, devices = [], {}, []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        fields = words(path, number, line)
+        try:
+            if not fields or fields[0] in ("scale", "killnode"):
+                continue
+            if fields[0] == "resist" and len(fields) == 4:
+                resistors.append((fields[1], fields[2], float(fields[3])))
+            elif fields[0] == "rnode" and len(fields) == 7:
+                places[fields[1]] = (int(fields[4]), int(fields[5]))
+            elif fields[0] == "device" and len(fields) >= 12:
+                devices.append(fields)
+            else:
+                raise ValueError
+        except ValueError:
+            raise WiringError(f"{path}:{number}: can't parse: {line.strip()[:80]}") from None
+    if not resistors:
+        raise WiringError(f"{path}: Magic wrote no resistor")
+    return resistors, places, devices
+
+
+def magic_unit(work):
+    match = re.search(r"^UNIT (\S+)", (work / "magic.log").read_text(errors="replace"), re.M)
+    if not match:
+        raise WiringError(f"{work / 'magic.log'}: no UNIT line")
+    return float(match[1])
+
+
+class Extraction:
+    """Magic's resistor network of every net, with the device terminals on each."""
+
+    def __init__(self, work):
+        for name in ("probes.json", "flat.ext", "flat.res.ext", "magic.log"):
+            if not (work / name).exists():
+                raise WiringError(f"{work / name} is missing")
+        try:
+            self.probes = {probe["name"]: probe for probe in json.loads((work / "probes.json").read_text())}
+        except (ValueError, KeyError, TypeError):
+            raise WiringError(f"{work / 'probes.json'}: can't parse") from None
+        self.nets, self.ports = read_ext(work / "flat.ext")
+        self.resistors, self.places, devices = read_res_ext(work / "flat.res.ext")
+        self.unit = magic_unit(work)
+        self.by_net = {}
+        self.devices = {}  # name: model, nodes and net of each terminal
+        for probe in self.probes.values():
+            node = f"{probe['name']}_0/p"
+            self.add(probe["device"], probe["kind"] + (str(probe["finger"]) if probe["kind"] in "hs" else ""), node,
+                     "rppd" if probe["kind"] == "h" else "npn13g2")
+        for number, fields in enumerate(devices):
+            if fields[2] == "cap_cmim":
+                self.add(f"m{number}", "top", fields[8], "cap_cmim")
+                self.add(f"m{number}", "bottom", fields[11], "cap_cmim")
+        for device in self.devices.values():
+            for kind, nodes in device["terminals"].items():
+                nets = {self.net(node) for node in nodes}
+                if len(nets) != 1:
+                    raise WiringError(f"the {KINDS[kind.rstrip('01')]} of one device lies on {len(nets)} nets: {sorted(nets)}")
+                device["nets"][kind] = nets.pop()
+
+    def add(self, device, kind, node, model):
+        entry = self.devices.setdefault(device, {"model": model, "terminals": {}, "nets": {}})
+        entry["terminals"].setdefault(kind, []).append(node)
+
+    def net(self, node):
+        base = re.sub(r"\.[nt]\d+$", "", node)
+        return self.nets.find(base)
+
+    def place(self, device, kind):
+        entry = self.devices[device]
+        if entry["model"] == "cap_cmim":
+            x, y = self.places.get(entry["terminals"][kind][0], (0, 0))
+            return x * self.unit, y * self.unit
+        points = [self.probes[node.split("_0/")[0]]["at"] for node in entry["terminals"][kind]]
+        return tuple(sum(axis) / len(points) for axis in zip(*points))
+
+    def network(self, net, port, terminals):
+        """Resistance matrix of the terminals, each a list of nodes joined, seen from the port node."""
+        return np.linalg.inv(self.conductances(net, port, terminals)[1:, 1:])
+
+    def conductances(self, net, port, terminals):
+        """Conductance matrix of the port and the terminals, each terminal a list of nodes joined."""
+        if not self.by_net:
+            for a, b, ohms in self.resistors:
+                self.by_net.setdefault(self.net(a), []).append((a, b, ohms))
+        resistors = self.by_net.get(net, [])
+        nodes = {node for a, b, _ in resistors for node in (a, b)}
+        if port not in nodes:
+            raise WiringError(f"net {net}: its label {port} is not in Magic's network")
+        joined = {}
+        for number, group in enumerate(terminals):
+            present = [node for node in group if node in nodes]
+            if not present:
+                raise WiringError(f"net {net}: terminal {number} ({group[0]}) is not in Magic's network")
+            for node in present:
+                joined[node] = number
+
+        links = defaultdict(dict)
+        for a, b, ohms in resistors:
+            a, b = joined.get(a, a), joined.get(b, b)
+            if a != b:
+                siemens = 1.0 / max(ohms, 1e-6)
+                links[a][b] = links[b][a] = links[a].get(b, 0.0) + siemens
+
+        # only the piece that holds the label
+        reached, queue = {port}, [port]
+        while queue:
+            for other in links[queue.pop()]:
+                if other not in reached:
+                    reached.add(other)
+                    queue.append(other)
+        if missing := [number for number in range(len(terminals)) if number not in reached]:
+            raise WiringError(f"net {net}: terminal {missing[0]} ({terminals[missing[0]][0]}) is not joined to {port} in Magic's network")
+        links = {node: {other: siemens for other, siemens in around.items() if other in reached}
+                 for node, around in links.items() if node in reached}
+        eliminate(links, {port, *range(len(terminals))})
+
+        order = [port, *range(len(terminals))] + sorted((node for node in links if not isinstance(node, int) and node != port), key=str)
+        index = {node: i for i, node in enumerate(order)}
+        laplacian = np.zeros((len(order), len(order)))
+        for node, around in links.items():
+            for other, siemens in around.items():
+                laplacian[index[node], index[other]] -= siemens
+                laplacian[index[node], index[node]] += siemens
+        kept = len(terminals) + 1
+        inner = laplacian[kept:, kept:]
+        if not len(inner):
+            return laplacian
+        return laplacian[:kept, :kept] - laplacian[:kept, kept:] @ np.linalg.solve(inner, laplacian[kept:, :kept])
+
+
+def eliminate(links, kept, most=40):
+    """Remove the nodes not kept, fewest links first, each star replaced by the equal mesh."""
+    queue = [(len(around), str(node), node) for node, around in links.items() if node not in kept]
+    heapq.heapify(queue)
+    while queue:
+        degree, _, node = heapq.heappop(queue)
+        if node not in links or len(links[node]) != degree:
+            continue
+        if degree > most:
+            break
+        around = links.pop(node)
+        total = sum(around.values())
+        for other in around:
+            del links[other][node]
+        for a, b in itertools.combinations(around, 2):
+            siemens = around[a] * around[b] / total
+            links[a][b] = links[b][a] = links[a].get(b, 0.0) + siemens
+        for other in around:
+            if other not in kept:
+                heapq.heappush(queue, (len(links[other]), str(other), other))
+
+
+# ----------------------------------------------------------------------------
+# what is measured
+# ----------------------------------------------------------------------------
+
+def terminals_on(extraction, net):
+    """(device, kind) of every device terminal on the net; the transistors' alone where it has any."""
+    found = [(device, kind) for device, entry in sorted(extraction.devices.items())
+             for kind, on in entry["nets"].items() if on == net and kind[0] != "s"]
+    transistors = [item for item in found if extraction.devices[item[0]]["model"] == "npn13g2"]
+    return found, transistors or found
+
+
+def describe(extraction, device, kind):
+    model = extraction.devices[device]["model"]
+    x, y = extraction.place(device, kind)
+    name = {"npn13g2": "HBT", "rppd": "rppd", "cap_cmim": "MIM"}[model]
+    return f"{name} {KINDS[kind.rstrip('01')]} ({x:.2f}, {y:.2f})"
+
+
+def figures(matrix):
+    ohms = np.diag(matrix)
+    # the one resistor that dissipates as much when the current divides equally
+    lumped = matrix.sum() / len(ohms) ** 2
+    return ohms, lumped
+
+
+def returns(extraction):
+    """{name: [(device, [kinds on gnd])]} of the ground returns, in the order of RETURNS."""
+    found = {}
+    q1 = [device for device, entry in extraction.devices.items() if entry["model"] == "npn13g2"
+          and entry["nets"].get("b") == INPUT_BASE and entry["nets"].get("e") == INPUT_EMITTER]
+    if not q1:
+        raise WiringError(f"no HBT has its base on {INPUT_BASE} and its emitter on {INPUT_EMITTER}")
+    for name, model, other in RETURNS:
+        if model == "ties":
+            found[name] = [(device, [kind for kind, net in extraction.devices[device]["nets"].items() if net == GROUND])
+                           for device in q1 if device in extraction.devices]
+            found[name] = [(device, kinds) for device, kinds in found[name] if kinds]
+            if not found[name]:
+                raise WiringError(f"{name}: no substrate tie found beside the input HBT")
+            continue
+        if other not in extraction.ports:
+            raise WiringError(f"{name}: the net {other} has no label")
+        hits = []
+        for device, entry in sorted(extraction.devices.items()):
+            nets = entry["nets"]
+            if entry["model"] == model and sorted(nets.values()) == sorted([other, GROUND]):
+                hits.append((device, [kind for kind, net in nets.items() if net == GROUND]))
+        if not hits:
+            raise WiringError(f"{name}: no {model} between {other} and {GROUND}")
+        found[name] = hits
+    return found
+
+
+def measure(extraction, nets, with_returns):
+    rows, details = [], []
+    for net in nets:
+        if net not in extraction.ports:
+            raise WiringError(f"the net {net} has no label")
+        every, chosen = terminals_on(extraction, net)
+        if not chosen:
+            raise WiringError(f"the net {net} reaches no device terminal")
+        groups = [extraction.devices[device]["terminals"][kind] for device, kind in every]
+        matrix = extraction.network(net, net, groups)
+        ohms_every = np.diag(matrix)
+        picked = [every.index(item) for item in chosen]
+        ohms, lumped = figures(matrix[np.ix_(picked, picked)])
+        worst = int(np.argmax(ohms))
+        rows.append((net, len(chosen), ohms[worst], ohms.mean(), lumped, describe(extraction, *chosen[worst])))
+        details += [(net, describe(extraction, *item), value) for item, value in zip(every, ohms_every)]
+
+    for name, hits in (returns(extraction) if with_returns else {}).items():
+        groups = [[node for kind in kinds for node in extraction.devices[device]["terminals"][kind]] for device, kinds in hits]
+        matrix = extraction.network(GROUND, GROUND, groups)
+        ohms, lumped = figures(matrix)
+        worst = int(np.argmax(ohms))
+        device, kinds = hits[worst]
+        rows.append((f"{GROUND}:{name}", len(hits), ohms[worst], ohms.mean(), lumped, describe(extraction, device, kinds[0])))
+        details += [(f"{GROUND}:{name}", describe(extraction, device, kinds[0]), value) for (device, kinds), value in zip(hits, ohms)]
+    return rows, details
+
+
+# ----------------------------------------------------------------------------
+# netlist with the resistor networks
+# ----------------------------------------------------------------------------
+
+MODELS = {"npn13g2": {"c": 0, "b": 1, "e": 2}, "rppd": {"h0": None, "h1": None}, "cap_cmim": {"top": 0, "bottom": 1}}
+
+
+def device_key(model, nets):
+    return tuple(sorted(nets[:2])) if model == "rppd" else tuple(nets[: len(MODELS[model])])
+
+
+def read_netlist(path):
+    if not path.exists():
+        raise WiringError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise WiringError(f"{path}: can't parse: {line[:80]}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise WiringError(f"{path}: no .subckt")
+    return lines
+
+
+def split_nets(extraction, nets, returns_found):
+    """{net: [(device, kind)]}: the terminals that get nodes of their own.
+
+    The ties are only reported, and each HBT's substrate terminal stays on gnd.
+    """
+    split = {}
+    for net in nets:
+        split[net] = terminals_on(extraction, net)[0]
+    devices = [hits for (name, model, _), hits in zip(RETURNS, returns_found.values()) if model != "ties"]
+    split[GROUND] = [(device, kind) for hits in devices for device, kinds in hits for kind in kinds]
+    return split
+
+
+def write_netlist(extraction, nets, with_returns, source, target):
+    lines = read_netlist(source)
+    split = split_nets(extraction, nets, returns(extraction) if with_returns else {})
+    wanted = {device for terminals in split.values() for device, _ in terminals}
+
+    # the netlist's lines of each kind of device, by the nets on their terminals
+    rows = {}
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx":
+            continue
+        models = [k for k, field in enumerate(fields) if field.lower() in MODELS]
+        if not models:
+            continue
+        model = fields[models[0]].lower()
+        rows.setdefault((model, device_key(model, fields[1:models[0]])), []).append(number)
+
+    # each drawn device onto one line with the same nets; like lines are alike
+    placed, taken = {}, {}
+    for device in sorted(wanted, key=lambda name: (name[0], int(name[1:]))):
+        entry = extraction.devices[device]
+        kinds = MODELS[entry["model"]]
+        if lacking := [kind for kind in kinds if kind not in entry["nets"]]:
+            raise WiringError(f"the {entry['model']} at {describe(extraction, device, next(iter(entry['terminals'])))} has no {KINDS[lacking[0].rstrip('01')]}")
+        nets = [entry["nets"][kind] for kind in (sorted(kinds) if entry["model"] == "rppd" else kinds)]
+        key = (entry["model"], device_key(entry["model"], nets))
+        free = rows.get(key, [])[taken.get(key, 0):]
+        if not free:
+            raise WiringError(f"{source}: no {entry['model']} line on {' '.join(key[1])} for the device at {describe(extraction, device, next(iter(entry['terminals'])))}")
+        placed[device] = free[0]
+        taken[key] = taken.get(key, 0) + 1
+
+    fields = {number: lines[number].split() for number in placed.values()}
+    extra = []
+    for net, terminals in split.items():
+        if not terminals:
+            continue
+        groups = [extraction.devices[device]["terminals"][kind] for device, kind in terminals]
+        siemens = extraction.conductances(net, net, groups)
+        nodes = [net] + [f"{net}__w{k}" for k in range(len(terminals))]
+        for k, (device, kind) in enumerate(terminals):
+            row = fields[placed[device]]
+            position = MODELS[extraction.devices[device]["model"]][kind]
+            if position is None:
+                position = next(i for i in (0, 1) if row[1 + i] == net)
+            if row[1 + position] != net:
+                raise WiringError(f"{source}: {row[0]} has {row[1 + position]} where the layout has {net}")
+            row[1 + position] = nodes[k + 1]
+        for i, j in itertools.combinations(range(len(nodes)), 2):
+            if -siemens[i, j] > 1e-12:
+                extra.append(f"Rwire{len(extra)} {nodes[i]} {nodes[j]} {1 / -siemens[i, j]:.6g}")
+    for number, row in fields.items():
+        lines[number] = " ".join(row)
+
+    end = max(k for k, line in enumerate(lines) if line.lower().startswith(".ends"))
+    header = f"* {source.name} with the wiring resistance of {', '.join(net for net, found in split.items() if found)}, written by layout/wiring.py"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join([header, *lines[:end], *extra, *lines[end:]]) + "\n")
+    return len(extra)
+
+
+def table(rows):
+    lines = [f"{'net':<32} {'terminals':>9} {'worst_ohm':>10} {'mean_ohm':>10} {'lumped_ohm':>10}  worst_at"]
+    lines += [f"{net:<32} {count:>9d} {worst:>10.3f} {mean:>10.3f} {lumped:>10.3f}  {where}" for net, count, worst, mean, lumped, where in rows]
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="wiring.py", description=__doc__.strip().splitlines()[0])
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("--work", type=Path, required=True, help="folder for the flattened GDS and Magic's files")
+    parser.add_argument("--reuse", action="store_true", help="read Magic's files in --work from an earlier run")
+    parser.add_argument("--nets", nargs="+", default=NETS, help=f"labelled nets to measure (default {' '.join(NETS)})")
+    parser.add_argument("--no-returns", action="store_true", help=f"leave out the ground returns on {GROUND}")
+    parser.add_argument("--details", type=Path, help="write every terminal's resistance here")
+    parser.add_argument("--netlist", type=Path, help="capacitance-only netlist of the same layout")
+    parser.add_argument("--write", type=Path, help="that netlist with the RF nets' resistor networks added")
+    arguments = parser.parse_args(argv)
+    if bool(arguments.netlist) != bool(arguments.write):
+        parser.error("--netlist and --write go together")
+    try:
+        if not arguments.reuse:
+            if not arguments.gds.exists():
+                raise WiringError(f"{arguments.gds}: no such file")
+            prepare(arguments.gds, arguments.work)
+            run_magic(arguments.work)
+        extraction = Extraction(arguments.work)
+        rows, details = measure(extraction, arguments.nets, not arguments.no_returns)
+        if arguments.details:
+            arguments.details.write_text("".join(f"{net:<32} {ohms:10.3f}  {what}\n" for net, what, ohms in details))
+        if arguments.netlist:
+            write_netlist(extraction, arguments.nets, not arguments.no_returns, arguments.netlist, arguments.write)
+    except WiringError as error:
+        print(f"wiring.py: {error}", file=sys.stderr)
+        return 1
+    print(table(rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

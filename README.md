@@ -84,6 +84,7 @@ Outside CI:
 | `make touchstone` | the model bench at every corner, then `build/touchstone/asalna_CORNER.s2p` and the model cards in `build/model/` |
 | `make datasheet` | the datasheet's curves in `doc/plots/` from the last sign-off run in `build/signoff/asalna` |
 | `make pictures` | the layout pictures in `doc/plots/` |
+| `make wiring` | rf_core's RF wiring resistance measured by Magic (`layout/wiring.py`), added to the extracted core for the noise and sparam benches at every corner and judged against the specification's limits, results in `build/wiring/` |
 
 ## Layout of the repository
 
