@@ -9,7 +9,7 @@ xladder rf_in b1 gnd input_ladder
 xcore b1 e1 lpk1 vcc lpk rf_out bias x vref istack gnd rf_core
 xle e1 gnd gnd coil l=0.32n
 xlpk vcc lpk gnd coil l=0.3n
-xlpk1 vcc1 lpk1 gnd coil l=2n
+xlpk1 vcc1 lpk1 gnd coil l=1.8n
 xcwb1 b1 gnd cparasitic c=20f
 xcwe1 e1 gnd cparasitic c=10f
 xcwlpk lpk gnd cparasitic c=10f

@@ -168,6 +168,40 @@ Gain slope and Q3's bypass
 
    The schematic peaks more than the extracted core (9.87 against 6.74 dB at tt), since extraction loads the peaking nodes. Even at a quarter of the bypass the spread stays above 4 dB at tt and ff_cold, because stage 1's peaking coil Lpk1 lifts the top of the band too, while the least S21 at ss_hot falls towards the 12 dB limit once extraction takes its 1.4 dB. Meeting 1.5 dB would need the gain shaping of both stages designed again for it, which is a larger change than this release makes, so Ce3 stays at 14 um and the stretch row stays missed.
 
+Stage balance
+-------------
+
+The figures in this section come from scratch decks on the schematic at 2026-12-24 07:00 to 09:10 UTC, which run the whole amplifier with the sparam and noise benches through ``signoff sim ... --schematic`` and a quick two-tone of our own (6.4 and 6.6 GHz, -35 dBm a tone, 20 ns from the operating point, tones read over the last 10 ns).
+The quick two-tone reads the intercept at one level, so it is a comparison between circuits and not the project's IIP3, which ``make linearity`` measures.
+
+Q2 starved, and Q3 too large for its current
+   The released stage 2 read -18.9 dBm on the quick two-tone at tt, and Q3's base (e2) read -19.3 dBm, so Q2 at 0.5 mA into Q3's 36 emitters set the intercept.
+   Q2 now runs at 1.15 mA (Nx=4, 900 ohm bleeder) and Q3 at 3.2 mA in 12 emitters. e2 reads -3.8 dBm and c1 +1.9 dBm.
+   The whole amplifier reads -14.7 dBm at tt and -13.8 dBm at ss_hot, now limited by Q3 itself (-13 dBm referred from its emitter).
+   More of Q3's emitter resistor unbypassed (65 ohm, gain 16.5 dB) gave -13.4 dBm, and twice Q3's emitters (24), Q2 at 1.7 mA or a cascode Qc3 of Nx=10 each moved it by less than 0.7 dB.
+
+Gain slope from two peaking stages
+   Stage 2's 0.3 pF bypass and Lpk1's resonance with c1 both lifted the top of the band, so S21 on the schematic rose from 17.1 dB at 3.1 GHz to 27.0 dB at 10.6 GHz at tt.
+   With Q3's emitter resistor mostly unbypassed, stage 2's gain from c1 to rf_out is flat within 0.5 dB, and the spread in band on the schematic is 1.78 dB at tt, 2.40 dB at ss_hot and 1.47 dB at ff_cold.
+   What is left is stage 1: its current gain falls by about 4.6 dB from 3.1 to 9 GHz at tt, and Lpk1 makes up the top of the band, so S21 dips by 1.8 dB near 7.6 GHz.
+
+Shunt feedback around the Darlington
+   A resistor from c3 to b2 through a 1 pF DC block, with Q3's emitter resistor at 20 ohm, lowered c1's impedance as planned, but the Darlington's own gain into the mixer's 100 ohm is small, and so is the loop gain.
+   With 500 ohm the least S21 at ss_hot fell from 20.6 to 13.8 dB and the noise figure rose from 4.22 to 4.62 dB, and with 250 ohm to 9.2 dB and 5.16 dB. Its transimpedance falls with frequency, so the spread grew to 3.4 dB at ss_hot.
+   It was not taken.
+
+A lower-Q stage-1 load
+   Lpk1 of 1.0 to 1.5 nH in place of 2 nH, with and without a partial bypass on Q3, cost 1 to 5 dB at the top of the band and 0.3 to 0.6 dB of noise figure at ss_hot, and 1.2 nH took the spread at ss_hot to 4.5 dB.
+   R1 of 100 ohm with Lpk1 at 1 nH took the noise figure at ss_hot to 4.99 dB. Lpk1 stays at 2 nH and R1 at 121 ohm.
+
+Q2's Vce at ff_hot
+   With 200 ohm on Q2's collector, Q2 reached 1.48 V at ff_hot and 2.625 V (dc bench, schematic), 20 mV under the specification's 1.5 V.
+   300 ohm leaves Q2 at 1.44 V there and 1.04 V at ss_cold.
+
+mu near 30 GHz
+   R_L of 150 ohm gave 0.8 dB more gain but mu of 1.094 at ss_hot, and 200 ohm 1.073, below the 1.1 that we keep for the gain-step switches.
+   R_L is 120 ohm with Lpk at 0.3 nH, which gives 1.116 at ss_hot.
+
 Open observations
 -----------------
 

@@ -224,3 +224,98 @@ It found no fault that fails a row. Its minor findings, with what was done:
      - minor
      - R1 is rppd. Flatness is measured with the model.
      - sparam bench; gain_flatness with the model (signoff/pending)
+
+Review of the released amplifier
+--------------------------------
+
+The release was read again as a design review, with runs on the extracted core that the project does not keep (ngspice's own sp analysis, a two-tone deck that saves the inner nodes, a per-stage AC deck) and one fresh reader of the layout.
+Its findings are numbered on from the plan's review, with 20 to 24 belonging to the gain-step bypass that is not built yet (see ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - The intercept was lost in the Darlington. Two tones of -45 dBm at tt gave -22.2 dBm at rf_out, -14.5 dBm referred from c1 but -21.9 dBm from e2, because Q2 at 0.5 mA drove Q3's 36 emitters at 0.1 mA each.
+     - serious
+     - Q2 at 1.15 mA, Q3 at 3.2 mA in 12 emitters, paid for by Q3's lower current (``doc/architecture.rst``). The intercept is now set by Q3 itself, and the stretch row stays missed (finding 27).
+     - ``make linearity`` at tt and ss_hot, and the model's iip3 row at every corner (README)
+   * - 17
+     - The gain tilt was stage 1's peaking and stage 2's bypass together: 6.7 dB at tt and 10.4 dB at ff_cold on the model.
+     - serious
+     - Stage 2's gain set by Q3's load over a mostly unbypassed emitter resistor, flat within 0.5 dB. Shunt feedback and a lower-Q stage-1 load were tried and not taken (design notes, "Stage balance").
+     - the model's gain_flatness row at every corner, s21_min and nf_max (README)
+   * - 18
+     - Q1's base bus was a 0.6 um Metal2 strip fed at one end. With it and the emitter bus, the noise figure at ss_hot reached 5.22 dB.
+     - serious
+     - Base and emitter fed at the row's centre on wide metal. Our own script ``layout/wiring.py`` measures the RF nets' resistance on the built GDS, and ``make wiring`` reruns noise and sparam at every corner with it.
+     - ``tests/test_wiring.py`` (a planted narrow strap), and ``make wiring`` (README)
+   * - 19
+     - The replica's emitter resistor returned through 2.3 ohm of Metal1 shared in part with Q3's emitter resistor, while Q1's emitter returns off the core.
+     - serious
+     - The replica's return has its own path, scaled to ten times Q1's emitter wiring.
+     - trim bench at every corner with 20 samples, and the replica's return in ``make wiring``'s resistance table
+   * - 22
+     - ``make wiring`` at two corners would let the work close with the noise figure over 5 dB once wiring is counted.
+     - serious
+     - ``make wiring`` runs all five corners and fails when nf_max, s21_min, s11_max or mu_min misses its limit.
+     - ``make wiring``
+   * - 23
+     - A faster Q2 cannot be paid from the vref follower's sink, which start-up at code 15 at ss_cold needs.
+     - serious
+     - The budget is paid from Q3 (3.5 to 3.2 mA). The sink stays. The budget is in ``doc/architecture.rst``.
+     - supply_current and startup_settle
+
+Review of the second-stage plan
+-------------------------------
+
+The plan for the new stage 2 (``doc/architecture.rst``) was read by one fresh reviewer with the specification alone, who worked the cases through with twelve small decks of its own on the kit's models.
+It showed one serious fault, which was fixed before the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - The planned circuit fault, Cc at a tenth of its area, lowers the gain by only 0.7 to 0.8 dB at every corner, so no binding row fails and the faults check would fail.
+     - serious
+     - The fault is Q3's unbypassed emitter resistor drawn 2 um wide instead of 8 um. On the schematic it takes the least S21 at ss_hot from 15.5 to 4.8 dB.
+     - the faults check of signoff run
+   * - 27
+     - Stage 2's output intercept is about +6.5 dBm, set by Q3's base-emitter nonlinearity. Reaching -10 dBm at 17 dB of gain needs about 4.6 dB more from Q3, far more current than the 0.76 mA left under 10 mA, and -12 dBm needs about 0.8 mA more.
+     - minor (stretch)
+     - No change. The iip3 row is recorded as missed, with its best figure, in ``signoff/pending``. Taking gain out ahead of Q3 would cost S21 and noise margin at ss_hot.
+     - ``make linearity`` and the model's iip3 row
+   * - 28
+     - The plan's own spread is 2.40 dB at ss_hot on the schematic, against 1.5 dB. Lpk1's lift at c1 varies from 1.4 dB (ss_hot) to 4.4 dB (ff_cold), so a fixed tilt cannot centre every corner.
+     - minor (stretch)
+     - No change. The gain_flatness row is recorded as missed, with its best figure, in ``signoff/pending``.
+     - the model's gain_flatness row
+   * - 29
+     - Q3's current moves by about 10% from ss_cold to ss_hot (3.30 to 2.97 mA), and by 17% for a 10% change in the stack current. Q2's Vce at ff_hot reaches 1.5 V if the stack current falls 25%.
+     - minor
+     - The stack current is eleven fixed units of trim_dac, outside the trim code, so the code does not move it.
+     - dc bench, vce_max at 2.625 V at every corner
+   * - 30
+     - The stack's top sits at 1.97 V at ss_cold, which leaves 0.41 V for trim_dac's output device.
+     - minor
+     - No change. The output units carry 9 uA each and stay in saturation at 0.41 V (operating point at ss_cold, Q3 at 3.31 mA as at the other corners).
+     - dc bench at ss_cold
+   * - 31
+     - The plan called Q2's new current about three times the old. It is 2.3 times.
+     - minor
+     - The plan's text was corrected.
+     -
+
+Found sound by the reviewer: the headroom at ff_hot (Q2 1.39 V at most) and at ss_cold (nothing saturates), the stack's arithmetic, the supply budget, stage 2's gain of -2.5 to -3.0 dB, and stability (Q3's input goes slightly negative at ff_cold between 3 and 7 GHz from the partial bypass, and a kick at e2 decays 8 to 14 times within 5 ns at every corner).
+Not checked by it: the follower's sink at start-up, the input ladder and stage 1, mu of the whole amplifier, and mismatch.

@@ -19,8 +19,15 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # One via level over an area, with both metals 0.1 um around it (TopMetal1
 # 0.45 um). Magic puts the cuts of a large via area right at its edge, so the
-# metals must reach beyond it.
+# metals must reach beyond it. TopVia2 cuts keep 0.5 um inside their area, so
+# there both metals end with it.
 proc via {level x1 y1 x2 y2} {
+    if {$level == 6} {
+        rect metal6 $x1 $y1 $x2 $y2
+        rect metal7 $x1 $y1 $x2 $y2
+        rect via6 $x1 $y1 $x2 $y2
+        return
+    }
     set upper [expr {$level == 5 ? 0.45 : 0.1}]
     rect metal$level [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
     rect metal[expr {$level + 1}] [expr {$x1 - $upper}] [expr {$y1 - $upper}] [expr {$x2 + $upper}] [expr {$y2 + $upper}]
@@ -94,7 +101,7 @@ proc head {x y w} {
 # ----------------------------------------------------------------------------
 
 # npn13G2 origin is the centre of the first emitter; emitters are 1.85 um apart
-foreach n {1 5 9 10} {
+foreach n {1 3 4 5 10} {
     pcell npn13G2 npn$n Nx=$n
 }
 
@@ -141,6 +148,8 @@ foreach kind $row {
     set x [expr {$ox + [span $n] + 3.35 + $row_gap}]
 }
 set row_x2 [expr {$x - $row_gap}]
+set row_xc 100.5
+set s10 [span 10]
 
 # bus heights around the row
 set ce1_y1 [expr {$row_y + 5.2}]
@@ -149,12 +158,17 @@ set x_y1 [expr {$row_y + 9.0}]
 set x_y2 [expr {$row_y + 9.6}]
 set re_y1 [expr {$row_y + 10.6}]
 set re_y2 [expr {$row_y + 12.0}]
-set b1_y1 [expr {$row_y - 4.4}]
-set b1_y2 [expr {$row_y - 3.8}]
-set rbase_y1 [expr {$row_y - 2.8}]
-set rbase_y2 [expr {$row_y - 2.2}]
-set e1_y1 [expr {$row_y - 8.6}]
-set e1_y2 [expr {$row_y - 6.0}]
+set re_tm_y1 [expr {$row_y + 9.35}]
+set re_tm_y2 [expr {$row_y + 12.35}]
+set rbase_y1 [expr {$row_y - 8.2}]
+set rbase_y2 [expr {$row_y - 7.5}]
+
+# Q1's base taps on TopMetal1 and TopMetal2 below the row, and its emitter sheet above
+set plate_y1 [expr {$row_y - 9.3}]
+set plate_y2 [expr {$row_y - 5.4}]
+set sheet_y1 [expr {$row_y + 0.31}]
+set sheet_y2 [expr {$row_y + 6.5}]
+set tap 5.0
 
 set q_x1 {}
 set r_x1 {}
@@ -162,23 +176,52 @@ foreach {kind ox} $row_x {
     set y $row_y
     switch $kind {
         Q {
-            set s [span 10]
-            # collector up to ce1; emitter and base down to e1 and b1
+            set s $s10
+            # collector up to ce1
             foreach centre [list [expr {$ox + $s / 4.0}] [expr {$ox + 3.0 * $s / 4.0}]] {
                 rect metal1 [expr {$centre - 0.8}] [expr {$y + 1.02}] [expr {$centre + 0.8}] $ce1_y2
                 rect via1 [expr {$centre - 0.6}] [expr {$ce1_y1 + 0.15}] [expr {$centre + 0.6}] [expr {$ce1_y2 - 0.15}]
             }
-            emitter_base_down $ox $y 10 3.0 $b1_y1 $b1_y2 $e1_y1
+
+            # base: three stubs down to a band stacked to Metal5, tapped up to TopMetal2
+            # at the centre. The stack sits 5 um below the emitter plates, because
+            # b1-e1 capacitance costs more noise figure than b1 to ground.
+            set centre [expr {$ox + $s / 2.0}]
+            rect metal1 [expr {$ox - 0.975}] [expr {$y - 1.5}] [expr {$ox + $s + 0.975}] [expr {$y - 1.02}]
+            foreach stub {0.0 0.5 1.0} {
+                set sx [expr {$ox - 0.975 + $stub * ($s + 1.95 - 1.0)}]
+                rect metal1 $sx [expr {$y - 6.5}] [expr {$sx + 1.0}] [expr {$y - 1.02}]
+            }
+            rect metal1 [expr {$ox - 0.975}] [expr {$y - 6.5}] [expr {$ox + $s + 0.975}] [expr {$y - 5.6}]
+            stack [expr {$ox - 0.6}] [expr {$y - 6.4}] [expr {$ox + $s + 0.6}] [expr {$y - 5.7}] 1 5
+            rect metal5 [expr {$centre - $tap - 0.1}] [expr {$y - 8.5}] [expr {$centre + $tap + 0.1}] [expr {$y - 5.6}]
+            via 5 [expr {$centre - $tap}] [expr {$y - 8.4}] [expr {$centre + $tap}] [expr {$y - 5.7}]
+            via 6 [expr {$centre - $tap - 0.45}] $plate_y1 [expr {$centre + $tap + 0.45}] $plate_y2
+
+            # emitter: up to the TopMetal1 sheet, with Metal2 over the collector
+            # straps so that Via2 is not limited to the emitter strip
+            rect metal2 [expr {$ox - 0.925}] [expr {$y - 0.65}] [expr {$ox + $s + 0.925}] [expr {$y + 3.5}]
+            via 2 [expr {$ox - 0.7}] [expr {$y - 0.55}] [expr {$ox + $s + 0.7}] [expr {$y + 3.4}]
+            rect metal3 [expr {$ox - 0.925}] [expr {$y - 0.65}] [expr {$ox + $s + 0.925}] [expr {$y + 4.7}]
+            stack [expr {$ox - 0.8}] [expr {$y - 0.55}] [expr {$ox + $s + 0.8}] [expr {$y + 4.6}] 3 5
+            via 5 [expr {$ox - 0.8}] [expr {$y + 0.76}] [expr {$ox + $s + 0.8}] [expr {$y + 4.6}]
             lappend q_x1 $ox
         }
         R {
-            # collector up to x, base down to rbase, emitter up to re on Metal4
+            # collector up to x, base down to rbase
             rect metal1 [expr {$ox - 0.4}] [expr {$y + 1.01}] [expr {$ox + 0.4}] $x_y2
             rect via1 [expr {$ox - 0.3}] [expr {$x_y1 + 0.1}] [expr {$ox + 0.3}] [expr {$x_y2 - 0.1}]
             rect metal1 [expr {$ox - 0.4}] $rbase_y1 [expr {$ox + 0.4}] [expr {$y - 1.02}]
-            rect via1 [expr {$ox - 0.4}] [expr {$rbase_y1 + 0.2}] [expr {$ox + 0.4}] [expr {$rbase_y2 - 0.2}]
-            stack [expr {$ox - 0.7}] [expr {$y - 0.55}] [expr {$ox + 0.7}] [expr {$y + 0.55}] 2 4
-            rect metal4 [expr {$ox - 0.8}] [expr {$y - 0.6}] [expr {$ox + 0.8}] $re_y2
+            rect via1 [expr {$ox - 0.4}] [expr {$rbase_y1 + 0.1}] [expr {$ox + 0.4}] [expr {$rbase_y2 - 0.1}]
+
+            # emitter: plates stacked to Metal5, which rise to the re bus
+            rect metal2 [expr {$ox - 2.5}] [expr {$y - 0.65}] [expr {$ox + 2.5}] [expr {$y + 4.5}]
+            via 2 [expr {$ox - 2.4}] [expr {$y - 0.55}] [expr {$ox + 2.4}] [expr {$y + 4.4}]
+            stack [expr {$ox - 2.4}] [expr {$y - 0.55}] [expr {$ox + 2.4}] [expr {$y + 4.4}] 3 5
+            rect metal4 [expr {$ox - 2.5}] [expr {$y - 0.65}] [expr {$ox + 2.5}] $re_y2
+            rect metal5 [expr {$ox - 2.5}] [expr {$y - 0.65}] [expr {$ox + 2.5}] $re_y2
+            via 4 [expr {$ox - 2.4}] [expr {$y + 4.4}] [expr {$ox + 2.4}] [expr {$re_y1 - 1.0}]
+            via 5 [expr {$ox - 2.4}] [expr {$re_tm_y1 + 0.45}] [expr {$ox + 2.4}] [expr {$re_tm_y2 - 0.45}]
             lappend r_x1 $ox
         }
         D {
@@ -195,15 +238,20 @@ foreach {kind ox} $row_x {
 
 # row buses
 set q_left [expr {[lindex $q_x1 0] - 0.925}]
-set q_right [expr {[lindex $q_x1 end] + [span 10] + 0.925}]
+set q_right [expr {[lindex $q_x1 end] + $s10 + 0.925}]
 set r_left [expr {[lindex $r_x1 0] - 0.8}]
 set r_right [expr {[lindex $r_x1 end] + 0.8}]
 rect metal2 $q_left $ce1_y1 $q_right $ce1_y2
-rect metal2 $q_left $b1_y1 $q_right $b1_y2
-rect metal3 $q_left $e1_y1 $q_right $e1_y2
 rect metal2 $r_left $x_y1 $r_right $x_y2
 rect metal2 $r_left $rbase_y1 $r_right $rbase_y2
+rect metal2 0 $x_y1 $r_left $x_y2
 rect metal4 $r_left $re_y1 $r_right $re_y2
+via 6 [expr {[lindex $r_x1 0] - 2.85}] $re_tm_y1 [expr {[lindex $r_x1 end] + 2.85}] $re_tm_y2
+
+# e1 sheet
+set sheet_x1 [expr {[lindex $q_x1 0] - 1.25}]
+set sheet_x2 [expr {[lindex $q_x1 end] + $s10 + 1.25}]
+rect metal6 $sheet_x1 $sheet_y1 $sheet_x2 $sheet_y2
 
 # ties: one stripe in every gap, joined above and below the buses
 set tie_y1 [expr {$row_y - 16.0}]
@@ -221,37 +269,80 @@ tie $row_tie_x1 $tie_y1 $row_tie_x2 [expr {$tie_y1 + 1.0}]
 tie $row_tie_x1 [expr {$tie_y2 - 1.0}] $row_tie_x2 $tie_y2
 
 # ----------------------------------------------------------------------------
-# input: R_B, Cbe, e1 and gnd pins
+# b1: H-tree on TopMetal2 below the row, fed at the centre from Cbe
 # ----------------------------------------------------------------------------
 
-# b1 bus on to Cbe, x bus to the left edge
-rect metal2 36.5 $b1_y1 $q_left $b1_y2
-rect metal2 0 $x_y1 $r_left $x_y2
+# Each branch joins an outer and an inner Q1 at the replica between them, which
+# sits exactly halfway, so all four bases lie equally far from the feed.
+lassign $q_x1 qa qb qc qd
+set trunk_y1 [expr {$row_y - 13.8}]
+set trunk_y2 [expr {$row_y - 11.3}]
+set half [expr {$tap + 0.45}]
+rect metal7 [expr {$qa + $s10 / 2.0 - $half}] $plate_y1 [expr {$qb + $s10 / 2.0 + $half}] $plate_y2
+rect metal7 [expr {$qc + $s10 / 2.0 - $half}] $plate_y1 [expr {$qd + $s10 / 2.0 + $half}] $plate_y2
+set join_a [expr {($qa + $qb + $s10) / 2.0}]
+set join_b [expr {($qc + $qd + $s10) / 2.0}]
+foreach centre [list $join_a $join_b] {
+    rect metal7 [expr {$centre - 1.0}] $trunk_y1 [expr {$centre + 1.0}] $plate_y1
+}
+rect metal7 [expr {$join_a - 1.0}] $trunk_y1 [expr {$join_b + 1.0}] $trunk_y2
+
+# Cbe: top plate b1, bottom plate e1
+set cbe_x 86.6
+set cbe_y 7.0
+mim cbe 13.8 $cbe_x $cbe_y
+set cbe_x2 [expr {$cbe_x + 13.8}]
+set cbe_y2 [expr {$cbe_y + 13.8}]
+
+# b1 feed: TopVia2 beside the MIM, on a tab of the top plate
+rect metal6 88.0 [expr {$cbe_y2 + 0.03}] [expr {$cbe_x2 - 0.07}] [expr {$cbe_y2 + 3.2}]
+via 6 88.0 [expr {$cbe_y2 + 1.2}] [expr {$cbe_x2 - 0.1}] [expr {$cbe_y2 + 3.2}]
+rect metal7 95.5 [expr {$cbe_y2 + 1.2}] 98.5 $trunk_y1
+pin b1 metal6 89.0 0.0 95.0 [expr {$cbe_y - 0.03}]
 
 # R_B from the bias column up to Cbe's top plate
-lassign [resistor xrb 36.0 12.0 0.5 9.6] rb_lo rb_hi
-rect metal2 35.6 [expr {$rb_hi - 0.35}] 36.4 [expr {$rb_hi + 0.35}]
-stack 35.6 [expr {$rb_hi - 0.35}] 36.4 [expr {$rb_hi + 0.35}] 2 6
-head 36.0 $rb_lo 0.5
-rect metal2 35.6 [expr {$rb_lo - 0.6}] 36.4 [expr {$rb_lo + 0.3}]
-stack 35.6 [expr {$rb_lo - 0.6}] 36.4 [expr {$rb_lo + 0.2}] 2 4
-rect metal4 0.5 [expr {$rb_lo - 0.6}] 36.4 [expr {$rb_lo + 0.2}]
+lassign [resistor xrb 82.0 12.0 0.5 9.6] rb_lo rb_hi
+rect metal2 81.6 [expr {$rb_hi - 0.35}] 82.4 [expr {$rb_hi + 0.35}]
+stack 81.6 [expr {$rb_hi - 0.35}] 82.4 [expr {$rb_hi + 0.35}] 2 6
+rect metal6 81.15 [expr {$rb_hi - 0.8}] [expr {$cbe_x + 0.5}] [expr {$rb_hi + 0.85}]
+head 82.0 $rb_lo 0.5
+rect metal2 81.6 [expr {$rb_lo - 0.6}] 82.4 [expr {$rb_lo + 0.3}]
+stack 81.6 [expr {$rb_lo - 0.6}] 82.4 [expr {$rb_lo + 0.2}] 2 4
+rect metal4 0.5 [expr {$rb_lo - 0.6}] 82.4 [expr {$rb_lo + 0.2}]
 
-# Cbe: top plate b1 through a stack left of the first Q1, bottom plate onto the e1 bus
-mim cbe 13.8 38.0 4.0
-stack 36.7 [expr {$b1_y1 - 0.1}] 41.3 [expr {$b1_y2 + 0.3}] 2 6
-rect metal6 36.5 17.0 41.5 [expr {$b1_y2 + 1.1}]
-rect metal6 35.1 16.2 41.5 20.0
-pin b1 metal6 39.0 0 43.0 5.0
-rect metal5 44.0 18.0 52.0 $e1_y2
-stack 44.2 [expr {$e1_y1 + 0.2}] 51.8 [expr {$e1_y2 - 0.2}] 3 5
+# ----------------------------------------------------------------------------
+# e1: from the sheet down between the inner base plates, to Cbe and the pin
+# ----------------------------------------------------------------------------
 
-# e1 straight down to the bottom edge, gnd beside it from the bottom tie
-set row_xc 100.5
-pin e1 metal3 [expr {$row_xc - 2.0}] 0 [expr {$row_xc + 2.0}] $e1_y1
-rect metal3 108.0 0 118.0 [expr {$tie_y1 + 1.0}]
-stack 108.2 [expr {$tie_y1 + 0.15}] 117.8 [expr {$tie_y1 + 0.85}] 1 3
-pin gnd metal3 108.0 0 118.0 1.0
+# The feed is narrow where the b1 trunk crosses it. Its pieces abut and do not
+# overlap, because Magic's resistance extraction sends current along a thin
+# overlap strip and reads far more resistance than the metal has.
+rect metal6 100.1 [expr {$trunk_y2 + 1.0}] 105.1 $sheet_y1
+rect metal6 102.1 [expr {$trunk_y1 - 1.5}] 105.1 [expr {$trunk_y2 + 1.0}]
+rect metal6 102.1 0.0 122.0 [expr {$trunk_y1 - 1.5}]
+rect metal5 [expr {$cbe_x2 - 0.2}] [expr {$cbe_y - 0.6}] 108.3 [expr {$cbe_y2 + 0.6}]
+via 5 104.0 [expr {$cbe_y + 0.3}] 107.8 [expr {$cbe_y2 - 0.3}]
+pin e1 metal6 102.1 0.0 122.0 1.0
+
+# ----------------------------------------------------------------------------
+# ground pin: three returns that meet only at the pin
+# ----------------------------------------------------------------------------
+
+#   C from the matched row's ties, B from the replica's emitter resistor, A from Q3's
+set gnd_x1 182.0
+set gnd_x2 186.0
+pin gnd metal5 $gnd_x1 0.0 $gnd_x2 4.0
+
+# C: bottom tie of the row down on Metal3
+stack 172.2 [expr {$tie_y1 + 0.15}] 180.2 [expr {$tie_y1 + 0.85}] 1 3
+rect metal3 172.0 0.0 180.4 [expr {$tie_y1 + 1.0}]
+stack 172.2 0.2 179.8 3.8 3 5
+rect metal5 172.0 0.0 $gnd_x1 4.0
+
+# B: lands from TopMetal2 on its own Metal5 island above the pin
+rect metal5 $gnd_x1 4.0 $gnd_x2 20.0
+via 5 [expr {$gnd_x1 + 0.1}] 4.4 [expr {$gnd_x2 - 0.1}] 19.9
+via 6 179.0 4.3 188.0 20.0
 
 # ----------------------------------------------------------------------------
 # replica support: rbase, re, x
@@ -270,14 +361,31 @@ mim crb 25.6 6.0 76.0
 rect metal5 28.0 72.9 32.2 76.0
 stack 28.2 73.1 30.3 74.0 4 5
 
-# re: bus up to rre's lower head; its upper head to a tie
-lassign [resistor xrre 42.0 60.0 20 0.5] rre_lo rre_hi
-rect metal2 34.0 58.0 40.0 [expr {$rre_lo + 0.18}]
-stack 34.2 58.2 39.8 59.0 2 4
-rect metal4 34.0 $re_y1 40.0 59.0
-rect metal1 32.1 $rre_hi 51.9 62.5
-tie 32.0 62.0 54.0 63.0
-rect metal1 52.6 [expr {$tie_y2 - 0.5}] 53.4 62.5
+# re: the bus down to rre's lower head; its upper head is the replica's own return (B)
+set rre_x 76.0
+lassign [resistor xrre $rre_x 57.0 20 0.5] rre_lo rre_hi
+set rre_x1 [expr {$rre_x - 9.93}]
+set rre_x2 [expr {$rre_x + 9.93}]
+head $rre_x $rre_lo 20
+rect metal1 $rre_x1 [expr {$tie_y2 + 0.3}] $rre_x2 [expr {$rre_lo + 0.1}]
+rect metal2 $rre_x1 $re_y1 $rre_x2 [expr {$rre_lo + 0.3}]
+via 1 [expr {$rre_x1 + 0.25}] [expr {$tie_y2 + 0.45}] [expr {$rre_x2 - 0.25}] [expr {$rre_lo - 0.5}]
+stack [expr {$rre_x1 + 0.25}] [expr {$re_y1 + 0.2}] [expr {$rre_x2 - 0.25}] [expr {$tie_y2 + 0.2}] 2 5
+rect metal5 $rre_x1 [expr {$re_tm_y1 + 0.35}] $rre_x2 [expr {$tie_y2 + 1.2}]
+via 5 [expr {$rre_x1 + 0.25}] [expr {$re_tm_y1 + 0.45}] [expr {$rre_x2 - 0.25}] [expr {$tie_y2 + 1.0}]
+via 6 $rre_x1 $re_tm_y1 $rre_x2 [expr {$tie_y2 + 1.45}]
+rect metal1 $rre_x1 [expr {$rre_hi - 0.1}] $rre_x2 66.0
+rect metal2 $rre_x1 [expr {$rre_hi - 0.3}] $rre_x2 65.9
+stack [expr {$rre_x1 + 0.25}] 57.9 [expr {$rre_x2 - 0.25}] 65.8 1 6
+via 6 $rre_x1 57.5 $rre_x2 66.2
+
+# B: TopMetal2 across to the right of the row and down to its island at the pin.
+# It is 2 um wide on purpose, so that rre's wiring is ten times Q1's emitter
+# wiring and the two drops match.
+set return_x2 188.0
+set return_w 2.0
+rect metal7 $rre_x2 57.5 $return_x2 [expr {57.5 + $return_w}]
+rect metal7 [expr {$return_x2 - $return_w}] 14.0 $return_x2 [expr {57.5 + $return_w}]
 
 # x: rx from the bus to vref
 lassign [resistor xrx 26.0 65.0 2 6.35] rx_lo rx_hi
@@ -292,7 +400,6 @@ rect metal4 25.0 [expr {$rx_hi - 0.3}] 27.0 181.5
 
 set qc1_y 64.0
 set qc1_x [expr {$row_xc - 8.325}]
-set s10 [span 10]
 place npn10 $qc1_x $qc1_y
 
 # ce1 riser from the bus to the cascode's emitter
@@ -314,8 +421,8 @@ rect metal1 [expr {$row_xc + 5.3}] 60.2 $qc1_x2 [expr {$qc1_y - 1.02}]
 rect metal1 [expr {$qc1_x - 0.975}] 60.2 $qc1_x2 60.7
 rect metal1 $qc1_x2 60.2 116.0 62.0
 stack 113.2 60.3 115.8 61.9 1 6
-rect metal6 113.0 58.0 156.0 62.0
-rect metal6 152.0 58.0 156.0 [expr {$ccb_y + 1.0}]
+rect metal6 113.0 58.0 137.6 62.0
+rect metal6 135.6 58.0 137.6 [expr {$ccb_y + 1.0}]
 
 # c1: collector up to R1, and a stack to Cc's top plate
 lassign [resistor xr1 $row_xc 70.5 4 1.6] r1_lo r1_hi
@@ -337,21 +444,22 @@ via 2 [expr {$row_xc - 1.8}] [expr {$r1_hi - 0.3}] [expr {$row_xc + 1.8}] [expr 
 pin lpk1 metal3 0 69.6 [expr {$row_xc + 1.9}] 71.2
 
 # ----------------------------------------------------------------------------
-# Darlington: Q2, Q3 row, Qc3
+# Darlington: Q2 with its bypass, Q3 row, Qc3
 # ----------------------------------------------------------------------------
 
 # Q2 is drawn upside down, so its base faces Cc's bottom plate just above it.
 set q2_x 141.5
 set q2_y 72.0
+set s4 [span 4]
 set s5 [span 5]
-set s9 [span 9]
+set s3 [span 3]
 box [format %.3fum $q2_x] [format %.3fum $q2_y] [format %.3fum $q2_x] [format %.3fum $q2_y]
-getcell npn5 v child 0 0
+getcell npn4 v child 0 0
 select clear
 
 # b2: base plate up to Cc's bottom plate
 set q2_x1 [expr {$q2_x - 0.975}]
-set q2_x2 [expr {$q2_x + $s5 + 0.975}]
+set q2_x2 [expr {$q2_x + $s4 + 0.975}]
 rect metal1 $q2_x1 [expr {$q2_y + 1.02}] $q2_x2 74.0
 rect metal1 $q2_x1 [expr {$q2_y + 1.02}] [expr {$q2_x1 + 2.0}] 76.0
 stack [expr {$q2_x1 + 0.2}] 74.4 [expr {$q2_x1 + 1.8}] 75.8 1 5
@@ -372,14 +480,23 @@ rect metal4 101.0 56.5 102.0 230.0
 pin istack metal4 101.0 229.0 102.0 230.0
 
 # c2 down to rc2, whose lower head goes to vcc
-lassign [resistor xrc2 145.0 65.5 1 1.9] rc2_lo rc2_hi
-rect metal1 144.52 [expr {$rc2_hi - 0.1}] 145.48 [expr {$q2_y - 1.02}]
-head 145.0 $rc2_lo 1
-stack 144.6 [expr {$rc2_lo - 0.3}] 145.4 [expr {$rc2_lo + 0.3}] 2 4
+lassign [resistor xrc2 145.0 65.5 2 2.04] rc2_lo rc2_hi
+rect metal1 144.05 [expr {$rc2_hi - 0.1}] 145.95 [expr {$q2_y - 1.02}]
+head 145.0 $rc2_lo 2
+stack 144.2 [expr {$rc2_lo - 0.3}] 145.8 [expr {$rc2_lo + 0.3}] 2 4
 set vcc_x 154.0
-rect metal4 144.5 [expr {$rc2_lo - 0.4}] [expr {$vcc_x + 1.2}] [expr {$rc2_lo + 0.4}]
+rect metal4 144.1 [expr {$rc2_lo - 0.4}] [expr {$vcc_x + 1.2}] [expr {$rc2_lo + 0.4}]
 rect metal4 $vcc_x [expr {$rc2_lo - 0.4}] [expr {$vcc_x + 1.2}] 230.0
 pin vcc metal4 $vcc_x 229.0 [expr {$vcc_x + 1.2}] 230.0
+
+# c2 up to Cc2 beside Q2's emitter, whose bottom plate joins Ccb's ground stripe
+rect metal1 [expr {$q2_x + $s4}] 69.0 151.3 [expr {$q2_y - 1.02}]
+stack 149.3 69.2 151.1 70.8 1 6
+set cc2_x 139.3
+set cc2_y 82.0
+mim cc2 20 $cc2_x $cc2_y
+rect metal6 148.5 68.75 151.5 [expr {$cc2_y + 1.5}]
+rect metal5 [expr {$cc2_x - 0.6}] [expr {$cc2_y + 20.0}] [expr {$cc2_x + 20.6}] [expr {$ccb_y - 2.5}]
 
 # Q3 row, collectors up to ce3, emitters and bases down to e3 and e2
 set q3_y 72.0
@@ -389,48 +506,49 @@ set e2_y1 [expr {$q3_y - 4.4}]
 set e2_y2 [expr {$q3_y - 3.8}]
 set e3_y1 [expr {$q3_y - 8.6}]
 set e3_y2 [expr {$q3_y - 6.0}]
-set x 156.0
+set q3_x0 165.0
+set x $q3_x0
 set q3_x {}
 foreach i {0 1 2 3} {
     set ox [expr {$x + 3.35}]
-    place npn9 $ox $q3_y
+    place npn3 $ox $q3_y
     lappend q3_x $ox
-    foreach centre [list [expr {$ox + $s9 / 4.0}] [expr {$ox + 3.0 * $s9 / 4.0}]] {
-        rect metal1 [expr {$centre - 0.8}] [expr {$q3_y + 1.02}] [expr {$centre + 0.8}] $ce3_y2
-        rect via1 [expr {$centre - 0.6}] [expr {$ce3_y1 + 0.15}] [expr {$centre + 0.6}] [expr {$ce3_y2 - 0.15}]
+    foreach centre [list [expr {$ox + $s3 / 4.0}] [expr {$ox + 3.0 * $s3 / 4.0}]] {
+        rect metal1 [expr {$centre - 0.5}] [expr {$q3_y + 1.02}] [expr {$centre + 0.5}] $ce3_y2
+        rect via1 [expr {$centre - 0.3}] [expr {$ce3_y1 + 0.15}] [expr {$centre + 0.3}] [expr {$ce3_y2 - 0.15}]
     }
-    emitter_base_down $ox $q3_y 9 2.0 $e2_y1 $e2_y2 $e3_y1
-    set x [expr {$ox + $s9 + 3.35 + $row_gap}]
+    emitter_base_down $ox $q3_y 3 1.0 $e2_y1 $e2_y2 $e3_y1
+    set x [expr {$ox + $s3 + 3.35 + $row_gap}]
 }
 set q3_x2 [expr {$x - $row_gap}]
 set q3_left [expr {[lindex $q3_x 0] - 0.925}]
-set q3_right [expr {[lindex $q3_x end] + $s9 + 0.925}]
+set q3_right [expr {[lindex $q3_x end] + $s3 + 0.925}]
 rect metal2 $q3_left $ce3_y1 $q3_right $ce3_y2
 rect metal2 150.0 $e2_y1 $q3_right $e2_y2
 rect metal3 $q3_left $e3_y1 $q3_right $e3_y2
 
 # Q2's emitter across to the e2 bus
-rect metal2 [expr {$q2_x + $s5}] [expr {$q2_y - 0.5}] 153.6 [expr {$q2_y + 0.5}]
+rect metal2 [expr {$q2_x + $s4}] [expr {$q2_y - 0.5}] 153.6 [expr {$q2_y + 0.5}]
 rect metal2 152.6 $e2_y1 153.6 [expr {$q2_y + 0.5}]
 
 # ties of the Q3 row
 set t3_y1 [expr {$q3_y - 16.0}]
 set t3_y2 [expr {$q3_y + 14.0}]
-set t3_x1 [expr {156.0 - 1.8}]
+set t3_x1 [expr {$q3_x0 - 1.8}]
 tie $t3_x1 $t3_y1 [expr {$t3_x1 + 1.0}] $t3_y2 1.2
 foreach ox $q3_x {
-    set x2 [expr {$ox + $s9 + 3.35}]
+    set x2 [expr {$ox + $s3 + 3.35}]
     tie [expr {$x2 + 0.8}] $t3_y1 [expr {$x2 + 1.8}] $t3_y2 1.2
 }
 set q3_tie_x2 [expr {$q3_x2 + 1.8}]
 tie $t3_x1 $t3_y1 $q3_tie_x2 [expr {$t3_y1 + 1.0}] 0.3
 tie $t3_x1 [expr {$t3_y2 - 1.0}] $q3_tie_x2 $t3_y2 0.3
-foreach x {158.0 176.0} {
+foreach x {166.0 178.0} {
     rect metal1 $x [expr {$tie_y2 - 0.5}] [expr {$x + 1.0}] [expr {$t3_y1 + 0.5}]
 }
 
 # bleeder from e2 down to the input row's tie
-lassign [resistor xrbl 150.5 60.0 0.5 4] rbl_lo rbl_hi
+lassign [resistor xrbl 150.5 60.0 0.5 1.46] rbl_lo rbl_hi
 head 150.5 $rbl_hi 0.5
 rect metal2 150.1 [expr {$rbl_hi - 0.3}] 150.9 $e2_y2
 head 150.5 $rbl_lo 0.5
@@ -438,53 +556,71 @@ rect metal1 150.25 [expr {$tie_y2 - 0.5}] 150.75 [expr {$rbl_lo + 0.1}]
 
 # Qc3 above the row centre
 set qc3_y 96.0
-set q3_xc [expr {([lindex $q3_x 0] - 3.35 + $q3_x2) / 2.0}]
+set q3_xc [expr {($q3_x0 + $q3_x2) / 2.0}]
 set qc3_x [expr {$q3_xc - 3.7}]
 place npn5 $qc3_x $qc3_y
 stack [expr {$q3_xc - 4.4}] [expr {$ce3_y1 + 0.2}] [expr {$q3_xc + 4.4}] [expr {$ce3_y2 - 0.2}] 2 3
 rect metal3 [expr {$qc3_x - 0.925}] $ce3_y1 [expr {$qc3_x + $s5 + 0.925}] [expr {$qc3_y + 0.77}]
 via 2 [expr {$qc3_x - 0.7}] [expr {$qc3_y - 0.55}] [expr {$qc3_x + $s5 + 0.7}] [expr {$qc3_y + 0.55}]
 
-# Qc3's base up to Ccb's top plate
+# Qc3's base left and up to Ccb's top plate
 set qc3_x1 [expr {$qc3_x - 0.975}]
 rect metal1 $qc3_x1 [expr {$qc3_y - 5.4}] [expr {$qc3_x + $s5 + 0.975}] [expr {$qc3_y - 1.02}]
-rect metal1 190.0 [expr {$qc3_y - 5.4}] $qc3_x1 [expr {$qc3_y - 3.0}]
-stack 190.2 [expr {$qc3_y - 5.2}] 192.8 [expr {$qc3_y - 3.2}] 1 6
-rect metal6 187.0 [expr {$qc3_y - 5.4}] 193.0 [expr {$ccb_y + 1.0}]
+rect metal1 181.0 [expr {$qc3_y - 5.4}] $qc3_x1 [expr {$qc3_y - 3.0}]
+stack 181.2 [expr {$qc3_y - 5.2}] 183.8 [expr {$qc3_y - 3.2}] 1 6
+rect metal6 180.75 [expr {$qc3_y - 5.65}] 184.25 [expr {$ccb_y + 1.0}]
 
-# c3 up to R_L, with a stack to Cout's top plate
+# c3 up to R_L, with a stack to Cout's top plate just above
 set c3_x1 [expr {$q3_xc - 2.0}]
-lassign [resistor xrl $q3_xc 103.0 4 1.28] rl_lo rl_hi
+lassign [resistor xrl $q3_xc 103.0 4 1.577] rl_lo rl_hi
 rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] [expr {$q3_xc + 2.0}] [expr {$rl_lo + 0.1}]
-rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] 206.5 98.7
-stack 205.0 97.2 206.4 98.6 1 6
-set cout_x 215.0
-set cout_y 108.0
-rect metal6 204.55 96.75 206.85 110.9
-rect metal6 204.55 108.6 [expr {$cout_x + 2.0}] 110.9
+rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] 199.5 98.7
+stack 197.3 97.2 199.3 98.6 1 6
+set cout_x 196.0
+set cout_y 106.5
+rect metal6 196.85 96.75 199.75 [expr {$cout_y + 1.5}]
 mim cout 30 $cout_x $cout_y
-set right_x [expr {$cout_x + 30.6}]
-pin rf_out metal5 [expr {$right_x - 1.0}] 112.0 $right_x 122.0
+
+# e3 across to R_E3a; R_E3b and Ce3 below it on their own return (A)
+lassign [resistor xre3a 233.5 61.5 8 1.27] re3a_lo re3a_hi
+lassign [resistor xre3b 233.5 56.0 32 1] re3b_lo re3b_hi
+set ce3_x 199.0
+set ce3_y 2.0
+mim ce3 50 $ce3_x $ce3_y
+set right_x [expr {$ce3_x + 50.6}]
+
+rect metal3 $q3_right $e3_y1 237.5 $e3_y2
+rect metal2 229.57 [expr {$re3a_hi - 0.3}] 237.43 [expr {$e3_y1 - 0.1}]
+via 2 229.7 [expr {$re3a_hi - 0.2}] 237.3 [expr {$e3_y1 + 0.7}]
+
+# e3b: R_E3b's upper head and R_E3a's lower head, up to Ce3's top plate
+rect metal1 217.6 [expr {$re3b_hi - 0.15}] 249.4 59.0
+rect metal2 217.57 [expr {$re3b_hi - 0.2}] 249.43 59.0
+rect metal2 229.57 58.9 237.43 [expr {$re3a_lo + 0.2}]
+# R_E3a's head joins on Metal2 alone, and the stack leaves a gap under it. With
+# both heads on one Metal1 piece, Magic's resistance extraction merged their probes.
+foreach {x1 x2} {217.8 228.4 238.6 249.2} {
+    stack $x1 57.1 $x2 58.9 1 6
+}
+rect metal6 217.35 56.65 249.65 59.35
+rect metal6 217.4 [expr {$ce3_y + 49.0}] 248.5 59.35
+
+# gnd of R_E3b down to Ce3's bottom plate, and the plate over to the pin
+rect metal1 217.6 53.0 249.4 [expr {$re3b_lo + 0.15}]
+rect metal2 217.57 53.1 249.43 [expr {$re3b_lo + 0.2}]
+stack 217.8 53.2 249.2 54.9 1 5
+rect metal5 217.6 [expr {$ce3_y + 50.0}] 249.4 55.0
+rect metal5 $gnd_x2 0.0 [expr {$ce3_x + 0.4}] 4.0
+rect metal5 187.0 0.0 [expr {$ce3_x + 0.4}] 14.0
+
+# rf_out: Cout's bottom plate on a 2 um strip to the right edge
+pin rf_out metal5 [expr {$cout_x + 30.0}] 120.0 $right_x 122.0
 
 # lpk: R_L's upper head to the right edge
 head $q3_xc $rl_hi 4
 via 2 [expr {$q3_xc - 1.8}] [expr {$rl_hi - 0.3}] [expr {$q3_xc + 1.8}] [expr {$rl_hi + 0.3}]
-rect metal3 [expr {$q3_xc - 1.9}] [expr {$rl_hi - 0.4}] $right_x 105.5
-pin lpk metal3 [expr {$right_x - 1.0}] [expr {$rl_hi - 0.4}] $right_x 105.5
-
-# e3: R_E3 and Ce3 below the row, both to a tie
-lassign [resistor xre3 225.0 52.0 4 0.9] re3_lo re3_hi
-head 225.0 $re3_hi 4
-rect metal2 223.2 [expr {$re3_hi - 0.3}] 226.8 [expr {$e3_y1 + 1.0}]
-via 2 223.3 [expr {$e3_y1 + 0.2}] 226.7 [expr {$e3_y1 + 0.9}]
-rect metal1 223.1 32.5 226.9 [expr {$re3_lo + 0.1}]
-mim ce3 14 200.0 36.0
-rect metal6 204.0 49.0 210.0 $e3_y2
-stack 204.2 [expr {$e3_y1 + 0.2}] 209.8 [expr {$e3_y2 - 0.2}] 3 6
-rect metal5 193.0 37.0 199.6 49.0
-stack 193.2 37.2 195.8 48.8 1 5
-tie 193.0 32.0 196.0 [expr {$t3_y1 + 0.5}] 1.2
-tie 193.0 32.0 232.0 33.0 0.3
+rect metal3 [expr {$q3_xc - 1.9}] [expr {$rl_hi - 0.4}] $right_x [expr {$rl_hi + 0.6}]
+pin lpk metal3 [expr {$right_x - 1.0}] [expr {$rl_hi - 0.4}] $right_x [expr {$rl_hi + 0.6}]
 
 # ----------------------------------------------------------------------------
 # Ccb and its ground
@@ -499,7 +635,7 @@ foreach {y1 y2} [list [expr {$ccb_y - 3.0}] [expr {$ccb_y - 1.5}] [expr {$ccb_y2
     stack 137.2 [expr {$y1 + 0.2}] [expr {$vcc_x - 1.2}] [expr {$y2 - 0.2}] 1 5
     stack [expr {$vcc_x + 2.4}] [expr {$y1 + 0.2}] 185.8 [expr {$y2 - 0.2}] 1 5
 }
-rect metal1 184.6 [expr {$t3_y2 - 0.5}] 185.6 [expr {$ccb_y - 2.0}]
+rect metal1 170.0 [expr {$t3_y2 - 0.5}] 171.0 [expr {$ccb_y - 2.0}]
 
 # cb up to the bias band on Metal3
 rect metal6 130.0 [expr {$ccb_y2 - 1.0}] 135.0 176.0
@@ -605,6 +741,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     e2 metal2 [expr {$q3_right - 1.0}] $e2_y1 $q3_right $e2_y2 \
     ce3 metal2 [expr {$q3_right - 1.0}] $ce3_y1 $q3_right $ce3_y2 \
     e3 metal3 [expr {$q3_right - 1.0}] $e3_y1 $q3_right $e3_y2 \
+    e3b metal6 240.0 [expr {$ce3_y + 50.5}] 241.0 [expr {$ce3_y + 51.5}] \
     c3 metal1 [expr {$q3_xc - 2.0}] 100.0 [expr {$q3_xc + 2.0}] 101.0 \
     s3 metal2 209.0 189.4 210.0 190.6 \
     s4 metal2 226.0 189.4 227.0 190.6 \

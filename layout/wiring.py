@@ -37,8 +37,8 @@ INPUT_BASE, INPUT_EMITTER = "b1", "e1"
 # ground returns: name, what lies between the named net and gnd
 RETURNS = [
     ("q1_ties", "ties", None),
-    ("q3_emitter_resistor", "rppd", "e3"),
-    ("q3_emitter_bypass", "cap_cmim", "e3"),
+    ("q3_emitter_resistor", "rppd", "e3b"),
+    ("q3_emitter_bypass", "cap_cmim", "e3b"),
     ("replica_emitter_resistor", "rppd", "re"),
 ]
 
