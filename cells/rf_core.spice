@@ -39,7 +39,7 @@ xrc2 vcc c2 gnd rppd w=2u l=2.04u
 xcc2 c2 gnd cap_cmim w=20u l=20u
 * bleeder, 900 ohm
 xrbl e2 gnd gnd rppd w=0.5u l=1.46u
-* Q3 at 3.2 mA in 12 emitters, about 0.27 mA each
+* Q3 at 3.5 mA in 12 emitters, about 0.29 mA each
 xq3a ce3 e2 e3 gnd npn13G2 Nx=3
 xq3b ce3 e2 e3 gnd npn13G2 Nx=3
 xq3c ce3 e2 e3 gnd npn13G2 Nx=3
@@ -58,11 +58,11 @@ xrl lpk c3 gnd rppd w=4u l=1.577u
 xcout c3 rf_out cap_cmim w=30u l=30u
 
 * Darlington bias stack
-* Q2 and Q3 copies at 100 uA from istack; Q2 and Q3 run 2.9 and 2.7 times denser, and
-* the stack's resistor is sized for that.
+* Q2 and Q3 copies at 100 uA from istack. Q2 and Q3 run about three times denser, and the
+* stack's resistor also sets Q3 at 3.5 mA, the current that the intercept at ff_hot needs.
 xq2s istack istack s3 gnd npn13G2 Nx=1
 xq3s s3 s3 s4 gnd npn13G2 Nx=1
-xre3s s4 gnd gnd rppd w=0.5u l=5u
+xre3s s4 gnd gnd rppd w=0.5u l=5.8u
 
 * ==== replica and references ====
 

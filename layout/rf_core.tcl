@@ -702,7 +702,7 @@ rect metal3 101.0 196.0 199.8 197.5
 via 3 101.1 196.1 101.9 197.4
 rect metal2 205.0 189.4 214.8 190.6
 via 1 214.0 189.5 214.8 190.5
-lassign [resistor xre3s 232.0 190.0 0.5 5] re3s_lo re3s_hi
+lassign [resistor xre3s 232.0 190.0 0.5 5.8] re3s_lo re3s_hi
 rect metal2 220.0 189.4 232.4 190.6
 rect metal2 231.6 [expr {$re3s_lo - 0.3}] 232.4 190.6
 head 232.0 $re3s_hi 0.5
