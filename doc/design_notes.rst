@@ -202,6 +202,24 @@ mu near 30 GHz
    R_L of 150 ohm gave 0.8 dB more gain but mu of 1.094 at ss_hot, and 200 ohm 1.073, below the 1.1 that we keep for the gain-step switches.
    R_L is 120 ohm with Lpk at 0.3 nH, which gives 1.116 at ss_hot.
 
+Stage balance on the extracted core
+-----------------------------------
+
+The figures in this section come from ``signoff sim`` on the redrawn, extracted core (2026-12-24 08:20 to 09:00 UTC), with scratch copies of the extracted netlist where a resistor or capacitor was changed, from ``signoff run signoff/asalna.toml`` in the work tree at commit 3196b48 (08:31 to 08:50 UTC), and from ``make linearity`` on the same commit (twotone only, finished 09:00 UTC).
+
+Lpk1's resonance moved into the band
+   Extraction adds capacitance on c1, so Lpk1's resonance with c1 came down to about 10 GHz, and with 2 nH the spread in band was 3.65 dB at ff_hot and 3.47 dB at ff_cold against 2.0 to 2.1 dB at the slow corners.
+   1.8 nH gives a worst spread of 2.78 dB (ss_hot), at 0.09 dB more noise figure at ss_hot. 1.9 nH gave 3.00 dB at ff_hot and 2.2 nH 4.89 dB.
+   A larger bypassed part of Q3's emitter resistor (20 ohm under 1.6 to 2.4 pF, with 41 ohm unbypassed) took the worst spread to 2.5 dB, but cost 1.5 dB of intercept, so it was not taken.
+   What is left is the corner spread of stage 1's current gain at the top of the band, which a fixed correction cannot follow (review finding 28).
+
+The intercept at the fast corners
+   With Q3 at 3.2 mA the model's IIP3 was -12.27, -11.33, -11.67, -13.07 and -13.11 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot, and ``make linearity`` gave the transistors -12.74 dBm at tt and -11.97 dBm at ss_hot.
+   The fast corners have the most gain, so Q3's own intercept refers lowest to the input there.
+   On the quick two-tone on the extracted netlist, more of Q3's emitter resistor unbypassed (57 ohm) with Q3 at 3.2 mA gained 0.2 dB at 1 dB less gain, while Q3's current alone gained about 0.75 dB for every 0.3 mA.
+   The stack's resistor is now 5.8 um long in place of 5 um, which sets Q3 at 3.5 mA and lifts the intercept at ff_hot by 1.4 dB on the quick two-tone. The supply current at tt rises from 9.23 to 9.82 mA, above the 9.5 mA we aim for and under the specification's 10 mA.
+   With it the model's IIP3 is -10.8, -9.8, -10.2, -11.6 and -11.8 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff run`` in the work tree at commit 9627434, 09:03 to 09:17 UTC), so the stretch row is met at every corner.
+
 Open observations
 -----------------
 

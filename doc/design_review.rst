@@ -243,22 +243,22 @@ Its findings are numbered on from the plan's review, with 20 to 24 belonging to 
    * - 16
      - The intercept was lost in the Darlington. Two tones of -45 dBm at tt gave -22.2 dBm at rf_out, -14.5 dBm referred from c1 but -21.9 dBm from e2, because Q2 at 0.5 mA drove Q3's 36 emitters at 0.1 mA each.
      - serious
-     - Q2 at 1.15 mA, Q3 at 3.2 mA in 12 emitters, paid for by Q3's lower current (``doc/architecture.rst``). The intercept is now set by Q3 itself, and the stretch row stays missed (finding 27).
-     - ``make linearity`` at tt and ss_hot, and the model's iip3 row at every corner (README)
+     - Q2 at 1.15 mA, Q3 in 12 emitters (``doc/architecture.rst``), at 3.5 mA after extraction. The intercept is now set by Q3 itself. The model's IIP3 is -10.8 dBm at tt and -11.8 dBm at worst (ff_hot), so the stretch row is met.
+     - ``make linearity`` at tt and ss_hot, and the model's iip3 row at every corner (sign-off at commit 9627434 in the README, make linearity in doc/model.rst)
    * - 17
      - The gain tilt was stage 1's peaking and stage 2's bypass together: 6.7 dB at tt and 10.4 dB at ff_cold on the model.
      - serious
-     - Stage 2's gain set by Q3's load over a mostly unbypassed emitter resistor, flat within 0.5 dB. Shunt feedback and a lower-Q stage-1 load were tried and not taken (design notes, "Stage balance").
-     - the model's gain_flatness row at every corner, s21_min and nf_max (README)
+     - Stage 2's gain set by Q3's load over a mostly unbypassed emitter resistor, flat within 0.5 dB. Shunt feedback and a lower-Q stage-1 load were tried and not taken (design notes, "Stage balance"). The model's flatness is 2.03 dB at tt and 2.77 dB at worst (ss_hot), still over 1.5 dB, and stands in ``signoff/pending``.
+     - the model's gain_flatness row at every corner, s21_min and nf_max (sign-off at commit 9627434 in the README)
    * - 18
      - Q1's base bus was a 0.6 um Metal2 strip fed at one end. With it and the emitter bus, the noise figure at ss_hot reached 5.22 dB.
      - serious
-     - Base and emitter fed at the row's centre on wide metal. Our own script ``layout/wiring.py`` measures the RF nets' resistance on the built GDS, and ``make wiring`` reruns noise and sparam at every corner with it.
-     - ``tests/test_wiring.py`` (a planted narrow strap), and ``make wiring`` (README)
+     - Base and emitter fed at the row's centre on wide metal (1.35 ohm worst to a Q1 base, 0.47 ohm to an emitter, against 22.1 and 1.71 ohm before). Our own script ``layout/wiring.py`` measures the RF nets' resistance on the built GDS, and ``make wiring`` reruns noise and sparam at every corner with it.
+     - ``tests/test_wiring.py`` (a planted narrow strap), and ``make wiring`` at every corner, 09:17 UTC on commit 9627434 (README)
    * - 19
      - The replica's emitter resistor returned through 2.3 ohm of Metal1 shared in part with Q3's emitter resistor, while Q1's emitter returns off the core.
      - serious
-     - The replica's return has its own path, scaled to ten times Q1's emitter wiring.
+     - The replica's return has its own path (1.16 ohm), and with 0.63 ohm to its emitters it makes 1.78 ohm against ten times Q1's lumped emitter wiring (1.80 ohm).
      - trim bench at every corner with 20 samples, and the replica's return in ``make wiring``'s resistance table
    * - 22
      - ``make wiring`` at two corners would let the work close with the noise figure over 5 dB once wiring is counted.
@@ -294,7 +294,7 @@ It showed one serious fault, which was fixed before the work.
    * - 27
      - Stage 2's output intercept is about +6.5 dBm, set by Q3's base-emitter nonlinearity. Reaching -10 dBm at 17 dB of gain needs about 4.6 dB more from Q3, far more current than the 0.76 mA left under 10 mA, and -12 dBm needs about 0.8 mA more.
      - minor (stretch)
-     - No change. The iip3 row is recorded as missed, with its best figure, in ``signoff/pending``. Taking gain out ahead of Q3 would cost S21 and noise margin at ss_hot.
+     - The -10 dBm aim was dropped. After extraction Q3's current went from 3.2 to 3.5 mA, which took the model's IIP3 at ff_hot from -13.1 to -11.8 dBm and the supply current at tt to 9.82 mA, so the specification's -12 dBm is met at every corner.
      - ``make linearity`` and the model's iip3 row
    * - 28
      - The plan's own spread is 2.40 dB at ss_hot on the schematic, against 1.5 dB. Lpk1's lift at c1 varies from 1.4 dB (ss_hot) to 4.4 dB (ff_cold), so a fixed tilt cannot centre every corner.

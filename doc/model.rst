@@ -85,29 +85,29 @@ The bench also writes ``asalna.s2p``, the bare amplifier's S-parameters renormal
 Results at the five corners
 ---------------------------
 
-From the model bench in the CI run of commit f91f601 (``.ci/run`` in a fresh clone, started on
-2026-12-24 at 03:53 UTC). Gains are the tone bench's transducer gain at -40 dBm and 6.5 GHz.
+From the model bench in ``signoff run signoff/asalna.toml`` in the work tree at commit 9627434
+(2026-12-24, 09:03 to 09:17 UTC). Gains are the tone bench's transducer gain at -40 dBm and
+6.5 GHz.
 
 =======  ==========  ==========  ==========  =========  =========  ===========  ===========
 Corner   Transistor  Model       Gain error  Model      Model      NF 3.1 GHz   NF 10.6 GHz
          gain (dB)   gain (dB)   (dB)        IIP3       flatness   transistor   transistor
                                              (dBm)      (dB)       / model (dB) / model (dB)
 =======  ==========  ==========  ==========  =========  =========  ===========  ===========
-tt       18.286      18.200      0.085       -22.1      6.74       2.88 / 2.49  3.11 / 3.14
-ss_cold  19.586      19.420      0.166       -24.5      5.22       2.48 / 2.17  3.20 / 2.94
-ss_hot   17.185      17.103      0.082       -25.0      4.06       3.41 / 3.04  4.66 / 4.31
-ff_cold  18.752      18.657      0.095       -18.7      10.40      2.51 / 2.09  2.18 / 2.29
-ff_hot   16.938      16.806      0.132       -19.7      8.11       3.42 / 2.92  3.27 / 3.42
+tt       17.091      17.063      0.028       -10.8      2.03       2.86 / 2.47  3.20 / 3.30
+ss_cold  17.444      17.425      0.019       -9.8       2.68       2.47 / 2.17  3.25 / 3.07
+ss_hot   15.330      15.301      0.029       -10.2      2.77       3.39 / 3.03  4.64 / 4.41
+ff_cold  18.518      18.500      0.017       -11.6      2.12       2.49 / 2.07  2.30 / 2.44
+ff_hot   16.545      16.501      0.044       -11.8      2.40       3.38 / 2.89  3.42 / 3.62
 =======  ==========  ==========  ==========  =========  =========  ===========  ===========
 
-Row model_gain_error (at most 1 dB) is met at every corner. The model's gain sits 0.08 to
-0.17 dB below the transistors', most of it the model's own compression at -40 dBm, which the
-fitted a3 sets a little stronger than the transistors' (see below). The stretch rows iip3 (at
-least -12 dBm) and gain_flatness (at most 1.5 dB) are missed at every corner. The transistors'
-own flatness, from their fitted Y-parameters with the mixer's 150 fF, is within 0.05 dB of the
-model's at each corner. At 6.5 GHz the model's noise figure is within 0.08 dB of the
-transistors', but at 3.1 GHz it reads 0.3 to 0.5 dB low, because the fitted noise shapes do not
-follow the steep rise of the input-referred noise towards the bottom edge of the band.
+Row model_gain_error (at most 1 dB) is met at every corner, within 0.05 dB. The stretch row
+iip3 (at least -12 dBm) is met at every corner, lowest at ff_hot, where the gain is highest for
+Q3's own intercept. The stretch row gain_flatness (at most 1.5 dB) is missed at every corner,
+worst at ss_hot. The transistors' own flatness, from their fitted Y-parameters with the mixer's
+150 fF, is within 0.01 dB of the model's at tt. At 3.1 GHz the model's noise figure reads 0.3 to
+0.5 dB low, because the fitted noise shapes do not follow the steep rise of the input-referred
+noise towards the bottom edge of the band.
 
 Transistors against the model in the two-tone sweep
 ----------------------------------------------------

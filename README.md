@@ -3,62 +3,89 @@
 asalna is a 3.1 to 10.6 GHz ultra-wideband low-noise amplifier for the receive front end of a UWB radio in IHP SG13G2.
 It is delivered as one hard IP block with a trimmed bias.
 The input is an inductively degenerated npn13G2 stage whose input capacitance is the last resonator of a third-order Chebyshev bandpass ladder, so the match is wideband while the device stays noise-matched.
-A cascoded Darlington stage with a shunt-peaked resistive load follows and drives the mixer (100 ohm in parallel with 150 fF).
+A cascoded Darlington stage follows and drives the mixer (100 ohm in parallel with 150 fF). Its gain is set by resistors, Q3's shunt-peaked load over its emitter resistor, so it is flat across the band, and Q2 and Q3 run at the currents that their loads need for a high intercept.
 An op-amp servo holds a replica of the input device at a reference current that a 4-bit DAC scales, and the input device mirrors the replica.
 
-This release adds the Verilog-A model fitted to the extracted amplifier at every corner, its IIP3 and flatness sweeps, Touchstone files and the datasheet (`doc/datasheet.md`), which also holds the block diagram, the pins and the trim procedure.
+This release rebalances the second stage. Q2 runs at 1.15 mA and Q3 at 3.5 mA in 12 emitters (0.5 mA into 36 before), and most of Q3's emitter resistor is left unbypassed, so stage 2 no longer adds a gain slope of its own. The model's IIP3 at 6.5 GHz now meets the specification's stretch row of -12 dBm at every corner. rf_core is redrawn with Q1's base and emitter fed at the centre of the matched row on wide metal and the replica's emitter resistor on a return of its own, and our own script measures the RF nets' series resistance on the built layout, which sign-off does not extract. The plan of these changes is in `doc/architecture.rst`.
+Earlier releases added the Verilog-A model with its Touchstone files and the datasheet (`doc/datasheet.md`), which holds the block diagram, the pins and the trim procedure.
 The core is drawn: rf_core, bias_opamp and trim_dac are laid out in Magic, clean in the kit's DRC and in LVS, and every row is judged on their extracted netlists. The input ladder and the coils stay as models off the core.
 
 There is no logic in asalna. The trim code is a static pin held by the radio's register bank, so there is no RTL, no OpenROAD flow and no logic bench.
 
 ## Results
 
-The extracted figures come from `.ci/run` in a fresh clone of commit f91f601, started on 2026-12-24 at 03:53 UTC, with rf_core, bias_opamp and trim_dac extracted (capacitance only). The circuit is that of commit 978a026, and every row that existed there gives the same figure to the last digit as its work-tree sign-off on 2026-12-24 at 01:01 UTC. The schematic figures come from `signoff sim signoff/asalna.toml BENCH --corner CORNER --schematic` on the same circuit, run bench by bench on 2026-12-24 at 01:10 UTC.
+The figures come from `signoff run signoff/asalna.toml` in the work tree at commit 9627434, from 2026-12-24 09:03 to 09:17 UTC, with rf_core, bias_opamp and trim_dac extracted (capacitance only). The released column is the last release's CI run (commit f91f601, started 03:53 UTC).
 The five corners are the specification's: tt (2.5 V, 27 C), ss_cold and ss_hot (2.375 V, -20 and 85 C, slow passives and HBTs), ff_cold and ff_hot (2.625 V, -20 and 85 C, fast passives and HBTs).
 The trim rows hold 20 fixed-seed mismatch samples at each corner.
 
-| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Status |
+| Row | Limit | Released, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|
-| S21, 3.1 to 10.6 GHz | at least 12 dB | 15.84 dB, ff_hot | 17.19 dB | 15.01 dB, ss_hot | met |
-| Noise figure, 3.1 to 10.6 GHz | at most 5.0 dB | 4.33 dB, ss_hot | 3.11 dB | 4.66 dB, ss_hot | met |
-| S11, 3.1 to 10.6 GHz | at most -7 dB | -11.26 dB, ff_cold | -13.31 dB | -11.76 dB, ff_cold | met |
-| mu, 0.5 to 30 GHz | above 1 | 1.134, ss_hot | 1.115 | 1.104, ss_hot | met |
-| Tone gain, -40 dBm at 6.5 GHz, transient | at least 12 dB | 16.30 dB, ff_hot | 18.29 dB | 16.94 dB, ff_hot | met |
-| Q1 current after trim | within 4% | 2.77%, ff_hot | 1.36% | 3.54%, ff_hot sample 19 | met |
-| Q1 current before trim (printed) | none | 9.27%, ff_hot | | 11.64% | printed |
-| Bias loop phase margin, codes 0, 6, 15 | at least 55 deg | 72.5 deg, ff_cold | 84.3 deg | 71.9 deg, ff_cold | met |
+| S21, 3.1 to 10.6 GHz | at least 12 dB | 15.01 dB, ss_hot | 16.90 dB | 15.04 dB, ss_hot | met |
+| Noise figure, 3.1 to 10.6 GHz | at most 5.0 dB | 4.66 dB, ss_hot | 3.20 dB | 4.64 dB, ss_hot | met |
+| S11, 3.1 to 10.6 GHz | at most -7 dB | -11.76 dB, ff_cold | -13.15 dB | -11.54 dB, ss_hot | met |
+| mu, 0.5 to 30 GHz | above 1 | 1.104, ss_hot | 1.100 | 1.090, ss_hot | met |
+| Tone gain, -40 dBm at 6.5 GHz, transient | at least 12 dB | 16.94 dB, ff_hot | 17.09 dB | 15.33 dB, ss_hot | met |
+| Q1 current after trim | within 4% | 3.54%, ff_hot | 0.50% (median) | 3.59%, ff_hot sample 17 | met |
+| Q1 current before trim (printed) | none | 11.64% | 6.20% (median) | 21.37%, ff_hot sample 18 | printed |
+| Bias loop phase margin, codes 0, 6, 15 | at least 55 deg | 71.9 deg, ff_cold | 84.2 deg | 71.7 deg, ff_cold | met |
 | Start-up to 1%, codes 0, 6, 15 | at most 2 us | 0.36 us, ss_hot | 0.19 us | 0.36 us, ss_hot | met |
-| Highest HBT Vce at 2.625 V | at most 1.5 V | 1.40 V, ff_hot | 1.29 V | 1.40 V, ff_hot (Q2) | met |
-| Supply current at 2.5 V, 27 C | at most 10 mA | 8.87 mA | 8.87 mA | (tt only) | met |
-| Model gain against transistors, 6.5 GHz | within 1 dB | | 0.085 dB | 0.166 dB, ss_cold | met |
-| IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | | -22.1 dBm | -25.0 dBm, ss_hot | missed |
-| Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | | 6.74 dB | 10.40 dB, ff_cold | missed |
+| Highest HBT Vce at 2.625 V | at most 1.5 V | 1.40 V, ff_hot | 1.25 V | 1.33 V, ff_hot | met |
+| Supply current at 2.5 V, 27 C | at most 10 mA | 8.87 mA | 9.82 mA | (tt only) | met |
+| Model gain against transistors, 6.5 GHz | within 1 dB | 0.166 dB, ss_cold | 0.028 dB | 0.044 dB, ff_hot | met |
+| IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | -25.0 dBm, ss_hot | -10.8 dBm | -11.8 dBm, ff_hot | met |
+| Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | 10.40 dB, ff_cold | 2.03 dB | 2.77 dB, ss_hot | missed |
+| Group delay variation, 3.1 to 10.6 GHz (stretch, our own row) | at most 100 ps | (151 ps, from the review) | 109.3 ps | 122.1 ps, ff_hot | missed |
 
-Every binding row is met on the extracted core. We aim for more margin on the schematic than the specification asks (noise figure 4.5 dB, mu 1.1, trimmed current 3%), and two of those aims are missed after extraction or mismatch: the noise figure at ss_hot (4.66 dB) and the trimmed current at ff_hot (3.54% in one sample). mu holds 1.104.
-The design notes say why, and what was tried.
-`signoff/pending`, which CI prints, holds no open row in this release.
+Every binding row is met on the extracted core, and so is the stretch row for IIP3. Gain flatness is missed at every corner and group delay variation at every corner but ss_cold (99.2 ps), and both stand in `signoff/pending` with their best figures.
+We aim for more margin than the specification asks: noise figure 4.5 dB with the wiring resistance, mu 1.1, trimmed current 3%, supply current 9.5 mA, least S21 14 dB, S11 -9 dB. The noise figure (4.72 dB at ss_hot with the wiring, 4.64 dB without), mu (1.090 at ss_hot), the trimmed current (3.59% in one ff_hot sample) and the supply current (9.82 mA, spent on Q3 for the intercept) miss those aims.
+The untrimmed spread reaches 21.4% in one sample, against 11.6% in the last release. The nominal part trims to 0.17% at tt and 1.52% at ff_hot (`signoff sim signoff/asalna.toml trim --corner tt,ff_hot --samples 0`, 09:25 UTC), so the wider spread comes from the mismatch draws, which change with the netlist. It stays inside the trim's range of -16% to +24%.
+
+### RF wiring
+
+Sign-off extracts capacitance only. `layout/wiring.py` measures the RF nets' series resistance on the built rf_core with Magic's resistance extraction, and `make wiring` adds the measured networks to the extracted core and runs the noise and sparam benches at every corner (2026-12-24, 09:17 to 09:19 UTC, commit 9627434).
+
+| Net | Worst (ohm) | Lumped (ohm) | Last release, worst (ohm) |
+|---|---|---|---|
+| b1, pin to the four Q1 bases | 1.35 | 0.55 | 22.1 |
+| e1, pin to the four Q1 emitters | 0.47 | 0.18 | 1.71 |
+| c1 | 0.06 | 0.06 | 0.06 |
+| rf_out | 0.54 | 0.54 | 0.04 |
+| ground return of Q3's emitter resistor | 0.47 | 0.47 | 1.94 |
+| ground return of the replica's emitter resistor | 1.16 | 1.16 | 2.75 |
+
+The replica's own return (1.16 ohm) plus 0.63 ohm from its resistor to its emitters make 1.78 ohm, against ten times Q1's lumped emitter wiring (1.80 ohm), so the drops match at a tenth of the current. The replica's return shares no metal with Q3's.
+
+| Corner | NF max (dB) | S21 min (dB) | S11 max (dB) | mu min |
+|---|---|---|---|---|
+| tt | 3.28 | 16.75 | -12.99 | 1.100 |
+| ss_cold | 3.33 | 17.00 | -14.38 | 1.090 |
+| ss_hot | 4.72 | 14.90 | -11.43 | 1.090 |
+| ff_cold | 2.54 | 18.32 | -11.79 | 1.111 |
+| ff_hot | 3.51 | 16.28 | -11.60 | 1.111 |
+
+Every row is met at every corner with the wiring. It adds 0.08 dB of noise figure at ss_hot, where the last layout's base bus added 0.56 dB.
 The design's failures and their fixes are in `doc/design_notes.rst`, the reviews in `doc/design_review.rst`, and the crossing runs in `doc/crossings.rst`.
 
-The op-amp's inputs (x and vref) sit near 1.13 V at tt and between 0.98 and 1.28 V over the corners (dc bench, extracted), inside the PMOS pair's range. During start-up x rises up to 0.4 V above vref while all of I_set flows through R_X.
+The op-amp's inputs (x and vref) sit near 1.13 V at tt and between 0.98 and 1.28 V over the corners (dc bench of the last release, extracted; stage 1 and the bias loop are unchanged), inside the PMOS pair's range. During start-up x rises up to 0.4 V above vref while all of I_set flows through R_X.
 
 ### Drawn blocks
 
 | Block | Size | Matching | Own row (configuration) |
 |---|---|---|---|
-| rf_core | 57,875 um2 | Q1's four Nx=10 devices and the replica's four Nx=1 devices interleaved in one row about its centre, dummies at the ends | S21 at 6.5 GHz of the whole amplifier, at least 14 dB (signoff/rf_core.toml) |
+| rf_core | 57,431 um2 | Q1's four Nx=10 devices and the replica's four Nx=1 devices interleaved in one row about its centre, dummies at the ends; Q1's base fed by an H-tree on TopMetal2 and its emitter by a TopMetal1 spine, both from the row's centre; the replica's emitter resistor on its own return | S21 at 6.5 GHz of the whole amplifier, at least 14 dB (signoff/rf_core.toml) |
 | bias_opamp | 94.8 by 62.0 um | input pair and load mirror as common-centroid rows (ABBA) with dummies, degeneration resistors interleaved | open-loop gain, at least 45 dB (signoff/bias_opamp.toml) |
 | trim_dac | 82.3 by 127.5 um | 60 PMOS units in one common-centroid array inside a ring of dummies, the NMOS mirror likewise | code-15 to code-0 ratio within 1% of 47/32 (signoff/trim_dac.toml) |
 
 Each configuration of kind analog runs the block's row at tt, ss_hot and ff_cold and ends SIGNOFF PASS. Our own scripts for rule LU.b and the wide-metal spacing (`layout/rules.py`) find nothing in the three GDS files, and their tests in `tests/test_rules.py` plant small cases that break each rule.
 Pictures of the blocks are in `doc/plots/`.
 
-Four faults are planted by signoff in a copy of the project, as patches in `tests/faults/`. The figures are from the faults check of the CI run above.
+Four faults are planted by signoff in a copy of the project, as patches in `tests/faults/`. The figures are from the faults check of the sign-off run above.
 
 | Fault | Caught by |
 |---|---|
 | the ladder's shunt capacitor at a tenth of its area | row s11_max (S11 near -2.1 dB at ss_hot) |
 | one unit of the DAC array typed into the wrong bit in the layout script | LVS of trim_dac |
-| Q3's emitter bypass Ce3 at a tenth of its area, in the layout script and the schematic | row s21_min (10.4 dB at ss_hot) |
+| Q3's unbypassed emitter resistor drawn 2 um wide instead of 8 um, in the layout script and the schematic | row s21_min (4.14 dB at ss_hot) |
 | the model's forward transfer counted twice in the Verilog-A code | the model-code test, `tests/test_model_code.py` |
 
 With Ce3 at a tenth, the model at tt follows the transistors: its gain at 6.5 GHz falls from 18.26 to 15.59 dB and its flatness from 6.74 to 2.40 dB. Both pairs come from the model bench at tt on commit d9f9998, whose third-order fit came before the one in this release: the first figure from its CI run (started 03:26 UTC), the second from `signoff sim signoff/asalna.toml model --corner tt` in a copy with the patch applied, finished on 2026-12-24 at 03:44 UTC.
@@ -80,7 +107,7 @@ Outside CI:
 | Target | What it does |
 |---|---|
 | `make crossings` | the benches at the range crossings, results in `build/crossings.log`, recorded in `doc/crossings.rst` |
-| `make linearity` | the two-tone sweep on the extracted transistors at `LINEARITY_CORNERS` (tt unless given), recorded in `doc/model.rst` |
+| `make linearity` | the two-tone sweep and a single-tone compression sweep on the extracted transistors at `LINEARITY_CORNERS` (tt unless given), for IIP3 and input P1dB at 6.5 GHz, recorded in `doc/model.rst` |
 | `make touchstone` | the model bench at every corner, then `build/touchstone/asalna_CORNER.s2p` and the model cards in `build/model/` |
 | `make datasheet` | the datasheet's curves in `doc/plots/` from the last sign-off run in `build/signoff/asalna` |
 | `make pictures` | the layout pictures in `doc/plots/` |
@@ -91,13 +118,13 @@ Outside CI:
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block: asalna (top), input_ladder, coil, rf_core, bias_opamp, trim_dac |
-| layout/ | one Magic script per drawn block, the PCell and EXTBlock helpers they call, and our own LU.b and wide-metal rule scripts |
+| layout/ | one Magic script per drawn block, the PCell and EXTBlock helpers they call, our own LU.b and wide-metal rule scripts, and the RF wiring resistance script |
 | va/ | the Verilog-A model asalna_lna |
-| benches/ | ngspice testbenches: sparam, noise, tone, dc, loop, startup, their shared fixture, the drawn blocks' own benches (core_gain, opamp_gain, dac_ratio), the crossing corners and the transistors' two-tone sweep |
-| asalna_meas/ | Python reduction of the benches' output (S-parameters, mu, noise figure, tone gain, two-tone IIP3, bias guard), the trim procedure and the model bench with its fit |
+| benches/ | ngspice testbenches: sparam, noise, tone, dc, loop, startup, their shared fixture, the drawn blocks' own benches (core_gain, opamp_gain, dac_ratio), the crossing corners, the transistors' two-tone and compression sweeps, and the wiring configuration |
+| asalna_meas/ | Python reduction of the benches' output (S-parameters, mu, group delay, noise figure, tone gain, two-tone IIP3, input P1dB, wiring table, bias guard), the trim procedure and the model bench with its fit |
 | tests/ | pytest tests of asalna_meas, of the compiled model and of the rule scripts, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (asalna, and one per drawn block), the locked limits and the list of open items |
-| doc/ | datasheet and its curves with their scripts, the model, design review, design notes, crossing runs and the layout pictures |
+| doc/ | the second stage's plan, datasheet and its curves with their scripts, the model, design review, design notes, crossing runs and the layout pictures |
 
 ## Benches
 
@@ -107,7 +134,7 @@ Q1's current is the mean of the current into vcc1 (Q1's collector current less t
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| sparam | AC from port 1 then port 2, 0.5 to 30 GHz; port 1 at 50 ohm, port 2 at 100 ohm with the 150 fF across it | s21_min_db, s11_max_db, mu_min |
+| sparam | AC from port 1 then port 2, 0.5 to 30 GHz; port 1 at 50 ohm, port 2 at 100 ohm with the 150 fF across it | s21_min_db, s11_max_db, mu_min, group_delay_ps |
 | noise | .noise, input-referred, the source's noise taken at 290 K | nf_max_db |
 | tone | 20 ns transient from the operating point, single-bin transform over the last 65 cycles | gain_db |
 | dc | supply ramp to steady state | icc_ma, vce_max_v (every HBT, the vref follower too) |

@@ -5,7 +5,7 @@ It takes a 50 ohm antenna signal from 3.1 to 10.6 GHz and drives a mixer input o
 It is delivered as one hard IP block with a trimmed bias, a Verilog-A model and Touchstone files.
 
 The input device is an inductively degenerated npn13G2 whose input capacitance is the last resonator of a third-order Chebyshev bandpass ladder, so the match is wideband while the device stays near its noise match.
-A cascoded Darlington stage with a shunt-peaked load follows.
+A cascoded Darlington stage with a shunt-peaked load follows. Its gain is set by Q3's load over its emitter resistor, so it is flat across the band.
 An op-amp servo holds a replica of the input device at a current that a 4-bit DAC scales from the reference, and the input device mirrors the replica.
 
 ## Block diagram
@@ -14,7 +14,7 @@ An op-amp servo holds a replica of the input device at a current that a 4-bit DA
            input_ladder                     rf_core (drawn)                               off-core coils
 rf_in --C1--L1--+--Cdc--Lb--+-- b1 [Q1 x4, Cbe] -- cascode -- R1 -- lpk1 -- Lpk1 -- vcc1
                 |           |         |                        |
-             L2 || C2      R_B        e1 -- Le -- gnd          Cc -- Q2 -> Q3 (degenerated) -- cascode -- R_L -- lpk -- Lpk -- vcc
+             L2 || C2      R_B        e1 -- Le -- gnd          Cc -- Q2 -> Q3 (R_E3a + R_E3b || Ce3) -- cascode -- R_L -- lpk -- Lpk -- vcc
                 |           |                                                                        |
                gnd        bias                                                                     Cout -- rf_out
                             |
@@ -54,40 +54,47 @@ Each row is judged on the extracted core at the five corners of the specificatio
 The benches run with trim code 6, except the trim rows, which pick each part's code as described below.
 
 <!-- table: written by doc/datasheet_table.py -->
-Figures from the CI run of commit f91f601 (.ci/run in a fresh clone, started 2026-12-24 at 03:53 UTC), read from its spec/values.csv.
+Figures from signoff run signoff/asalna.toml in the work tree at commit 9627434, 2026-12-24 09:03 to 09:17 UTC, read from its spec/values.csv.
 Min and max are over the five corners and, for the trim rows, over their 20 mismatch samples at each corner.
 Typical is tt, or the median of its samples for the trim rows.
 
 | Parameter | Min | Typical | Max | Unit | Limit | Status |
 |---|---|---|---|---|---|---|
-| S21, 3.1 to 10.6 GHz, least in band | 15.01 | 17.19 | 18.33 | dB | at least 12 | met |
-| S11, 3.1 to 10.6 GHz, highest in band | -14.71 | -13.31 | -11.76 | dB | at most -7 | met |
-| Noise figure, 3.1 to 10.6 GHz, highest in band | 2.51 | 3.11 | 4.66 | dB | at most 5 | met |
-| Stability factor mu, 0.5 to 30 GHz, least | 1.104 | 1.115 | 1.127 |  | at least 1 | met |
-| Transducer gain, -40 dBm at 6.5 GHz, transient | 16.94 | 18.29 | 19.59 | dB | at least 12 | met |
-| Supply current, 2.5 V, 27 C |  | 8.87 |  | mA | at most 10 | met |
-| Highest HBT Vce, 2.625 V | 1.20 | 1.29 | 1.40 | V | at most 1.5 | met |
-| Q1 current error before trim (code 6) | 0.01 | 2.65 | 11.64 | % | none | printed |
-| Q1 current error after trim | 0.01 | 0.62 | 3.54 | % | at most 4 | met |
-| Bias loop phase margin, codes 0, 6, 15 | 71.9 | 84.3 | 100.8 | deg | at least 55 | met |
+| S21, 3.1 to 10.6 GHz, least in band | 15.04 | 16.90 | 18.47 | dB | at least 12 | met |
+| S11, 3.1 to 10.6 GHz, highest in band | -14.57 | -13.15 | -11.54 | dB | at most -7 | met |
+| Noise figure, 3.1 to 10.6 GHz, highest in band | 2.49 | 3.20 | 4.64 | dB | at most 5 | met |
+| Stability factor mu, 0.5 to 30 GHz, least | 1.090 | 1.100 | 1.112 |  | at least 1 | met |
+| S21 group delay variation, 3.1 to 10.6 GHz | 99.2 | 109.3 | 122.1 | ps | at most 100 | missed (stretch) |
+| Transducer gain, -40 dBm at 6.5 GHz, transient | 15.33 | 17.09 | 18.52 | dB | at least 12 | met |
+| Supply current, 2.5 V, 27 C |  | 9.82 |  | mA | at most 10 | met |
+| Highest HBT Vce, 2.625 V | 1.19 | 1.25 | 1.33 | V | at most 1.5 | met |
+| Q1 current error before trim (code 6) | 0.12 | 6.20 | 21.37 | % | none | printed |
+| Q1 current error after trim | 0.03 | 0.50 | 3.59 | % | at most 4 | met |
+| Bias loop phase margin, codes 0, 6, 15 | 71.7 | 84.2 | 100.7 | deg | at least 55 | met |
 | Start-up, Q1 current within 1% | 0.13 | 0.19 | 0.36 | us | at most 2 | met |
-| Model gain error against transistors, 6.5 GHz | 0.082 | 0.085 | 0.166 | dB | at most 1 | met |
-| Input IP3, 6.5 GHz, model | -25.0 | -22.1 | -18.7 | dBm | at least -12 | missed (stretch) |
-| Gain flatness, 3.1 to 10.6 GHz, model | 4.06 | 6.74 | 10.40 | dB | at most 1.5 | missed (stretch) |
+| Model gain error against transistors, 6.5 GHz | 0.017 | 0.028 | 0.044 | dB | at most 1 | met |
+| Input IP3, 6.5 GHz, model | -11.8 | -10.8 | -9.8 | dBm | at least -12 | met |
+| Gain flatness, 3.1 to 10.6 GHz, model | 2.03 | 2.03 | 2.77 | dB | at most 1.5 | missed (stretch) |
 <!-- end of table -->
 
-Two stretch rows of the specification are missed, and they gate nothing.
-The model's IIP3 at 6.5 GHz is below the -12 dBm aim at every corner, lowest at ss_hot.
-The transistors agree (see `doc/model.rst`). Which stage limits the intercept has not been analysed.
-The gain rises from the bottom to the top of the band by several dB, so the flatness aim of 1.5 dB is missed too, worst at ff_cold.
-Most of that slope comes from Q3's emitter bypass, which lifts the second stage's gain towards the top of the band.
-With a tenth of the bypass the model's flatness falls from 6.7 to 2.4 dB at tt, but S21 at ss_hot then drops to 10.4 dB, below the 12 dB limit, so the bypass stays as drawn.
+The stretch row for IIP3 is met at every corner. The intercept is set by Q3 at 3.5 mA, and it is lowest at ff_hot, where the gain is highest.
+The stretch row for gain flatness is missed at every corner (2.03 dB at tt, 2.77 dB at ss_hot) and gates nothing.
+The second stage is flat within 0.5 dB, and what is left is the first stage's gain at the top of the band, which the peaking coil Lpk1 holds up and which moves with the corner: S21 dips near 7.5 GHz at the slow corners and peaks near 10 GHz at the fast ones (see the S21 curve).
+The group delay varies by 99 to 122 ps across the band over the corners, against the 100 ps that we aim for.
+
+The input 1 dB compression point at 6.5 GHz is not a row of the sign-off.
+It comes from `make linearity` at tt and ss_hot on the extracted transistors, which steps a single tone up from -60 dBm available and finds the level where the transducer gain is 1 dB below its small-signal value.
+Its figures at tt and ss_hot are to be recorded.
 
 ## Curves
 
 ![S21](plots/s21.png)
 
 ![S11](plots/s11.png)
+
+![S22](plots/s22.png)
+
+![Group delay](plots/group_delay.png)
 
 ![Noise figure](plots/nf.png)
 
@@ -117,7 +124,7 @@ The code is held on the trim pins by the register bank from then on.
 
 | Block | Size | Matching |
 |---|---|---|
-| rf_core | 57,875 um2 | Q1's four devices and the replica's four interleaved in one row about its centre, with dummies |
+| rf_core | 57,431 um2 | Q1's four devices and the replica's four interleaved in one row about its centre, with dummies, fed at the centre |
 | bias_opamp | 94.8 x 62.0 um | input pair and load mirror as common-centroid rows with dummies |
 | trim_dac | 82.3 x 127.5 um | 60 PMOS units in one common-centroid array in a ring of dummies |
 
