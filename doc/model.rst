@@ -114,37 +114,43 @@ Transistors against the model in the two-tone sweep
 
 ``make linearity LINEARITY_CORNERS="tt ss_hot"`` runs the same two-tone sweep (6.475 and
 6.525 GHz, -70 to -20 dBm a tone, the same reduction) on the extracted transistors, at tt and at
-ss_hot, the corner with the lowest model IIP3. The run finished on 2026-12-24 at 04:04 UTC, and
-the model's figures are from the CI run above.
+ss_hot, and a single-tone compression sweep at 6.5 GHz for the input P1dB. The two-tone sweep
+ran on commit 9627434 and finished on 2026-12-24 at 09:30 UTC, and the model's figures are from
+the sign-off run above.
 
 ======  ===================  =============  ==========
 Corner  Transistors (dBm)    Model (dBm)    Difference
 ======  ===================  =============  ==========
-tt      -21.92               -22.06         -0.14 dB
-ss_hot  -25.01               -24.98         +0.03 dB
+tt      -11.21               -10.79         +0.42 dB
+ss_hot  -10.51               -10.22         +0.29 dB
 ======  ===================  =============  ==========
+
+The same sweep on commit 3196b48, with Q3 at 3.2 mA, gave the transistors -12.74 dBm at tt and
+-11.97 dBm at ss_hot against the model's -12.27 and -11.67 dBm (finished 09:00 UTC). In the
+last release, with Q2 at 0.5 mA, the transistors read -21.92 dBm at tt and -25.01 dBm at ss_hot.
 
 A first model took a3 from the gain drop of a single tone at -35 dBm. Its IIP3 at tt was
 -19.89 dBm (CI run of commit d9f9998), 2.0 dB above the transistors', because the transistors'
-third-order product stands about 4 dB higher than their compression implies. The fit now takes
-a3 from the transistors' own product, as described above.
+third-order product stood about 4 dB higher than their compression implies. The fit takes a3
+from the transistors' own product, as described above.
 
-The two sweeps at tt, output power a tone into the mixer's 100 ohm (model from the CI run above):
+The two sweeps at tt, output power a tone into the mixer's 100 ohm (transistors from
+``make linearity``, model from the sign-off run above):
 
 ========  =====================  =====================  =====================  =====================
 Level     Transistors,           Model,                 Transistors,           Model,
 (dBm)     fundamental (dBm)      fundamental (dBm)      product (dBm)          product (dBm)
 ========  =====================  =====================  =====================  =====================
--55       -36.675                -36.700                -103.422               -102.563
--50       -31.689                -31.728                -87.816                -87.582
--45       -26.733                -26.818                -72.343                -72.766
--40       -21.921                -22.092                -56.098                -58.373
--35       -17.851                -17.861                -40.336                -45.115
--30       -15.137                -14.670                -32.490                -34.350
--25       -12.924                -12.870                -28.595                -27.323
+-55       -37.904                -37.918                -126.050               -126.794
+-50       -32.906                -32.920                -111.971               -111.811
+-45       -27.911                -27.927                -96.238                -96.368
+-40       -22.934                -22.948                -80.735                -81.322
+-35       -18.011                -18.015                -64.611                -66.446
+-30       -13.394                -13.222                -45.776                -51.895
+-25       -9.881                 -8.817                 -30.629                -38.235
 ========  =====================  =====================  =====================  =====================
 
-Below -45 dBm the two agree to 0.9 dB in the product and 0.1 dB in the fundamental. Above
+From -55 to -40 dBm the two agree to 0.8 dB in the product and 0.02 dB in the fundamental. Above
 -40 dBm the transistors' product rises faster than a cube, and their fundamental compresses
 differently from the tanh, so the model is a small-signal and intercept model, not a
 large-signal one.

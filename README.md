@@ -88,7 +88,7 @@ Four faults are planted by signoff in a copy of the project, as patches in `test
 | Q3's unbypassed emitter resistor drawn 2 um wide instead of 8 um, in the layout script and the schematic | row s21_min (4.14 dB at ss_hot) |
 | the model's forward transfer counted twice in the Verilog-A code | the model-code test, `tests/test_model_code.py` |
 
-With Ce3 at a tenth, the model at tt follows the transistors: its gain at 6.5 GHz falls from 18.26 to 15.59 dB and its flatness from 6.74 to 2.40 dB. Both pairs come from the model bench at tt on commit d9f9998, whose third-order fit came before the one in this release: the first figure from its CI run (started 03:26 UTC), the second from `signoff sim signoff/asalna.toml model --corner tt` in a copy with the patch applied, finished on 2026-12-24 at 03:44 UTC.
+The ladder's fault moves the model too. In a copy with the patch applied, `signoff sim signoff/asalna.toml model --corner tt` (2026-12-24, 09:35 to 09:42 UTC, commit 4c75004) fits the model to the faulty amplifier, and its gain at 6.5 GHz falls from 17.09 to 16.42 dB, its flatness rises from 2.03 to 3.71 dB and its IIP3 moves from -10.79 to -9.09 dBm. The same run on the fault in Q3's emitter resistor stops, because the transistors' third-order product at -50 and -45 dBm is then 1.20 dB off a cube and the fit refuses it (09:24 to 09:32 UTC, commit 9627434).
 
 ## Getting started
 
