@@ -125,6 +125,10 @@ tt      -11.21               -10.79         +0.42 dB
 ss_hot  -10.51               -10.22         +0.29 dB
 ======  ===================  =============  ==========
 
+The compression sweep in the same run gives an input P1dB of -22.8 dBm at tt and -21.6 dBm at
+ss_hot (finished 10:30 UTC). The last release compressed by 1 dB at -30.7 dBm at tt (the same
+sweep on commit d0a849a, 2026-12-24, 07:12 to 07:34 UTC).
+
 The same sweep on commit 3196b48, with Q3 at 3.2 mA, gave the transistors -12.74 dBm at tt and
 -11.97 dBm at ss_hot against the model's -12.27 and -11.67 dBm (finished 09:00 UTC). In the
 last release, with Q2 at 0.5 mA, the transistors read -21.92 dBm at tt and -25.01 dBm at ss_hot.

@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from asalna_meas import wiring as table
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, failure
 
 PYTHON_EXE = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
 WIRING = ROOT / "layout" / "wiring.py"
@@ -147,14 +147,6 @@ def test_netlist_lacks_a_device(tmp_path):
                  "--netlist", netlist, "--write", tmp_path / "written.spice")
     assert "no cap_cmim line on t2 a" in result.stderr
     assert result.returncode != 0 and not (tmp_path / "written.spice").exists()
-
-
-def failure(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    return lines[0]
 
 
 def test_missing_gds(tmp_path):

@@ -14,7 +14,7 @@ There is no logic in asalna. The trim code is a static pin held by the radio's r
 
 ## Results
 
-The figures come from `signoff run signoff/asalna.toml` in the work tree at commit 9627434, from 2026-12-24 09:03 to 09:17 UTC, with rf_core, bias_opamp and trim_dac extracted (capacitance only). The released column is the last release's CI run (commit f91f601, started 03:53 UTC).
+The figures come from `signoff run signoff/asalna.toml` in the work tree at commit 9627434, from 2026-12-24 09:03 to 09:17 UTC (the transistors' IIP3 and P1dB from `make linearity LINEARITY_CORNERS="tt ss_hot"` on the same commit, 09:02 to 10:30 UTC), with rf_core, bias_opamp and trim_dac extracted (capacitance only). The released column is the last release's CI run (commit f91f601, started 03:53 UTC).
 The five corners are the specification's: tt (2.5 V, 27 C), ss_cold and ss_hot (2.375 V, -20 and 85 C, slow passives and HBTs), ff_cold and ff_hot (2.625 V, -20 and 85 C, fast passives and HBTs).
 The trim rows hold 20 fixed-seed mismatch samples at each corner.
 
@@ -34,6 +34,8 @@ The trim rows hold 20 fixed-seed mismatch samples at each corner.
 | Model gain against transistors, 6.5 GHz | within 1 dB | 0.166 dB, ss_cold | 0.028 dB | 0.044 dB, ff_hot | met |
 | IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | -25.0 dBm, ss_hot | -10.8 dBm | -11.8 dBm, ff_hot | met |
 | Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | 10.40 dB, ff_cold | 2.03 dB | 2.77 dB, ss_hot | missed |
+| IIP3 at 6.5 GHz, transistors (`make linearity`) | | -21.9 dBm, tt; -25.0 dBm, ss_hot | -11.2 dBm | -11.2 dBm, tt (ss_hot -10.5 dBm; only these two run) | printed |
+| Input P1dB at 6.5 GHz, transistors (`make linearity`) | | -30.7 dBm, tt (07:12 to 07:34 UTC, commit d0a849a) | -22.8 dBm | -22.8 dBm, tt (ss_hot -21.6 dBm; only these two run) | printed |
 | Group delay variation, 3.1 to 10.6 GHz (stretch, our own row) | at most 100 ps | (151 ps, from the review) | 109.3 ps | 122.1 ps, ff_hot | missed |
 
 Every binding row is met on the extracted core, and so is the stretch row for IIP3. Gain flatness is missed at every corner and group delay variation at every corner but ss_cold (99.2 ps), and both stand in `signoff/pending` with their best figures.

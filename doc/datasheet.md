@@ -83,8 +83,8 @@ The second stage is flat within 0.5 dB, and what is left is the first stage's ga
 The group delay varies by 99 to 122 ps across the band over the corners, against the 100 ps that we aim for.
 
 The input 1 dB compression point at 6.5 GHz is not a row of the sign-off.
-It comes from `make linearity` at tt and ss_hot on the extracted transistors, which steps a single tone up from -60 dBm available and finds the level where the transducer gain is 1 dB below its small-signal value.
-Its figures at tt and ss_hot are to be recorded.
+It comes from `make linearity` on the extracted transistors, which steps a single tone up from -60 dBm available and finds the level where the transducer gain is 1 dB below its small-signal value.
+It is -22.8 dBm at tt and -21.6 dBm at ss_hot (commit 9627434, finished on 2026-12-24 at 10:30 UTC), and the same target's two-tone sweep gives the transistors an IIP3 of -11.2 dBm at tt and -10.5 dBm at ss_hot.
 
 ## Curves
 
