@@ -15,6 +15,7 @@ There is no logic in asalna. The trim code is a static pin held by the radio's r
 ## Results
 
 The figures come from `signoff run signoff/asalna.toml` in the work tree at commit 9627434, from 2026-12-24 09:03 to 09:17 UTC (the transistors' IIP3 and P1dB from `make linearity LINEARITY_CORNERS="tt ss_hot"` on the same commit, 09:02 to 10:30 UTC), with rf_core, bias_opamp and trim_dac extracted (capacitance only). The released column is the last release's CI run (commit f91f601, started 03:53 UTC).
+`.ci/run` in a fresh clone of commit fd85c74 with an empty HOME (2026-12-24, 10:17 to 10:38 UTC) passed 244 tests, ended SIGNOFF PASS for asalna and each drawn block, and gave the same figures to the last digit, except the model's IIP3, which differed by at most 0.005 dB from the work-tree run.
 The five corners are the specification's: tt (2.5 V, 27 C), ss_cold and ss_hot (2.375 V, -20 and 85 C, slow passives and HBTs), ff_cold and ff_hot (2.625 V, -20 and 85 C, fast passives and HBTs).
 The trim rows hold 20 fixed-seed mismatch samples at each corner.
 
