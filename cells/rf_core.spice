@@ -32,14 +32,14 @@ xccb cb gnd cap_cmim w=60u l=60u
 * flat within 0.5 dB across the band, so only stage 1 shapes the response.
 xcc c1 b2 cap_cmim w=26u l=26u
 xrs2 istack b2 gnd rppd w=0.5u l=9.6u
-* Q2 at 1.15 mA, so its emitter drives Q3's input capacitance with little distortion
+* Q2 at 1.2 mA, so its emitter drives Q3's input capacitance with little distortion
 xq2 c2 b2 e2 gnd npn13G2 Nx=4
 * 300 ohm holds Q2's Vce at 1.44 V at ff_hot and 2.625 V; the bypass keeps Q2 a follower at RF
 xrc2 vcc c2 gnd rppd w=2u l=2.04u
 xcc2 c2 gnd cap_cmim w=20u l=20u
 * bleeder, 900 ohm
 xrbl e2 gnd gnd rppd w=0.5u l=1.46u
-* Q3 at 3.5 mA in 12 emitters, about 0.29 mA each
+* Q3 at 3.8 mA in 12 emitters, about 0.31 mA each
 xq3a ce3 e2 e3 gnd npn13G2 Nx=3
 xq3b ce3 e2 e3 gnd npn13G2 Nx=3
 xq3c ce3 e2 e3 gnd npn13G2 Nx=3
@@ -59,7 +59,7 @@ xcout c3 rf_out cap_cmim w=30u l=30u
 
 * Darlington bias stack
 * Q2 and Q3 copies at 100 uA from istack. Q2 and Q3 run about three times denser, and the
-* stack's resistor also sets Q3 at 3.5 mA, the current that the intercept at ff_hot needs.
+* stack's resistor also sets Q3 at 3.8 mA, the current that the intercept at ff_hot needs.
 xq2s istack istack s3 gnd npn13G2 Nx=1
 xq3s s3 s3 s4 gnd npn13G2 Nx=1
 xre3s s4 gnd gnd rppd w=0.5u l=5.8u

@@ -217,7 +217,7 @@ The intercept at the fast corners
    With Q3 at 3.2 mA the model's IIP3 was -12.27, -11.33, -11.67, -13.07 and -13.11 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot, and ``make linearity`` gave the transistors -12.74 dBm at tt and -11.97 dBm at ss_hot.
    The fast corners have the most gain, so Q3's own intercept refers lowest to the input there.
    On the quick two-tone on the extracted netlist, more of Q3's emitter resistor unbypassed (57 ohm) with Q3 at 3.2 mA gained 0.2 dB at 1 dB less gain, while Q3's current alone gained about 0.75 dB for every 0.3 mA.
-   The stack's resistor is now 5.8 um long in place of 5 um, which sets Q3 at 3.5 mA and lifts the intercept at ff_hot by 1.4 dB on the quick two-tone. The supply current at tt rises from 9.23 to 9.82 mA, above the 9.5 mA we aim for and under the specification's 10 mA.
+   The stack's resistor is now 5.8 um long in place of 5 um, which sets Q3 at 3.8 mA (schematic operating point at tt; Q2 at 1.20 mA) and lifts the intercept at ff_hot by 1.4 dB on the quick two-tone. The supply current at tt rises from 9.23 to 9.82 mA, above the 9.5 mA we aim for and under the specification's 10 mA.
    With it the model's IIP3 is -10.8, -9.8, -10.2, -11.6 and -11.8 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff run`` in the work tree at commit 9627434, 09:03 to 09:17 UTC), so the stretch row is met at every corner.
 
 Open observations

@@ -243,7 +243,7 @@ Its findings are numbered on from the plan's review, with 20 to 24 belonging to 
    * - 16
      - The intercept was lost in the Darlington. Two tones of -45 dBm at tt gave -22.2 dBm at rf_out, -14.5 dBm referred from c1 but -21.9 dBm from e2, because Q2 at 0.5 mA drove Q3's 36 emitters at 0.1 mA each.
      - serious
-     - Q2 at 1.15 mA, Q3 in 12 emitters (``doc/architecture.rst``), at 3.5 mA after extraction. The intercept is now set by Q3 itself. The model's IIP3 is -10.8 dBm at tt and -11.8 dBm at worst (ff_hot), so the stretch row is met.
+     - Q2 at 1.15 mA, Q3 in 12 emitters (``doc/architecture.rst``), at 3.8 mA after extraction. The intercept is now set by Q3 itself. The model's IIP3 is -10.8 dBm at tt and -11.8 dBm at worst (ff_hot), so the stretch row is met.
      - ``make linearity`` at tt and ss_hot, and the model's iip3 row at every corner (sign-off at commit 9627434 in the README, make linearity in doc/model.rst)
    * - 17
      - The gain tilt was stage 1's peaking and stage 2's bypass together: 6.7 dB at tt and 10.4 dB at ff_cold on the model.
@@ -294,7 +294,7 @@ It showed one serious fault, which was fixed before the work.
    * - 27
      - Stage 2's output intercept is about +6.5 dBm, set by Q3's base-emitter nonlinearity. Reaching -10 dBm at 17 dB of gain needs about 4.6 dB more from Q3, far more current than the 0.76 mA left under 10 mA, and -12 dBm needs about 0.8 mA more.
      - minor (stretch)
-     - The -10 dBm aim was dropped. After extraction Q3's current went from 3.2 to 3.5 mA, which took the model's IIP3 at ff_hot from -13.1 to -11.8 dBm and the supply current at tt to 9.82 mA, so the specification's -12 dBm is met at every corner.
+     - The -10 dBm aim was dropped. After extraction Q3's current went from 3.2 to 3.8 mA, which took the model's IIP3 at ff_hot from -13.1 to -11.8 dBm and the supply current at tt to 9.82 mA, so the specification's -12 dBm is met at every corner.
      - ``make linearity`` and the model's iip3 row
    * - 28
      - The plan's own spread is 2.40 dB at ss_hot on the schematic, against 1.5 dB. Lpk1's lift at c1 varies from 1.4 dB (ss_hot) to 4.4 dB (ff_cold), so a fixed tilt cannot centre every corner.

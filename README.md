@@ -6,7 +6,7 @@ The input is an inductively degenerated npn13G2 stage whose input capacitance is
 A cascoded Darlington stage follows and drives the mixer (100 ohm in parallel with 150 fF). Its gain is set by resistors, Q3's shunt-peaked load over its emitter resistor, so it is flat across the band, and Q2 and Q3 run at the currents that their loads need for a high intercept.
 An op-amp servo holds a replica of the input device at a reference current that a 4-bit DAC scales, and the input device mirrors the replica.
 
-This release rebalances the second stage. Q2 runs at 1.15 mA and Q3 at 3.5 mA in 12 emitters (0.5 mA into 36 before), and most of Q3's emitter resistor is left unbypassed, so stage 2 no longer adds a gain slope of its own. The model's IIP3 at 6.5 GHz now meets the specification's stretch row of -12 dBm at every corner. rf_core is redrawn with Q1's base and emitter fed at the centre of the matched row on wide metal and the replica's emitter resistor on a return of its own, and our own script measures the RF nets' series resistance on the built layout, which sign-off does not extract. The plan of these changes is in `doc/architecture.rst`.
+This release rebalances the second stage. Q2 runs at 1.2 mA and Q3 at 3.8 mA in 12 emitters (0.5 mA into 36 emitters at 3.5 mA before), and most of Q3's emitter resistor is left unbypassed, so stage 2 no longer adds a gain slope of its own. The model's IIP3 at 6.5 GHz now meets the specification's stretch row of -12 dBm at every corner. rf_core is redrawn with Q1's base and emitter fed at the centre of the matched row on wide metal and the replica's emitter resistor on a return of its own, and our own script measures the RF nets' series resistance on the built layout, which sign-off does not extract. The plan of these changes is in `doc/architecture.rst`.
 Earlier releases added the Verilog-A model with its Touchstone files and the datasheet (`doc/datasheet.md`), which holds the block diagram, the pins and the trim procedure.
 The core is drawn: rf_core, bias_opamp and trim_dac are laid out in Magic, clean in the kit's DRC and in LVS, and every row is judged on their extracted netlists. The input ladder and the coils stay as models off the core.
 

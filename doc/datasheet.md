@@ -77,7 +77,7 @@ Typical is tt, or the median of its samples for the trim rows.
 | Gain flatness, 3.1 to 10.6 GHz, model | 2.03 | 2.03 | 2.77 | dB | at most 1.5 | missed (stretch) |
 <!-- end of table -->
 
-The stretch row for IIP3 is met at every corner. The intercept is set by Q3 at 3.5 mA, and it is lowest at ff_hot, where the gain is highest.
+The stretch row for IIP3 is met at every corner. The intercept is set by Q3 at 3.8 mA, and it is lowest at ff_hot, where the gain is highest.
 The stretch row for gain flatness is missed at every corner (2.03 dB at tt, 2.77 dB at ss_hot) and gates nothing.
 The second stage is flat within 0.5 dB, and what is left is the first stage's gain at the top of the band, which the peaking coil Lpk1 holds up and which moves with the corner: S21 dips near 7.5 GHz at the slow corners and peaks near 10 GHz at the fast ones (see the S21 curve).
 The group delay varies by 99 to 122 ps across the band over the corners, against the 100 ps that we aim for.
