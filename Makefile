@@ -20,8 +20,8 @@ $(VENV)/.done: pyproject.toml
 
 venv: $(VENV)/.done
 
-# the whole amplifier on every bench at one corner (tt unless CORNER is given)
-sim: venv model
+# the whole amplifier on every bench at one corner (tt unless CORNER is given), on the drawn blocks
+sim: venv layout model
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \

@@ -17,6 +17,15 @@ def code_current(code):
     return IC_TARGET * (32 + code) / (32 + CODE_NOMINAL)
 
 
+def correctable_range():
+    """Reading errors at the nominal code that a code from 0 to 15 brings back to the target.
+
+    I_set is in proportion to 32 + code, so a reading of (1 + e) times the target wants the
+    code 38 / (1 + e) - 32: -19.1% takes code 15 and +18.75% takes code 0.
+    """
+    return (32 + CODE_NOMINAL) / (32 + CODE_MAX) - 1, (32 + CODE_NOMINAL) / 32 - 1
+
+
 def read_bias(folder):
     path = Path(folder) / "bias.txt"
     if not path.is_file():

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import cli
-from .bias import CODE_MAX, CODE_NOMINAL, IC_TARGET
+from .bias import CODE_MAX, CODE_NOMINAL, IC_TARGET, correctable_range
 from .errors import MeasError
 from .spice import environment, existing, number, run
 
@@ -96,6 +96,18 @@ def pick_code(reading):
     return min(CODE_MAX, max(0, math.floor(ideal + 0.5)))
 
 
+def read_margin(reading):
+    """Reading error and its margin to the correctable range, both in percent of the target.
+
+    The margin is negative for a reading that no code corrects.
+    """
+    if not reading > 0:
+        raise MeasError(f"reading of {reading:g} A is not a positive current")
+    error = reading / IC_TARGET - 1
+    low, high = correctable_range()
+    return error * 100, min(error - low, high - error) * 100
+
+
 def deck_text(title, header, netlist, cells, steps, results):
     return DECK.format(
         title=title,
@@ -177,11 +189,14 @@ def reduce(argv):
             f"second run read {second['repeat_read']:.9g} A against {reading:.9g} A, so it drew another mismatch sample"
         )
 
+    error, margin = read_margin(reading)
     return {
         "ic_error_pct": abs(second["trimmed_ic"] - IC_TARGET) / IC_TARGET * 100,
         "ic_untrimmed_pct": abs(second["untrimmed_ic"] - IC_TARGET) / IC_TARGET * 100,
         "trim_code": code,
         "ic_read_ma": reading * 1e3,
+        "ic_read_error_pct": error,
+        "read_margin_pct": margin,
     }
 
 

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from asalna_meas.errors import MeasError
-from asalna_meas.trim import pick_code
+from asalna_meas.bias import correctable_range
+from asalna_meas.trim import pick_code, read_margin
 
 from conftest import CASES, MODELS, ROOT, failure, figures, run_module
 
@@ -39,6 +40,33 @@ def test_clamping(reading, code):
 def test_no_reading_fails(reading):
     with pytest.raises(MeasError):
         pick_code(reading)
+
+
+def test_correctable_range_from_the_dac():
+    low, high = correctable_range()
+    assert low * 100 == pytest.approx(-19.149, abs=1e-3)
+    assert high * 100 == pytest.approx(18.75, abs=1e-6)
+    assert pick_code(3.5e-3 * (1 + low)) == 15
+    assert pick_code(3.5e-3 * (1 + high)) == 0
+
+
+@pytest.mark.parametrize("error_pct, margin_pct", [(0.0, 18.75), (10.0, 8.75), (-10.0, 9.149), (19.0, -0.25), (-20.0, -0.851)])
+def test_read_margin(error_pct, margin_pct):
+    error, margin = read_margin(3.5e-3 * (1 + error_pct / 100))
+    assert error == pytest.approx(error_pct, abs=1e-9)
+    assert margin == pytest.approx(margin_pct, abs=1e-3)
+
+
+def test_read_margin_takes_the_nearer_end():
+    # unequal distances to the two ends, in both orders
+    assert read_margin(3.5e-3 * 1.15)[1] == pytest.approx(3.75, abs=1e-6)
+    assert read_margin(3.5e-3 * 0.85)[1] == pytest.approx(4.149, abs=1e-3)
+
+
+@pytest.mark.parametrize("reading", [0.0, -3.5e-3, float("nan")])
+def test_read_margin_needs_a_reading(reading):
+    with pytest.raises(MeasError):
+        read_margin(reading)
 
 
 def write_header(folder, seed=1, mismatch=False, temp=27, vdd=2.5):
@@ -77,8 +105,10 @@ def typical(tmp_path_factory, spice_init):
 
 
 def test_typical_run(typical):
-    assert set(typical) == {"ic_error_pct", "ic_untrimmed_pct", "trim_code", "ic_read_ma"}
+    assert set(typical) == {"ic_error_pct", "ic_untrimmed_pct", "trim_code", "ic_read_ma", "ic_read_error_pct", "read_margin_pct"}
     assert typical["trim_code"] == pick_code(typical["ic_read_ma"] * 1e-3)
+    assert typical["ic_read_error_pct"] == pytest.approx((typical["ic_read_ma"] / 3.5 - 1) * 100, abs=1e-6)
+    assert typical["read_margin_pct"] == pytest.approx(read_margin(typical["ic_read_ma"] * 1e-3)[1], abs=1e-6)
     # At the reading's own condition Q1's current (the mean of the pin and the emitter coil)
     # differs from the reading by half the base current. The stand-in's Q1 has no cascode
     # and sits at 2.5 V, where avalanche current makes its base current negative.
