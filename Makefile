@@ -117,7 +117,8 @@ touchstone: venv layout model
 	done
 
 # the noise and sparam benches at every corner on rf_core's extraction with the resistor
-# networks that layout/wiring.py measures on its RF nets, outside CI. The table in
+# networks that layout/wiring.py measures on every net that carries signal or supply
+# current and on the ground returns, outside CI. The table in
 # build/wiring/table.md is judged against the specification's limits.
 .PHONY: wiring
 WIRING_BENCHES := noise sparam
@@ -132,7 +133,8 @@ wiring: venv layout model
 	@cat build/wiring/resistance.txt
 	@for corner in $(CORNERS); do for bench in $(WIRING_BENCHES); do \
 	  echo "== $$bench at $$corner"; \
-	  signoff sim benches/wiring.toml $$bench --corner $$corner > build/wiring/$${bench}_$$corner.log 2>&1; status=$$?; \
+	  signoff sim benches/wiring.toml $$bench --corner $$corner -j 1 --out build/wiring/runs/$${bench}_$$corner \
+	    > build/wiring/$${bench}_$$corner.log 2>&1; status=$$?; \
 	  cat build/wiring/$${bench}_$$corner.log; \
 	  [ $$status -eq 0 ] || echo "signoff sim exit $$status; the table below judges the figures"; \
 	done; done

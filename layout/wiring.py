@@ -30,16 +30,26 @@ EMITTER = (33, 0)
 POLYRES = (128, 0)
 PIN, LABEL = 2, 25
 
-NETS = ["b1", "e1", "c1", "rf_out"]
+# every labelled net that carries signal or supply current, along the signal path and then the bias
+NETS = ["b1", "e1", "ce1", "c1", "cb", "lpk1", "b2", "c2", "e2", "e3", "e3b", "ce3", "c3", "lpk", "rf_out",
+        "vcc", "istack", "x", "vref"]
 GROUND = "gnd"
 INPUT_BASE, INPUT_EMITTER = "b1", "e1"
+REPLICA_COLLECTOR = "x"
+REPLICA = "replica emitters"
 
-# ground returns: name, what lies between the named net and gnd
+# ground returns: name, what lies between gnd and the named nets
 RETURNS = [
     ("q1_ties", "ties", None),
-    ("q3_emitter_resistor", "rppd", "e3b"),
-    ("q3_emitter_bypass", "cap_cmim", "e3b"),
-    ("replica_emitter_resistor", "rppd", "re"),
+    ("q3_emitter_resistor", "rppd", ("e3b",)),
+    ("q3_emitter_bypass", "cap_cmim", ("e3b",)),
+    ("replica_emitter_resistor", "rppd", REPLICA),
+    ("bleeder", "rppd", ("e2",)),
+    ("cb_divider", "rppd", ("cb",)),
+    ("cb_bypass", "cap_cmim", ("cb",)),
+    ("q2_collector_bypass", "cap_cmim", ("c2",)),
+    ("vref_sink", "rppd", ("vref",)),
+    ("stack_resistor", "rppd", ("s4",)),
 ]
 
 PROBE = 0.05
@@ -487,7 +497,7 @@ def returns(extraction):
           and entry["nets"].get("b") == INPUT_BASE and entry["nets"].get("e") == INPUT_EMITTER]
     if not q1:
         raise WiringError(f"no HBT has its base on {INPUT_BASE} and its emitter on {INPUT_EMITTER}")
-    for name, model, other in RETURNS:
+    for name, model, others in RETURNS:
         if model == "ties":
             found[name] = [(device, [kind for kind, net in extraction.devices[device]["nets"].items() if net == GROUND])
                            for device in q1 if device in extraction.devices]
@@ -495,17 +505,44 @@ def returns(extraction):
             if not found[name]:
                 raise WiringError(f"{name}: no substrate tie found beside the input HBT")
             continue
-        if other not in extraction.ports:
-            raise WiringError(f"{name}: the net {other} has no label")
+        if others == REPLICA:
+            others = replica_emitters(extraction)
+        elif missing := [other for other in others if other not in extraction.ports]:
+            raise WiringError(f"{name}: the net {missing[0]} has no label")
         hits = []
         for device, entry in sorted(extraction.devices.items()):
             nets = entry["nets"]
-            if entry["model"] == model and sorted(nets.values()) == sorted([other, GROUND]):
+            if entry["model"] == model and any(sorted(nets.values()) == sorted([other, GROUND]) for other in others):
                 hits.append((device, [kind for kind, net in nets.items() if net == GROUND]))
         if not hits:
-            raise WiringError(f"{name}: no {model} between {other} and {GROUND}")
+            raise WiringError(f"{name}: no {model} between {' or '.join(others)} and {GROUND}")
         found[name] = hits
+
+    # any other resistor or capacitor to gnd, named by its other net
+    claimed = {device for hits in found.values() for device, _ in hits}
+    for device, entry in sorted(extraction.devices.items(), key=lambda item: (item[0][0], int(item[0][1:]))):
+        nets = entry["nets"]
+        if device in claimed or entry["model"] == "npn13g2" or GROUND not in nets.values():
+            continue
+        others = sorted(net for net in nets.values() if net != GROUND) or [GROUND]
+        found.setdefault(f"{entry['model']}_to_{others[0]}", []).append(
+            (device, [kind for kind, net in nets.items() if net == GROUND]))
     return found
+
+
+def replica_emitters(extraction):
+    """The emitter nets of the HBTs whose collectors are on the replica's collector net.
+
+    By structure rather than by label, since one emitter net with one resistor may become one
+    net and one resistor for each replica device.
+    """
+    if REPLICA_COLLECTOR not in extraction.ports:
+        raise WiringError(f"the net {REPLICA_COLLECTOR} has no label")
+    nets = sorted({entry["nets"]["e"] for entry in extraction.devices.values()
+                   if entry["model"] == "npn13g2" and entry["nets"].get("c") == REPLICA_COLLECTOR and "e" in entry["nets"]})
+    if not nets:
+        raise WiringError(f"no HBT has its collector on {REPLICA_COLLECTOR}")
+    return nets
 
 
 def measure(extraction, nets, with_returns):
@@ -541,6 +578,7 @@ def measure(extraction, nets, with_returns):
 # ----------------------------------------------------------------------------
 
 MODELS = {"npn13g2": {"c": 0, "b": 1, "e": 2}, "rppd": {"h0": None, "h1": None}, "cap_cmim": {"top": 0, "bottom": 1}}
+MODEL_OF_LINE = {kind: model for model, kinds in MODELS.items() for kind in kinds}
 
 
 def device_key(model, nets):
@@ -571,9 +609,45 @@ def split_nets(extraction, nets, returns_found):
     split = {}
     for net in nets:
         split[net] = terminals_on(extraction, net)[0]
-    devices = [hits for (name, model, _), hits in zip(RETURNS, returns_found.values()) if model != "ties"]
-    split[GROUND] = [(device, kind) for hits in devices for device, kinds in hits for kind in kinds]
+    ties = {name for name, model, _ in RETURNS if model == "ties"}
+    split[GROUND] = [(device, kind) for name, hits in returns_found.items() if name not in ties
+                     for device, kinds in hits for kind in kinds]
     return split
+
+
+def fingers(extraction, device):
+    return len(extraction.devices[device]["terminals"].get("e", [])) or 1
+
+
+def place_devices(extraction, devices, rows, source):
+    """{device: line number}: each drawn device onto the netlist's line with the same nets.
+
+    Like lines are alike. Where extraction merged parallel HBTs into one line with nx, the
+    drawn devices all go onto that line, and their terminals are then joined.
+    """
+    drawn = {}
+    for device in sorted(devices, key=lambda name: (name[0], int(name[1:]))):
+        entry = extraction.devices[device]
+        kinds = MODELS[entry["model"]]
+        if lacking := [kind for kind in kinds if kind not in entry["nets"]]:
+            raise WiringError(f"the {entry['model']} at {describe(extraction, device, next(iter(entry['terminals'])))} has no {KINDS[lacking[0].rstrip('01')]}")
+        nets = [entry["nets"][kind] for kind in (sorted(kinds) if entry["model"] == "rppd" else kinds)]
+        drawn.setdefault((entry["model"], device_key(entry["model"], nets)), []).append(device)
+    placed = {}
+    for key, group in drawn.items():
+        found = rows.get(key, [])
+        where = describe(extraction, group[0], next(iter(extraction.devices[group[0]]["terminals"])))
+        if len(found) == len(group):
+            placed.update(zip(group, (number for number, _ in found)))
+            continue
+        merged = sum(fingers(extraction, device) for device in group)
+        if key[0] == "npn13g2" and len(found) == 1 and found[0][1] == merged:
+            placed.update((device, found[0][0]) for device in group)
+            continue
+        if not found:
+            raise WiringError(f"{source}: no {key[0]} line on {' '.join(key[1])} for the device at {where}")
+        raise WiringError(f"{source}: {len(found)} {key[0]} lines on {' '.join(key[1])} for {len(group)} drawn devices like the one at {where}")
+    return placed
 
 
 def write_netlist(extraction, nets, with_returns, source, target):
@@ -581,7 +655,7 @@ def write_netlist(extraction, nets, with_returns, source, target):
     split = split_nets(extraction, nets, returns(extraction) if with_returns else {})
     wanted = {device for terminals in split.values() for device, _ in terminals}
 
-    # the netlist's lines of each kind of device, by the nets on their terminals
+    # the netlist's lines of each kind of device, by the nets on their terminals, with nx
     rows = {}
     for number, line in enumerate(lines):
         fields = line.split()
@@ -591,36 +665,26 @@ def write_netlist(extraction, nets, with_returns, source, target):
         if not models:
             continue
         model = fields[models[0]].lower()
-        rows.setdefault((model, device_key(model, fields[1:models[0]])), []).append(number)
-
-    # each drawn device onto one line with the same nets; like lines are alike
-    placed, taken = {}, {}
-    for device in sorted(wanted, key=lambda name: (name[0], int(name[1:]))):
-        entry = extraction.devices[device]
-        kinds = MODELS[entry["model"]]
-        if lacking := [kind for kind in kinds if kind not in entry["nets"]]:
-            raise WiringError(f"the {entry['model']} at {describe(extraction, device, next(iter(entry['terminals'])))} has no {KINDS[lacking[0].rstrip('01')]}")
-        nets = [entry["nets"][kind] for kind in (sorted(kinds) if entry["model"] == "rppd" else kinds)]
-        key = (entry["model"], device_key(entry["model"], nets))
-        free = rows.get(key, [])[taken.get(key, 0):]
-        if not free:
-            raise WiringError(f"{source}: no {entry['model']} line on {' '.join(key[1])} for the device at {describe(extraction, device, next(iter(entry['terminals'])))}")
-        placed[device] = free[0]
-        taken[key] = taken.get(key, 0) + 1
+        nx = next((int(float(field.split("=")[1])) for field in fields if field.lower().startswith("nx=")), 1)
+        rows.setdefault((model, device_key(model, fields[1:models[0]])), []).append((number, nx))
+    placed = place_devices(extraction, wanted, rows, source)
 
     fields = {number: lines[number].split() for number in placed.values()}
     extra = []
     for net, terminals in split.items():
         if not terminals:
             continue
-        groups = [extraction.devices[device]["terminals"][kind] for device, kind in terminals]
-        siemens = extraction.conductances(net, net, groups)
-        nodes = [net] + [f"{net}__w{k}" for k in range(len(terminals))]
-        for k, (device, kind) in enumerate(terminals):
-            row = fields[placed[device]]
-            position = MODELS[extraction.devices[device]["model"]][kind]
+        # terminals of merged devices share a node
+        joined = {}
+        for device, kind in terminals:
+            joined.setdefault((placed[device], kind), []).extend(extraction.devices[device]["terminals"][kind])
+        siemens = extraction.conductances(net, net, list(joined.values()))
+        nodes = [net] + [f"{net}__w{k}" for k in range(len(joined))]
+        for k, (number, kind) in enumerate(joined):
+            row = fields[number]
+            position = MODELS[MODEL_OF_LINE[kind]][kind] if kind in MODEL_OF_LINE else None
             if position is None:
-                position = next(i for i in (0, 1) if row[1 + i] == net)
+                position = next((i for i in (0, 1) if row[1 + i] == net), 0)
             if row[1 + position] != net:
                 raise WiringError(f"{source}: {row[0]} has {row[1 + position]} where the layout has {net}")
             row[1 + position] = nodes[k + 1]

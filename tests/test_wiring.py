@@ -198,9 +198,15 @@ def test_drawn_rf_core(tmp_path):
     gds = ROOT / "build" / "layout" / "rf_core.gds"
     assert gds.exists(), "make layout first"
     found = rows(run(WIRING, gds, "--work", tmp_path / "rf_core"))
-    assert list(found) == ["b1", "e1", "c1", "rf_out", "gnd:q1_ties", "gnd:q3_emitter_resistor",
-                           "gnd:q3_emitter_bypass", "gnd:replica_emitter_resistor"]
+    nets = ["b1", "e1", "ce1", "c1", "cb", "lpk1", "b2", "c2", "e2", "e3", "e3b", "ce3", "c3", "lpk", "rf_out",
+            "vcc", "istack", "x", "vref"]
+    returns = ["q1_ties", "q3_emitter_resistor", "q3_emitter_bypass", "replica_emitter_resistor", "bleeder",
+               "cb_divider", "cb_bypass", "q2_collector_bypass", "vref_sink", "stack_resistor"]
+    assert list(found) == nets + [f"gnd:{name}" for name in returns]
     assert found["b1"][0] == 4 and found["e1"][0] == 4
+    # the replica's four collectors, Q3's four emitters, and every resistor head and HBT terminal on lpk and e2
+    assert found["x"][0] == 4 and found["e3"][0] == 4
+    assert "rppd head" in found["lpk"][4] and found["e2"][0] == 5
     assert "HBT base" in found["b1"][4] and "HBT emitter" in found["e1"][4]
     for count, worst, mean, lumped, _ in found.values():
         assert 0 < lumped <= mean <= worst < 1000
@@ -288,3 +294,37 @@ def test_table_command(tmp_path):
     assert result.returncode == 1
     assert "MISSED: nf_max at ss_hot: 5.22 misses the limit (at most 5)" in result.stdout
     assert (tmp_path / "table.md").read_text() == result.stdout
+
+
+# Extraction merges parallel HBTs with the same nets into one line with nx, which then
+# takes the drawn devices together; any other count of lines is refused.
+PLACING = """
+import sys
+sys.path.insert(0, sys.argv[1])
+import wiring
+
+class Drawn:
+    devices = {name: {"model": "npn13g2", "nets": {"c": "x", "b": "rb", "e": "re"},
+                      "terminals": {"c": [name + "c"], "b": [name + "b"], "e": [name + "e"]}} for name in ("q0", "q1")}
+    probes = {}
+
+    def place(self, device, kind):
+        return (0.0, 0.0)
+
+key = ("npn13g2", ("x", "rb", "re"))
+for lines in ([(7, 2)], [(3, 1), (5, 1)], [(7, 3)], []):
+    try:
+        print(sorted(wiring.place_devices(Drawn(), ["q0", "q1"], {key: lines}, "case.spice").items()))
+    except wiring.WiringError as error:
+        print(error)
+"""
+
+
+def test_merged_devices():
+    result = run("-c", PLACING, ROOT / "layout")
+    assert result.returncode == 0, result.stderr
+    merged, apart, wrong, none = result.stdout.splitlines()
+    assert merged == "[('q0', 7), ('q1', 7)]"
+    assert apart == "[('q0', 3), ('q1', 5)]"
+    assert wrong.startswith("case.spice: 1 npn13g2 lines on x rb re for 2 drawn devices")
+    assert none.startswith("case.spice: no npn13g2 line on x rb re for the device at")
