@@ -4,6 +4,7 @@ import argparse
 import heapq
 import itertools
 import json
+import math
 import os
 import platform
 import re
@@ -29,6 +30,12 @@ PSD = (14, 0)
 EMITTER = (33, 0)
 POLYRES = (128, 0)
 PIN, LABEL = 2, 25
+METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+# via levels: cut layer, lower and upper metal, and the gap up to which cuts count as one array
+VIAS = {"Via1": ((19, 0), "Metal1", "Metal2", 0.5), "Via2": ((29, 0), "Metal2", "Metal3", 0.5),
+        "Via3": ((49, 0), "Metal3", "Metal4", 0.5), "Via4": ((66, 0), "Metal4", "Metal5", 0.5),
+        "TopVia1": ((125, 0), "Metal5", "TopMetal1", 1.0), "TopVia2": ((133, 0), "TopMetal1", "TopMetal2", 2.0)}
 
 # every labelled net that carries signal or supply current, along the signal path and then the bias
 NETS = ["b1", "e1", "ce1", "c1", "cb", "lpk1", "b2", "c2", "e2", "e3", "e3b", "ce3", "c3", "lpk", "rf_out",
@@ -145,11 +152,18 @@ def head_probes(layout, top):
     cont = region(layout, top, CONT)
     probes = []
     for number, body in enumerate(bodies.each()):
-        for end, head in enumerate(heads.interacting(pya.Region(body)).each()):
+        ends = list(heads.interacting(pya.Region(body)).each())
+        box = body.bbox()
+        width = min(box.width(), box.height())
+        if len(ends) == 2:
+            a, b = ends[0].bbox().center(), ends[1].bbox().center()
+            width = box.height() if abs(a.x - b.x) >= abs(a.y - b.y) else box.width()
+        for end, head in enumerate(ends):
             contacts = cont & pya.Region(head)
             if contacts.is_empty():
                 continue
-            probes.append(dict(device=f"r{number}", kind="h", finger=end, at=center(contacts.bbox(), dbu)))
+            probes.append(dict(device=f"r{number}", kind="h", finger=end, at=center(contacts.bbox(), dbu),
+                               cuts=contacts.count(), width=round(width * dbu, 4)))
     return probes
 
 
@@ -178,7 +192,47 @@ def tie_probes(layout, top, outlines):
     return probes
 
 
-def prepare(gds, work):
+def via_arrays(layout, top):
+    """Every array of cuts of each via level, with its cut count and the centre of its middle cut."""
+    dbu = layout.dbu
+    arrays = []
+    for level, (spec, lower, upper, gap) in VIAS.items():
+        cuts = region(layout, top, spec)
+        for group in cuts.sized(round(gap / 2 / dbu)).merged().each():
+            inside = [polygon.bbox() for polygon in cuts.interacting(pya.Region(group)).each()]
+            if not inside:
+                continue
+            bounds = pya.Box()
+            for box in inside:
+                bounds += box
+            middle = min(inside, key=lambda box: (box.center() - bounds.center()).length())
+            arrays.append(dict(level=level, lower=lower, upper=upper, cuts=len(inside),
+                               box=[bounds.left * dbu, bounds.bottom * dbu, bounds.right * dbu, bounds.top * dbu],
+                               at=center(middle, dbu)))
+    return arrays
+
+
+def via_probes(arrays, others):
+    """A probe on the lower and on the upper metal of each array, one a place and layer.
+
+    Magic keeps one of two probes that touch, so none lands within two probes' widths of
+    another on its layer; the one already there serves both.
+    """
+    probes = []
+    taken = defaultdict(list)
+    for probe in others:
+        taken[probe.get("layer", "Metal1")].append(probe["at"])
+    for number, array in enumerate(arrays):
+        for side in ("lower", "upper"):
+            layer = array[side]
+            if any(math.dist(array["at"], at) < 2 * PROBE for at in taken[layer]):
+                continue
+            taken[layer].append(array["at"])
+            probes.append(dict(device=f"v{number}", kind="l", finger=0, layer=layer, at=array["at"]))
+    return probes
+
+
+def prepare(gds, work, vias=False):
     layout = pya.Layout()
     try:
         layout.read(str(gds))
@@ -207,18 +261,19 @@ def prepare(gds, work):
 
     hbts, outlines = hbt_probes(layout, top)
     probes = hbts + head_probes(layout, top) + tie_probes(layout, top, outlines)
+    arrays = via_arrays(layout, top) if vias else []
+    probes += via_probes(arrays, probes)
 
     # Each probe is a cell of its own holding a tiny square of metal with a port.
     # Magic's extresist ends a net's network at every subcell connection, while it
     # leaves an npn13G2's base and collector on the net's first node and its emitter open.
-    metal1 = layout.layer(8, 0)
-    metal1_label = layout.layer(8, LABEL)
     half = PROBE / 2
     for number, probe in enumerate(probes):
         probe["name"] = f"wp{number}"
+        layer, datatype = METALS[probe.get("layer", "Metal1")]
         cell = layout.create_cell(probe["name"])
-        cell.shapes(metal1).insert(pya.DBox(-half, -half, half, half))
-        cell.shapes(metal1_label).insert(pya.DText("p", 0, 0))
+        cell.shapes(layout.layer(layer, datatype)).insert(pya.DBox(-half, -half, half, half))
+        cell.shapes(layout.layer(layer, LABEL)).insert(pya.DText("p", 0, 0))
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(*probe["at"])))
     for text, layer, position in labels:
         top.shapes(layout.layer(layer, LABEL)).insert(pya.DText(text, position.x, position.y))
@@ -228,6 +283,7 @@ def prepare(gds, work):
     options.write_context_info = False
     layout.write(str(work / "flat.gds"), options)
     (work / "probes.json").write_text(json.dumps(probes, indent=1) + "\n")
+    (work / "vias.json").write_text(json.dumps(arrays, indent=1) + "\n")
 
 
 def run_magic(work):
@@ -357,6 +413,8 @@ class Extraction:
         self.by_net = {}
         self.devices = {}  # name: model, nodes and net of each terminal
         for probe in self.probes.values():
+            if probe["kind"] == "l":
+                continue
             node = f"{probe['name']}_0/p"
             self.add(probe["device"], probe["kind"] + (str(probe["finger"]) if probe["kind"] in "hs" else ""), node,
                      "rppd" if probe["kind"] == "h" else "npn13g2")
@@ -585,11 +643,20 @@ def device_key(model, nets):
     return tuple(sorted(nets[:2])) if model == "rppd" else tuple(nets[: len(MODELS[model])])
 
 
-def read_netlist(path):
+def read_netlist(path, cell=None):
     if not path.exists():
         raise WiringError(f"{path}: no such file")
     lines = []
-    for line in path.read_text().splitlines():
+    text = path.read_text().splitlines()
+    if cell is not None:
+        starts = [k for k, line in enumerate(text) if line.lower().split()[:2] == [".subckt", cell.lower()]]
+        if len(starts) != 1:
+            raise WiringError(f"{path}: {len(starts)} subcircuits named {cell}")
+        end = next((k for k in range(starts[0], len(text)) if text[k].lower().startswith(".ends")), None)
+        if end is None:
+            raise WiringError(f"{path}: {cell} has no .ends")
+        text = text[starts[0]:end + 1]
+    for line in text:
         if line.startswith("+"):
             if not lines:
                 raise WiringError(f"{path}: can't parse: {line[:80]}")
@@ -701,6 +768,221 @@ def write_netlist(extraction, nets, with_returns, source, target):
     return len(extra)
 
 
+# ----------------------------------------------------------------------------
+# conductors of every net, for the current-density check
+# ----------------------------------------------------------------------------
+
+GRID = 10.0
+STEP = 0.2
+NARROWEST = 0.16
+MOST_SAMPLES = 200
+
+
+def runs(polygon, axis):
+    """(x1, y1, x2, y2, width) of the polygon's runs along the axis (0 for x), each band between vertices apart."""
+    edges = [(edge.p1, edge.p2) for edge in polygon.each_edge()]
+    flip = (lambda p: (p.x, p.y)) if axis == 0 else (lambda p: (p.y, p.x))
+    edges = [(flip(a), flip(b)) for a, b in edges]
+    levels = sorted({point[1] for edge in edges for point in edge})
+    found = []
+    for low, high in zip(levels, levels[1:]):
+        middle = (low + high) / 2
+        crossings = sorted(a[0] + (b[0] - a[0]) * (middle - a[1]) / (b[1] - a[1])
+                           for a, b in edges if min(a[1], b[1]) < middle < max(a[1], b[1]))
+        for start, end in zip(crossings[::2], crossings[1::2]):
+            found.append((start, low, end, high, end - start) if axis == 0 else (low, start, high, end, end - start))
+    return found
+
+
+class Widths:
+    """Narrowest width of each metal's shape at a point: the shorter of its runs along x and along y there."""
+
+    def __init__(self, layout, top):
+        dbu = layout.dbu
+        self.index = {}
+        for layer, spec in METALS.items():
+            grid = defaultdict(list)
+            for number, polygon in enumerate(region(layout, top, spec).each()):
+                for axis in (0, 1):
+                    for x1, y1, x2, y2, width in runs(polygon, axis):
+                        piece = (x1 * dbu, y1 * dbu, x2 * dbu, y2 * dbu, width * dbu, axis, number)
+                        for i in range(int(piece[0] // GRID), int(piece[2] // GRID) + 1):
+                            for j in range(int(piece[1] // GRID), int(piece[3] // GRID) + 1):
+                                grid[i, j].append(piece)
+            self.index[layer] = grid
+
+    def at(self, layer, x, y, shapes=None):
+        """(width, shape) of the layer at the point, or None off the layer."""
+        best = [0.0, 0.0]
+        shape = None
+        for x1, y1, x2, y2, width, axis, number in self.index[layer].get((int(x // GRID), int(y // GRID)), ()):
+            if x1 <= x <= x2 and y1 <= y <= y2 and (shapes is None or number in shapes):
+                # on a boundary between runs the metal goes on, so the longer run counts
+                best[axis] = max(best[axis], width)
+                shape = number
+        if not best[0] or not best[1]:
+            return None
+        return min(best), shape
+
+    def layers(self, x, y):
+        return {layer: found[1] for layer in METALS if (found := self.at(layer, x, y))}
+
+
+def piece(widths, start, end, start_layers, end_layers):
+    """(layer, narrowest width, where) of the metal between two nodes, the narrower layer where it is ambiguous."""
+    both = {layer: {start_layers[layer], end_layers[layer]} for layer in start_layers.keys() & end_layers.keys()}
+    candidates = both or {layer: {shape} for layer, shape in {**start_layers, **end_layers}.items()}
+    length = math.dist(start, end)
+    count = min(MOST_SAMPLES, max(2, int(length / STEP) + 1))
+    points = [(start[0] + (end[0] - start[0]) * k / (count - 1), start[1] + (end[1] - start[1]) * k / (count - 1))
+              for k in range(count)]
+    narrowest = None
+    for layer, shapes in candidates.items():
+        for x, y in points:
+            found = widths.at(layer, x, y, shapes)
+            if found and (narrowest is None or found[0] < narrowest[1]):
+                narrowest = (layer, found[0], (round(x, 3), round(y, 3)))
+    return narrowest
+
+
+def conductors(extraction, work, lines=None, cell=None):
+    """Every net's resistor network with each resistor's conductor, and the devices' terminals.
+
+    A resistor between two nodes inside one via array (or a stack of arrays at one place) belongs
+    to that array; the array is judged by the current through its place. Any other resistor is
+    a piece of metal on the layer that both its ends lie on (the probes say which), judged at the
+    narrowest width along the line between its ends; where the ends share no layer or several,
+    the narrowest of their layers counts.
+    """
+    layout = pya.Layout()
+    layout.read(str(work / "flat.gds"))
+    top = layout.top_cell()
+    widths = Widths(layout, top)
+    try:
+        arrays = json.loads((work / "vias.json").read_text())
+    except (OSError, ValueError):
+        raise WiringError(f"{work / 'vias.json'}: missing or can't parse") from None
+    if not arrays:
+        raise WiringError(f"{work}: extracted without via probes (--vias)")
+
+    # where each node is, and on which layers
+    unit = extraction.unit
+    places = {node: (x * unit, y * unit) for node, (x, y) in extraction.places.items()}
+    layers = {}
+    for probe in extraction.probes.values():
+        node = f"{probe['name']}_0/p"
+        places[node] = tuple(probe["at"])
+        if "layer" in probe:
+            found = widths.at(probe["layer"], *probe["at"])
+            layers[node] = {probe["layer"]: found[1]} if found else {}
+
+    # via arrays that share a node are one stack
+    margin = 0.01
+    stacks = Joined()
+    inside = defaultdict(list)
+    for number, array in enumerate(arrays):
+        stacks.find(number)
+    grid = defaultdict(list)
+    for number, array in enumerate(arrays):
+        x1, y1, x2, y2 = array["box"]
+        for i in range(int(x1 // GRID), int(x2 // GRID) + 1):
+            for j in range(int(y1 // GRID), int(y2 // GRID) + 1):
+                grid[i, j].append(number)
+    for node, (x, y) in places.items():
+        hits = [number for number in grid.get((int(x // GRID), int(y // GRID)), ())
+                if arrays[number]["box"][0] - margin <= x <= arrays[number]["box"][2] + margin
+                and arrays[number]["box"][1] - margin <= y <= arrays[number]["box"][3] + margin]
+        for number in hits[1:]:
+            stacks.join(hits[0], number)
+        if hits:
+            inside[node] = hits
+    stack_of = {node: stacks.find(hits[0]) for node, hits in inside.items()}
+
+    found, kinds, nets = [], {}, {}
+    for a, b, ohms in extraction.resistors:
+        net = extraction.net(a)
+        if a not in places or b not in places:
+            raise WiringError(f"net {net}: Magic gave no place for {a if a not in places else b}")
+        if a in stack_of and stack_of.get(b) == stack_of[a]:
+            key = ("stack", stack_of[a])
+            if key not in kinds:
+                members = sorted({number for number, array in enumerate(arrays) if stacks.find(number) == stack_of[a]})
+                kinds[key] = len(found)
+                x, y = arrays[members[0]]["at"]
+                levels = [dict(layer=arrays[number]["level"], cuts=arrays[number]["cuts"]) for number in members]
+                metals = []
+                for number in members:
+                    for side in ("lower", "upper"):
+                        width = widths.at(arrays[number][side], x, y)
+                        metals.append(dict(layer=arrays[number][side], width=round(width[0], 4) if width else 0.0))
+                found.append(dict(kind="vias", net=net, at=[round(x, 3), round(y, 3)], levels=levels, metals=metals,
+                                  nodes=sorted(node for node, stack in stack_of.items() if stack == stack_of[a])))
+            conductor = kinds[key]
+        else:
+            for node in (a, b):
+                if node not in layers:
+                    layers[node] = widths.layers(*places[node])
+            metal = piece(widths, places[a], places[b], layers[a], layers[b])
+            conductor = len(found)
+            if metal is None:
+                # Magic's node lies off every metal (diffusion, poly, or a tile corner), so the
+                # piece is judged as the narrowest line that the kit draws
+                middle = [round((places[a][i] + places[b][i]) / 2, 3) for i in (0, 1)]
+                found.append(dict(kind="metal", net=net, layer="unplaced", width=NARROWEST, at=middle))
+            else:
+                found.append(dict(kind="metal", net=net, layer=metal[0], width=round(metal[1], 4), at=list(metal[2])))
+        nets.setdefault(net, {"port": net if net in extraction.ports else None, "resistors": []})
+        nets[net]["resistors"].append([a, b, ohms, conductor])
+    for net, entry in nets.items():
+        if entry["port"] is not None:
+            reached = {node for a, b, _, _ in entry["resistors"] for node in (a, b)}
+            if entry["port"] not in reached:
+                entry["port"] = None
+    # nodes of a stack on other nets stay out of its list
+    for conductor in found:
+        if conductor["kind"] == "vias":
+            conductor["nodes"] = [node for node in conductor["nodes"] if extraction.net(node) == conductor["net"]]
+
+    devices = []
+    if lines:
+        devices = device_lines(extraction, layout, top, lines, cell)
+    return {"generated": "layout/wiring.py", "nets": nets, "conductors": found, "devices": devices}
+
+
+def device_lines(extraction, layout, top, path, cell):
+    """Each drawn HBT and rppd with the netlist line it was extracted as, its terminals' nodes, and an rppd's width and cuts."""
+    lines = read_netlist(path, cell)
+    rows = {}
+    names = {}
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx":
+            continue
+        models = [k for k, field in enumerate(fields) if field.lower() in MODELS]
+        if not models:
+            continue
+        model = fields[models[0]].lower()
+        nx = next((int(float(field.split("=")[1])) for field in fields if field.lower().startswith("nx=")), 1)
+        rows.setdefault((model, device_key(model, fields[1:models[0]])), []).append((number, nx))
+        names[number] = fields[0]
+    wanted = [device for device, entry in extraction.devices.items() if entry["model"] in ("npn13g2", "rppd")
+              and not (entry["model"] == "npn13g2" and set(entry["nets"].values()) == {GROUND})]
+    placed = place_devices(extraction, wanted, rows, path)
+    devices = []
+    for device in sorted(wanted, key=lambda name: (name[0], int(name[1:]))):
+        entry = extraction.devices[device]
+        terminals = {kind: nodes for kind, nodes in entry["terminals"].items() if kind[0] != "s"}
+        item = dict(name=device, model=entry["model"], line=names[placed[device]], fingers=fingers(extraction, device),
+                    terminals=terminals, nets={kind: entry["nets"][kind] for kind in terminals},
+                    at=[round(value, 3) for value in extraction.place(device, next(iter(terminals)))])
+        if entry["model"] == "rppd":
+            heads = {f"h{probe['finger']}": probe for probe in extraction.probes.values() if probe["device"] == device}
+            item["width"] = next(iter(heads.values()))["width"]
+            item["cuts"] = {kind: probe["cuts"] for kind, probe in heads.items()}
+        devices.append(item)
+    return devices
+
+
 def table(rows):
     lines = [f"{'net':<32} {'terminals':>9} {'worst_ohm':>10} {'mean_ohm':>10} {'lumped_ohm':>10}  worst_at"]
     lines += [f"{net:<32} {count:>9d} {worst:>10.3f} {mean:>10.3f} {lumped:>10.3f}  {where}" for net, count, worst, mean, lumped, where in rows]
@@ -717,16 +999,28 @@ def main(argv):
     parser.add_argument("--details", type=Path, help="write every terminal's resistance here")
     parser.add_argument("--netlist", type=Path, help="capacitance-only netlist of the same layout")
     parser.add_argument("--write", type=Path, help="that netlist with the RF nets' resistor networks added")
+    parser.add_argument("--vias", action="store_true", help="probe both metals of every via array too")
+    parser.add_argument("--conductors", type=Path, help="write every net's network with its conductors here (with --vias), and measure nothing")
+    parser.add_argument("--lines", type=Path, help="with --conductors: netlist whose device lines the HBTs and resistors were extracted as")
+    parser.add_argument("--cell", help="the subcircuit in --lines")
     arguments = parser.parse_args(argv)
     if bool(arguments.netlist) != bool(arguments.write):
         parser.error("--netlist and --write go together")
+    if arguments.lines and not arguments.conductors:
+        parser.error("--lines goes with --conductors")
     try:
         if not arguments.reuse:
             if not arguments.gds.exists():
                 raise WiringError(f"{arguments.gds}: no such file")
-            prepare(arguments.gds, arguments.work)
+            prepare(arguments.gds, arguments.work, arguments.vias)
             run_magic(arguments.work)
         extraction = Extraction(arguments.work)
+        if arguments.conductors:
+            found = conductors(extraction, arguments.work, arguments.lines, arguments.cell)
+            arguments.conductors.write_text(json.dumps(found) + "\n")
+            print(f"{len(found['nets'])} nets, {sum(len(net['resistors']) for net in found['nets'].values())} resistors, "
+                  f"{len(found['conductors'])} conductors, {len(found['devices'])} devices")
+            return 0
         rows, details = measure(extraction, arguments.nets, not arguments.no_returns)
         if arguments.details:
             arguments.details.write_text("".join(f"{net:<32} {ohms:10.3f}  {what}\n" for net, what, ohms in details))

@@ -1,0 +1,409 @@
+"""Current density of every DC conductor of the drawn blocks against the kit's limits, as a signoff command bench.
+
+The operating point comes from a transient of the whole amplifier at trim code 15, on a copy of
+the extracted netlist in which every device terminal sits behind its own 0 V source. rf_core's
+nets are solved on the resistor networks that layout/wiring.py extracts with Magic, each device
+terminal's current fed in at its probe and each pin taking the rest. A Magic resistor between the
+probes of one via array or stack belongs to that array, which is judged by the current through
+its place; any other resistor is one piece of metal, judged at the narrowest width along it on
+the layer that both its ends lie on, or the narrowest of their layers where that is ambiguous.
+bias_opamp and trim_dac have no MOS probes yet, so each of their nets is judged by the whole
+current that passes through it against the weakest conductor of that net (of the block where
+the net's name is not in the layout), which bounds every piece from above.
+"""
+
+import json
+import math
+import os
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+from scipy.sparse import coo_matrix
+from scipy.sparse.csgraph import connected_components
+from scipy.sparse.linalg import spsolve
+
+from . import cli
+from .bias import CODE_MAX
+from .errors import MeasError
+from .spice import environment, existing, run
+from .trim import CELLS, DECK, SETTLED
+
+# kit limits for 11 years, in mA
+METAL = {"Metal1": (1.0, 0.36, 0.16, 0.36), "Metal2": (2.0, 0.6, 0.2, 0.3), "Metal3": (2.0, 0.6, 0.2, 0.3),
+         "Metal4": (2.0, 0.6, 0.2, 0.3), "Metal5": (2.0, 0.6, 0.2, 0.3), "TopMetal1": (15.0, 15.0, 0, 0),
+         "TopMetal2": (16.0, 16.0, 0, 0)}
+VIA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+CONTACT = 0.3
+RESISTOR = {"rppd": 1.2, "rhigh": 0.6}
+
+BLOCKS = {"rf_core": "xcore", "bias_opamp": "xamp", "trim_dac": "xdac"}
+SOLVED = ("rf_core",)
+TERMINALS = {"npn13g2": 3, "rppd": 2}
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+WIRING = "layout/wiring.py"
+MAGIC_MINUTES = 15
+
+# a net's currents must balance to this unless it is a pin
+BALANCE = 1e-6
+
+
+def metal_limit(layer, width):
+    """mA that a line of the layer and width may carry; unplaced pieces count as the narrowest Metal1."""
+    if layer == "unplaced":
+        layer = "Metal1"
+    if layer not in METAL:
+        raise MeasError(f"no current limit for layer {layer}")
+    wide, narrow, low, high = METAL[layer]
+    return (narrow if low <= width <= high else wide) * width
+
+
+# ----------------------------------------------------------------------------
+# operating point
+# ----------------------------------------------------------------------------
+
+def model_of(fields):
+    for k, field in enumerate(fields):
+        if field.lower() in TERMINALS or field.lower() in MOS:
+            return k, field.lower()
+    return None, None
+
+
+def split_terminals(text, blocks):
+    """The netlist with every resistor, HBT and MOS terminal of the blocks behind its own 0 V source.
+
+    Returns the text and {(block, line, position): source name}.
+    """
+    out, sources, block = [], {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        lower = [field.lower() for field in fields]
+        if lower[:1] == [".subckt"] and len(fields) > 1 and fields[1] in blocks:
+            block = fields[1]
+        elif lower[:1] == [".ends"]:
+            block = None
+        elif block and fields and fields[0][0] in "Xx":
+            position, model = model_of(fields)
+            if model:
+                count = TERMINALS.get(model, 3)
+                for k in range(count):
+                    source = f"vt_{fields[0].lower()}_{k}"
+                    node = f"{fields[1 + k]}__{source}"
+                    out.append(f"{source} {fields[1 + k]} {node} 0")
+                    sources[block, fields[0], k] = source
+                    fields[1 + k] = node
+                line = " ".join(fields)
+        out.append(line)
+    if not sources:
+        raise MeasError(f"no device lines in {', '.join(blocks)}")
+    return "\n".join(out) + "\n", sources
+
+
+STEP = """
+alterparam code={code}
+reset
+destroy all
+save {vectors}
+tran 10n 6u 0 20n
+{measures}
+"""
+
+
+def operating_point(folder, header, netlist, cells):
+    text, sources = split_terminals(Path(netlist).read_text(), BLOCKS)
+    split = folder / "density_netlist.spice"
+    split.write_text(f"* written by asalna_meas/density.py from {netlist}\n" + text)
+    vectors = {key: f"i(v.xdut.{BLOCKS[key[0]]}.{source})" for key, source in sources.items()}
+    results = "density_currents.txt"
+    measures = []
+    for number, vector in enumerate(vectors.values()):
+        measures.append(f"meas tran early{number} avg {vector} from=5u to=5.5u")
+        measures.append(f"meas tran late{number} avg {vector} from=5.5u to=6u")
+        measures.append(f"print early{number} late{number} >> {results}")
+    steps = STEP.format(code=CODE_MAX, vectors=" ".join(vectors.values()), measures="\n".join(measures))
+    (folder / results).unlink(missing_ok=True)
+    run(folder, "density_op", DECK.format(title="current density at code 15", header=header, netlist=split,
+                                          cells="\n".join(f'.include "{path}"' for path in cells),
+                                          code=CODE_MAX, results=results, steps=steps))
+    values = read_currents(folder / results, len(vectors))
+    return {key: values[number] for number, key in enumerate(vectors)}
+
+
+def read_currents(path, count):
+    """[late average] of each source, after checking that each settled."""
+    if not path.is_file():
+        raise MeasError(f"{path}: not written, so the simulation stopped early")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines()[1:]:
+        name, equals, value = line.partition("=")
+        try:
+            found[name.strip()] = float(value)
+        except ValueError:
+            raise MeasError(f"{path}: {line.strip()!r} is not a value (failed measure?)") from None
+    values = []
+    for number in range(count):
+        early, late = found.get(f"early{number}"), found.get(f"late{number}")
+        if early is None or late is None or not math.isfinite(early) or not math.isfinite(late):
+            raise MeasError(f"{path}: no finite current for source {number}")
+        if abs(late - early) > SETTLED * abs(late) + 1e-9:
+            raise MeasError(f"{path}: source {number} moved from {early:.6g} to {late:.6g} A, not settled")
+        values.append(late)
+    return values
+
+
+# ----------------------------------------------------------------------------
+# networks
+# ----------------------------------------------------------------------------
+
+def load(path):
+    try:
+        data = json.loads(Path(path).read_text())
+        for net in data["nets"].values():
+            for a, b, ohms, conductor in net["resistors"]:
+                if not (isinstance(ohms, (int, float)) and ohms > 0 and 0 <= conductor < len(data["conductors"])):
+                    raise ValueError
+        for conductor in data["conductors"]:
+            if conductor["kind"] not in ("metal", "vias"):
+                raise ValueError
+        data["devices"]
+    except OSError:
+        raise MeasError(f"{path}: extraction missing") from None
+    except (ValueError, KeyError, TypeError):
+        raise MeasError(f"{path}: extraction can't be parsed") from None
+    return data
+
+
+def injections(data, currents, lines, block):
+    """{net: {node: A into the network}} from each device terminal's current, shared by fingers and devices."""
+    fed = defaultdict(lambda: defaultdict(float))
+    present = {name: {node for a, b, _, _ in net["resistors"] for node in (a, b)} for name, net in data["nets"].items()}
+    sharing = defaultdict(int)
+    for device in data["devices"]:
+        sharing[device["line"]] += device["fingers"]
+    for device in data["devices"]:
+        fields = lines.get(device["line"])
+        if fields is None:
+            raise MeasError(f"{block}: the extraction's device {device['line']} is not in the netlist")
+        share = device["fingers"] / sharing[device["line"]]
+        for kind, nodes in device["terminals"].items():
+            if device["model"] == "npn13g2":
+                position = "cbe".index(kind)
+            else:
+                net = device["nets"][kind]
+                matches = [k for k in (0, 1) if fields[1 + k] == net]
+                if not matches:
+                    raise MeasError(f"{block}: {device['line']} has no terminal on {net}")
+                position = matches[0] if kind == "h0" or len(matches) == 1 else matches[-1]
+            key = (block, device["line"], position)
+            if key not in currents:
+                raise MeasError(f"{block}: no current for terminal {position} of {device['line']}")
+            # Magic leaves a probe out of the network where it joins it to another node
+            net = device["nets"][kind]
+            kept = [node for node in nodes if node in present.get(net, ())] or nodes[:1]
+            for node in kept:
+                fed[net][node] -= currents[key] * share / len(kept)
+    return fed
+
+
+def solve(resistors, fed, port):
+    """Current in each resistor (from its first node to its second) with fed currents at nodes; the port, or else
+    the node fed most, of each connected piece takes the rest. Returns the currents and each piece's rest."""
+    nodes = sorted({node for a, b, _, _ in resistors for node in (a, b)} | set(fed))
+    index = {node: k for k, node in enumerate(nodes)}
+    a = np.array([index[r[0]] for r in resistors], dtype=int)
+    b = np.array([index[r[1]] for r in resistors], dtype=int)
+    g = np.array([1.0 / r[2] for r in resistors])
+    size = len(nodes)
+    laplacian = coo_matrix((np.concatenate([g, g, -g, -g]), (np.concatenate([a, b, a, b]), np.concatenate([a, b, b, a]))),
+                           shape=(size, size)).tocsr()
+    current = np.zeros(size)
+    for node, amps in fed.items():
+        current[index[node]] += amps
+    pieces, label = connected_components(laplacian, directed=False)
+    voltage = np.zeros(size)
+    rests = []
+    for piece in range(pieces):
+        members = np.flatnonzero(label == piece)
+        if not np.any(current[members]):
+            continue
+        names = [nodes[k] for k in members]
+        reference = index[port] if port in names else members[np.argmax(np.abs(current[members]))]
+        rests.append((nodes[reference], -current[members].sum(), port in names))
+        kept = members[members != reference]
+        if len(kept):
+            voltage[kept] = spsolve(laplacian[kept][:, kept].tocsc(), current[kept]) if len(kept) > 1 else \
+                current[kept] / laplacian[kept[0], kept[0]]
+    return (voltage[a] - voltage[b]) * g, rests
+
+
+def stack_current(nodes, resistors, flows, fed):
+    """Current through a via stack: half of all that crosses its edge or is fed inside it."""
+    inside = set(nodes)
+    crossing = sum(abs(flow) for (a, b, _, _), flow in zip(resistors, flows) if (a in inside) != (b in inside))
+    return (crossing + sum(abs(fed.get(node, 0.0)) for node in inside)) / 2
+
+
+def capacity(conductor):
+    """(mA allowed, words) of a conductor."""
+    x, y = conductor["at"]
+    if conductor["kind"] == "metal":
+        return (metal_limit(conductor["layer"], conductor["width"]),
+                f"{conductor['layer']} {conductor['width']:.2f} um wide at ({x:.2f}, {y:.2f}) on {conductor['net']}")
+    levels = [(level["cuts"] * VIA[level["layer"]], level) for level in conductor["levels"]]
+    allowed, level = min(levels, key=lambda item: item[0])
+    return allowed, f"{level['layer']} array of {level['cuts']} cuts at ({x:.2f}, {y:.2f}) on {conductor['net']}"
+
+
+def judge_network(data, fed, pins):
+    """[(ratio, mA, mA allowed, words)] of every conductor of every net."""
+    rows = []
+    for name, net in sorted(data["nets"].items()):
+        resistors = net["resistors"]
+        feeding = fed.get(name, {})
+        if not resistors or not feeding:
+            continue
+        flows, rests = solve(resistors, feeding, net["port"])
+        for node, rest, at_port in rests:
+            if not (at_port and name in pins) and abs(rest) > BALANCE:
+                raise MeasError(f"net {name}: {rest * 1e3:.4f} mA unaccounted at {node}, so a terminal's current is missing")
+        by_conductor = defaultdict(float)
+        stacks = set()
+        for resistor, flow in zip(resistors, flows):
+            conductor = data["conductors"][resistor[3]]
+            if conductor["kind"] == "vias":
+                stacks.add(resistor[3])
+            else:
+                by_conductor[resistor[3]] = max(by_conductor[resistor[3]], abs(flow))
+        for number in stacks:
+            by_conductor[number] = stack_current(data["conductors"][number]["nodes"], resistors, flows, feeding)
+        for number, amps in by_conductor.items():
+            allowed, words = capacity(data["conductors"][number])
+            rows.append((amps * 1e3 / allowed, amps * 1e3, allowed, words))
+    return rows
+
+
+def judge_resistors(data, currents, lines, block):
+    """Rows of each drawn resistor's body and head contacts."""
+    rows = []
+    for device in data["devices"]:
+        if device["model"] not in RESISTOR:
+            continue
+        amps = abs(currents[block, device["line"], 0]) * 1e3
+        x, y = device["at"]
+        body = device["width"] * RESISTOR[device["model"]]
+        rows.append((amps / body, amps, body, f"{device['model']} {device['line']} body {device['width']:.2f} um wide at ({x:.2f}, {y:.2f})"))
+        for kind, cuts in sorted(device["cuts"].items()):
+            allowed = cuts * CONTACT
+            rows.append((amps / allowed, amps, allowed, f"{device['model']} {device['line']} head {kind[1]} with {cuts} contacts at ({x:.2f}, {y:.2f})"))
+    return rows
+
+
+def judge_bound(data, currents, lines, pins, block):
+    """Rows of a block judged net by net on the whole current through the net, and its resistors with one contact a head."""
+    fed = defaultdict(list)
+    for (name, line, position), amps in currents.items():
+        if name == block:
+            fed[lines[line][1 + position]].append(-amps)
+    weakest = {}
+    for conductor in data["conductors"]:
+        allowed, words = capacity(conductor)
+        for key in (conductor["net"], None):
+            if key not in weakest or allowed < weakest[key][0]:
+                weakest[key] = (allowed, words)
+    if None not in weakest:
+        raise MeasError(f"{block}: the extraction holds no conductor")
+    rows = []
+    for net, amounts in sorted(fed.items()):
+        if net in pins:
+            amounts = amounts + [-sum(amounts)]
+        through = sum(amps for amps in amounts if amps > 0) * 1e3
+        allowed, words = weakest.get(net, weakest[None])
+        rows.append((through / allowed, through, allowed, f"{block} net {net}, all of its current through {words}"))
+    for line, fields in lines.items():
+        position, model = model_of(fields)
+        if model in RESISTOR:
+            width = next((float(field.split("=")[1].rstrip("u")) for field in fields if field.lower().startswith("w=")), None)
+            if width is None:
+                raise MeasError(f"{block}: {line} has no w=")
+            amps = abs(currents[block, line, 0]) * 1e3
+            for allowed, part in ((width * RESISTOR[model], "body"), (CONTACT, "head, one contact")):
+                rows.append((amps / allowed, amps, allowed, f"{block} {model} {line} {part}"))
+    return rows
+
+
+def block_lines(netlist, block):
+    """{instance: fields} of the block's subcircuit and its pins."""
+    lines, pins, inside = {}, set(), False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        lower = [field.lower() for field in fields]
+        if lower[:1] == [".subckt"] and len(fields) > 1 and fields[1] == block:
+            inside, pins = True, set(fields[2:])
+        elif lower[:1] == [".ends"]:
+            inside = False
+        elif inside and fields and fields[0][0] in "Xx":
+            lines[fields[0]] = fields
+    if not lines:
+        raise MeasError(f"{netlist}: no subcircuit {block}")
+    return lines, pins
+
+
+def extract(folder, block, netlist):
+    """Run layout/wiring.py on the block's GDS with via probes and read what it wrote."""
+    python = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
+    target = folder / f"{block}_conductors.json"
+    target.unlink(missing_ok=True)
+    command = [python, WIRING, f"build/layout/{block}.gds", "--work", str(folder / f"{block}_magic"), "--vias",
+               "--conductors", str(target)]
+    if block in SOLVED:
+        command += ["--lines", str(netlist), "--cell", block]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=MAGIC_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasError(f"{WIRING} on {block} took over {MAGIC_MINUTES} minutes") from None
+    if done.returncode != 0:
+        raise MeasError(f"{WIRING} on {block}: {(done.stderr.strip().splitlines() or ['exit ' + str(done.returncode)])[-1]}")
+    return load(target)
+
+
+def check(datas, currents, netlist):
+    """Every conductor's row, highest ratio first."""
+    rows = []
+    for block, data in datas.items():
+        lines, pins = block_lines(netlist, block)
+        if block in SOLVED:
+            fed = injections(data, currents, lines, block)
+            rows += judge_network(data, fed, pins)
+            rows += judge_resistors(data, currents, lines, block)
+        else:
+            rows += judge_bound(data, currents, lines, pins, block)
+    if not rows:
+        raise MeasError("no conductor carries current")
+    return sorted(rows, key=lambda row: -row[0])
+
+
+def reduce(argv):
+    parser = cli.Parser(prog="asalna_meas.density", description=__doc__.strip().splitlines()[0])
+    parser.add_argument("--cells", nargs="+", default=list(CELLS), help="cell files above the netlist's leaves")
+    arguments = parser.parse_args(argv)
+    header = existing(environment("SIGNOFF_HEADER"))
+    netlist = existing(environment("SIGNOFF_NETLIST"))
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    if not folder.is_dir():
+        raise MeasError(f"{folder}: run folder not found")
+    datas = {block: extract(folder, block, netlist) for block in BLOCKS}
+    currents = operating_point(folder, header, netlist, [existing(path) for path in arguments.cells])
+    rows = check(datas, currents, netlist)
+    report = folder / "density.txt"
+    report.write_text("* written by asalna_meas/density.py\nratio     mA     limit_mA  conductor\n" +
+                      "".join(f"{ratio:6.3f} {amps:8.4f} {allowed:8.4f}  {words}\n" for ratio, amps, allowed, words in rows))
+    ratio, amps, allowed, words = rows[0]
+    print(f"worst: {words}, {amps:.3f} mA against {allowed:.3f} mA")
+    return {"ratio_max": ratio, "worst_ma": amps, "worst_limit_ma": allowed,
+            "over_limit": float(sum(1 for row in rows if row[0] > 1.0))}
+
+
+if __name__ == "__main__":
+    sys.exit(cli.main("asalna_meas.density", reduce))
