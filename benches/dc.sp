@@ -15,7 +15,7 @@ rmixer p2 0 100
 .save v(vcc) i(vvcc) i(vvcc1)
 .save v(xdut.e1) v(xdut.x) v(xdut.vref) v(xdut.istack)
 .save v(xdut.xcore.ce1) v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.e2)
-.save v(xdut.xcore.ce3) v(xdut.xcore.e3) v(xdut.xcore.c3) v(xdut.xcore.s3) v(xdut.xcore.s4) v(xdut.xcore.re) v(xdut.xcore.cf)
+.save v(xdut.xcore.ce3) v(xdut.xcore.e3) v(xdut.xcore.c3) v(xdut.xcore.s3) v(xdut.xcore.s4) v(xdut.xcore.rea) v(xdut.xcore.cf)
 .save i(l.xdut.xle.lcoil)
 
 .control
@@ -38,7 +38,7 @@ let vce_q3 = v(xdut.xcore.ce3) - v(xdut.xcore.e3)
 let vce_qc3 = v(xdut.xcore.c3) - v(xdut.xcore.ce3)
 let vce_q2s = v(xdut.istack) - v(xdut.xcore.s3)
 let vce_q3s = v(xdut.xcore.s3) - v(xdut.xcore.s4)
-let vce_qr = v(xdut.x) - v(xdut.xcore.re)
+let vce_qr = v(xdut.x) - v(xdut.xcore.rea)
 let vce_qf = v(xdut.xcore.cf) - v(xdut.vref)
 meas tran vq1 avg vce_q1 from=9u to=10u
 meas tran vqc1 avg vce_qc1 from=9u to=10u

@@ -17,10 +17,10 @@ xrb bias b1 gnd rppd w=0.5u l=9.6u
 
 * stage-1 cascode and load
 xqc1 c1 cb ce1 gnd npn13G2 Nx=10
-* R1, 121 ohm, 0.43 V drop at 3.5 mA
+* R1, 120 ohm, 0.43 V drop at 3.5 mA; 7 um wide for 4.4 mA at code 15 on its contacts
 * Its 1.8 nH peaking coil (lpk1, off core) resonates with c1 near 10 GHz on the extracted core,
 * so stage 1's gain holds at the top of the band for the noise figure. 2 nH peaked ff_cold by 3.5 dB.
-xr1 lpk1 c1 gnd rppd w=4u l=1.6u
+xr1 lpk1 c1 gnd rppd w=7u l=3.0u
 
 * cascode base, 2.0 V at 2.5 V
 xrcbt vcc cb gnd rppd w=0.5u l=5.6u
@@ -37,8 +37,8 @@ xq2 c2 b2 e2 gnd npn13G2 Nx=4
 * 300 ohm holds Q2's Vce at 1.44 V at ff_hot and 2.625 V; the bypass keeps Q2 a follower at RF
 xrc2 vcc c2 gnd rppd w=2u l=2.04u
 xcc2 c2 gnd cap_cmim w=20u l=20u
-* bleeder, 900 ohm
-xrbl e2 gnd gnd rppd w=0.5u l=1.46u
+* bleeder, 880 ohm, 3 um wide for 1.33 mA at ff_cold
+xrbl e2 gnd gnd rppd w=3u l=10.04u
 * Q3 at 3.8 mA in 12 emitters, about 0.31 mA each
 xq3a ce3 e2 e3 gnd npn13G2 Nx=3
 xq3b ce3 e2 e3 gnd npn13G2 Nx=3
@@ -51,8 +51,8 @@ xre3b e3b gnd gnd rppd w=32u l=1u
 xce3 e3b gnd cap_cmim w=50u l=50u
 * Nx=5 keeps the collector capacitance at c3 low for mu near 30 GHz.
 xqc3 c3 cb ce3 gnd npn13G2 Nx=5
-* R_L, 120 ohm, 0.39 V drop; more lowers mu at 30 GHz
-xrl lpk c3 gnd rppd w=4u l=1.577u
+* R_L, 119 ohm, 0.39 V drop; more lowers mu at 30 GHz. 7 um wide for 3.9 mA on its contacts.
+xrl lpk c3 gnd rppd w=7u l=2.97u
 * Cout is 1.35 pF. Its bottom plate's substrate capacitance sits on rf_out, and a
 * 50 um plate held mu at 30 GHz to 1.089 after extraction.
 xcout c3 rf_out cap_cmim w=30u l=30u
@@ -67,12 +67,16 @@ xre3s s4 gnd gnd rppd w=0.5u l=5.8u
 * ==== replica and references ====
 
 * replica, 1/10 of Q1
-xqra x rbase re gnd npn13G2 Nx=1
-xqrb x rbase re gnd npn13G2 Nx=1
-xqrc x rbase re gnd npn13G2 Nx=1
-xqrd x rbase re gnd npn13G2 Nx=1
-* 10 x the DC resistance of Le
-xrre re gnd gnd rppd w=20u l=0.5u
+* Each device has its own emitter resistor, so extraction keeps the four apart
+* and each takes its own mismatch draw. In parallel they make 10 x the DC resistance of Le.
+xqra x rbase rea gnd npn13G2 Nx=1
+xqrb x rbase reb gnd npn13G2 Nx=1
+xqrc x rbase rec gnd npn13G2 Nx=1
+xqrd x rbase red gnd npn13G2 Nx=1
+xrrea rea gnd gnd rppd w=5u l=0.5u
+xrreb reb gnd gnd rppd w=5u l=0.5u
+xrrec rec gnd gnd rppd w=5u l=0.5u
+xrred red gnd gnd rppd w=5u l=0.5u
 
 * base feed, 10 x R_B with bypass
 * Same width as R_B, so the 10:1 ratio holds with the contact resistance.
@@ -86,9 +90,10 @@ xrx x vref gnd rppd w=2u l=6.35u
 * vref sits one Vbe below the cascode base, so the replica's Vce follows Q1's over supply and temperature.
 * The 1.7 kohm sink takes about 0.67 mA, so the follower still conducts at ss_cold while all of
 * I_set at code 15 (0.43 mA) flows through R_X into vref at start-up. 2.4 kohm did not.
-* Its collector resistor keeps its Vce under 1.3 V at ff_cold.
-xrcf vcc cf gnd rppd w=1u l=1.4u
+* Its collector resistor keeps its Vce under 1.3 V at ff_cold. Both resistors are 2 um wide
+* for the 0.82 mA that the follower takes at ff_hot and code 15.
+xrcf vcc cf gnd rppd w=2u l=3.065u
 xqf cf cb vref gnd npn13G2 Nx=1
-xrvs vref gnd gnd rppd w=1u l=6.4u
+xrvs vref gnd gnd rppd w=2u l=13.035u
 
 .ends rf_core

@@ -153,13 +153,13 @@ set s10 [span 10]
 
 # bus heights around the row
 set ce1_y1 [expr {$row_y + 5.2}]
-set ce1_y2 [expr {$row_y + 6.4}]
+set ce1_y2 [expr {$row_y + 7.0}]
 set x_y1 [expr {$row_y + 9.0}]
 set x_y2 [expr {$row_y + 9.6}]
-set re_y1 [expr {$row_y + 10.6}]
-set re_y2 [expr {$row_y + 12.0}]
-set re_tm_y1 [expr {$row_y + 9.35}]
-set re_tm_y2 [expr {$row_y + 12.35}]
+# replica emitter resistors between the x bus and the top tie, and their return bus
+set rre_y [expr {$row_y + 11.5}]
+set rre_return_y1 [expr {$row_y + 12.2}]
+set rre_return_y2 [expr {$row_y + 15.4}]
 set rbase_y1 [expr {$row_y - 8.2}]
 set rbase_y2 [expr {$row_y - 7.5}]
 
@@ -214,14 +214,15 @@ foreach {kind ox} $row_x {
             rect metal1 [expr {$ox - 0.4}] $rbase_y1 [expr {$ox + 0.4}] [expr {$y - 1.02}]
             rect via1 [expr {$ox - 0.4}] [expr {$rbase_y1 + 0.1}] [expr {$ox + 0.4}] [expr {$rbase_y2 - 0.1}]
 
-            # emitter: plates stacked to Metal5, which rise to the re bus
+            # emitter: plates stacked to Metal5, which rise over the top tie to the
+            # device's own emitter resistor
             rect metal2 [expr {$ox - 2.5}] [expr {$y - 0.65}] [expr {$ox + 2.5}] [expr {$y + 4.5}]
             via 2 [expr {$ox - 2.4}] [expr {$y - 0.55}] [expr {$ox + 2.4}] [expr {$y + 4.4}]
             stack [expr {$ox - 2.4}] [expr {$y - 0.55}] [expr {$ox + 2.4}] [expr {$y + 4.4}] 3 5
-            rect metal4 [expr {$ox - 2.5}] [expr {$y - 0.65}] [expr {$ox + 2.5}] $re_y2
-            rect metal5 [expr {$ox - 2.5}] [expr {$y - 0.65}] [expr {$ox + 2.5}] $re_y2
-            via 4 [expr {$ox - 2.4}] [expr {$y + 4.4}] [expr {$ox + 2.4}] [expr {$re_y1 - 1.0}]
-            via 5 [expr {$ox - 2.4}] [expr {$re_tm_y1 + 0.45}] [expr {$ox + 2.4}] [expr {$re_tm_y2 - 0.45}]
+            set column_y2 [expr {$rre_y - 0.8}]
+            rect metal4 [expr {$ox - 2.5}] [expr {$y - 0.65}] [expr {$ox + 2.5}] $column_y2
+            rect metal5 [expr {$ox - 2.5}] [expr {$y - 0.65}] [expr {$ox + 2.5}] $column_y2
+            via 4 [expr {$ox - 2.4}] [expr {$y + 4.4}] [expr {$ox + 2.4}] [expr {$x_y2 + 0.1}]
             lappend r_x1 $ox
         }
         D {
@@ -245,8 +246,6 @@ rect metal2 $q_left $ce1_y1 $q_right $ce1_y2
 rect metal2 $r_left $x_y1 $r_right $x_y2
 rect metal2 $r_left $rbase_y1 $r_right $rbase_y2
 rect metal2 0 $x_y1 $r_left $x_y2
-rect metal4 $r_left $re_y1 $r_right $re_y2
-via 6 [expr {[lindex $r_x1 0] - 2.85}] $re_tm_y1 [expr {[lindex $r_x1 end] + 2.85}] $re_tm_y2
 
 # e1 sheet
 set sheet_x1 [expr {[lindex $q_x1 0] - 1.25}]
@@ -298,7 +297,8 @@ set cbe_y2 [expr {$cbe_y + 13.8}]
 rect metal6 88.0 [expr {$cbe_y2 + 0.03}] [expr {$cbe_x2 - 0.07}] [expr {$cbe_y2 + 3.2}]
 via 6 88.0 [expr {$cbe_y2 + 1.2}] [expr {$cbe_x2 - 0.1}] [expr {$cbe_y2 + 3.2}]
 rect metal7 95.5 [expr {$cbe_y2 + 1.2}] 98.5 $trunk_y1
-pin b1 metal6 89.0 0.0 95.0 [expr {$cbe_y - 0.03}]
+rect metal6 89.0 0.0 95.0 [expr {$cbe_y - 0.03}]
+pin b1 metal6 89.0 0.0 95.0 1.0
 
 # R_B from the bias column up to Cbe's top plate
 lassign [resistor xrb 82.0 12.0 0.5 9.6] rb_lo rb_hi
@@ -331,13 +331,23 @@ pin e1 metal6 102.1 0.0 122.0 1.0
 #   C from the matched row's ties, B from the replica's emitter resistor, A from Q3's
 set gnd_x1 182.0
 set gnd_x2 186.0
-pin gnd metal5 $gnd_x1 0.0 $gnd_x2 4.0
+rect metal5 $gnd_x1 0.0 $gnd_x2 4.0
+pin gnd metal5 $gnd_x1 0.0 $gnd_x2 1.0
 
-# C: bottom tie of the row down on Metal3
+# C: bottom tie of the row down on Metal3, and a Metal5 trunk up across the row
+# ties and the Q3 row's ties to Ccb's plate, which the bias band and the
+# bleeder also return to
 stack 172.2 [expr {$tie_y1 + 0.15}] 180.2 [expr {$tie_y1 + 0.85}] 1 3
 rect metal3 172.0 0.0 180.4 [expr {$tie_y1 + 1.0}]
 stack 172.2 0.2 179.8 3.8 3 5
+stack 172.2 [expr {$tie_y1 + 0.15}] 179.8 [expr {$tie_y1 + 0.85}] 3 5
 rect metal5 172.0 0.0 $gnd_x1 4.0
+set trunk_x1 172.0
+set trunk_x2 180.0
+rect metal5 $trunk_x1 0.0 $trunk_x2 106.0
+foreach y [list [expr {$tie_y2 - 1.0}] 56.0 85.0] {
+    stack [expr {$trunk_x1 + 0.2}] [expr {$y + 0.2}] [expr {$trunk_x2 - 0.2}] [expr {$y + 0.8}] 1 5
+}
 
 # B: lands from TopMetal2 on its own Metal5 island above the pin
 rect metal5 $gnd_x1 4.0 $gnd_x2 20.0
@@ -361,30 +371,30 @@ mim crb 25.6 6.0 76.0
 rect metal5 28.0 72.9 32.2 76.0
 stack 28.2 73.1 30.3 74.0 4 5
 
-# re: the bus down to rre's lower head; its upper head is the replica's own return (B)
-set rre_x 76.0
-lassign [resistor xrre $rre_x 57.0 20 0.5] rre_lo rre_hi
-set rre_x1 [expr {$rre_x - 9.93}]
-set rre_x2 [expr {$rre_x + 9.93}]
-head $rre_x $rre_lo 20
-rect metal1 $rre_x1 [expr {$tie_y2 + 0.3}] $rre_x2 [expr {$rre_lo + 0.1}]
-rect metal2 $rre_x1 $re_y1 $rre_x2 [expr {$rre_lo + 0.3}]
-via 1 [expr {$rre_x1 + 0.25}] [expr {$tie_y2 + 0.45}] [expr {$rre_x2 - 0.25}] [expr {$rre_lo - 0.5}]
-stack [expr {$rre_x1 + 0.25}] [expr {$re_y1 + 0.2}] [expr {$rre_x2 - 0.25}] [expr {$tie_y2 + 0.2}] 2 5
-rect metal5 $rre_x1 [expr {$re_tm_y1 + 0.35}] $rre_x2 [expr {$tie_y2 + 1.2}]
-via 5 [expr {$rre_x1 + 0.25}] [expr {$re_tm_y1 + 0.45}] [expr {$rre_x2 - 0.25}] [expr {$tie_y2 + 1.0}]
-via 6 $rre_x1 $re_tm_y1 $rre_x2 [expr {$tie_y2 + 1.45}]
-rect metal1 $rre_x1 [expr {$rre_hi - 0.1}] $rre_x2 66.0
-rect metal2 $rre_x1 [expr {$rre_hi - 0.3}] $rre_x2 65.9
-stack [expr {$rre_x1 + 0.25}] 57.9 [expr {$rre_x2 - 0.25}] 65.8 1 6
-via 6 $rre_x1 57.5 $rre_x2 66.2
+# rea to red: each replica device on its own 40 ohm emitter resistor, so that
+# extraction keeps the four apart and each takes its own mismatch draw. The
+# emitter rises on the device's own column to the lower head, and the upper
+# heads share a Metal5 bus that is tapped at the row's centre, so the inner and
+# the outer pair each see the same return.
+foreach ox $r_x1 name {xrrea xrreb xrrec xrred} {
+    lassign [resistor $name $ox $rre_y 5 0.5] lo hi
+    rect metal2 [expr {$ox - 2.43}] [expr {$lo - 1.16}] [expr {$ox + 2.43}] [expr {$lo + 0.15}]
+    stack [expr {$ox - 2.3}] [expr {$lo - 1.06}] [expr {$ox + 2.3}] [expr {$lo - 0.41}] 2 5
+    rect metal2 [expr {$ox - 2.43}] [expr {$hi - 0.15}] [expr {$ox + 2.43}] [expr {$hi + 1.0}]
+    stack [expr {$ox - 2.3}] [expr {$hi + 0.3}] [expr {$ox + 2.3}] [expr {$hi + 0.9}] 2 5
+}
+rect metal5 [expr {$r_left - 1.7}] $rre_return_y1 [expr {$r_right + 1.7}] $rre_return_y2
+set tap_x1 [expr {$row_xc - 1.5}]
+set tap_x2 [expr {$row_xc + 1.5}]
+via 5 $tap_x1 [expr {$rre_return_y1 + 0.4}] $tap_x2 [expr {$rre_return_y2 - 0.4}]
+via 6 [expr {$tap_x1 - 0.45}] [expr {$rre_return_y1 - 0.05}] [expr {$tap_x2 + 0.45}] [expr {$rre_return_y2 + 0.05}]
 
-# B: TopMetal2 across to the right of the row and down to its island at the pin.
-# It is 2 um wide on purpose, so that rre's wiring is ten times Q1's emitter
-# wiring and the two drops match.
+# B: TopMetal2 from the tap across to the right of the row and down to its
+# island at the pin
 set return_x2 188.0
 set return_w 2.0
-rect metal7 $rre_x2 57.5 $return_x2 [expr {57.5 + $return_w}]
+rect metal7 [expr {$tap_x1 - 0.45}] [expr {$rre_return_y1 - 0.05}] [expr {$tap_x2 + 0.45}] [expr {57.5 + $return_w}]
+rect metal7 [expr {$tap_x1 - 0.45}] 57.5 $return_x2 [expr {57.5 + $return_w}]
 rect metal7 [expr {$return_x2 - $return_w}] 14.0 $return_x2 [expr {57.5 + $return_w}]
 
 # x: rx from the bus to vref
@@ -424,9 +434,12 @@ stack 113.2 60.3 115.8 61.9 1 6
 rect metal6 113.0 58.0 137.6 62.0
 rect metal6 135.6 58.0 137.6 [expr {$ccb_y + 1.0}]
 
-# c1: collector up to R1, and a stack to Cc's top plate
-lassign [resistor xr1 $row_xc 70.5 4 1.6] r1_lo r1_hi
-rect metal1 [expr {$row_xc - 2.0}] [expr {$qc1_y + 1.02}] [expr {$row_xc + 2.0}] [expr {$r1_lo + 0.1}]
+# c1: collector up to R1, and a stack to Cc's top plate. The collector strip
+# is covered end to end, because the device's own strip is too thin for the
+# current.
+lassign [resistor xr1 $row_xc 71.2 7 3.0] r1_lo r1_hi
+rect metal1 [expr {$qc1_x - 0.925}] [expr {$qc1_y + 1.02}] [expr {$qc1_x + $s10 + 0.925}] [expr {$qc1_y + 3.6}]
+rect metal1 [expr {$row_xc - 3.43}] [expr {$qc1_y + 1.02}] [expr {$row_xc + 3.43}] [expr {$r1_lo + 0.1}]
 rect metal1 [expr {$row_xc + 2.0}] [expr {$qc1_y + 1.02}] 104.6 67.0
 stack 103.1 65.3 104.5 66.7 1 6
 rect metal6 102.65 64.85 104.95 67.15
@@ -437,11 +450,16 @@ set cc_x 108.0
 set cc_y 76.0
 mim cc 26 $cc_x $cc_y
 
-# lpk1: R1's upper head to the left edge
-head $row_xc $r1_hi 4
-rect metal3 [expr {$row_xc - 1.9}] 69.6 [expr {$row_xc + 1.9}] [expr {$r1_hi + 0.3}]
-via 2 [expr {$row_xc - 1.8}] [expr {$r1_hi - 0.3}] [expr {$row_xc + 1.8}] [expr {$r1_hi + 0.3}]
-pin lpk1 metal3 0 69.6 [expr {$row_xc + 1.9}] 71.2
+# lpk1: R1's upper head on Metal2 to a stack beside R1, then TopMetal1 to the
+# left edge
+rect metal2 89.6 [expr {$r1_hi - 0.34}] [expr {$row_xc + 3.43}] [expr {$r1_hi + 1.46}]
+rect metal2 89.6 [expr {$r1_hi - 1.14}] 96.4 [expr {$r1_hi + 1.46}]
+stack 90.0 [expr {$r1_hi - 0.94}] 96.0 [expr {$r1_hi + 0.96}] 2 5
+via 5 90.0 [expr {$r1_hi - 0.94}] 96.0 [expr {$r1_hi + 0.96}]
+set lpk1_y1 [expr {$r1_hi - 1.39}]
+set lpk1_y2 [expr {$r1_hi + 1.41}]
+rect metal6 0 $lpk1_y1 96.45 $lpk1_y2
+pin lpk1 metal6 0 $lpk1_y1 1.0 $lpk1_y2
 
 # ----------------------------------------------------------------------------
 # Darlington: Q2 with its bypass, Q3 row, Qc3
@@ -479,15 +497,18 @@ rect metal4 101.0 56.5 137.5 57.5
 rect metal4 101.0 56.5 102.0 230.0
 pin istack metal4 101.0 229.0 102.0 230.0
 
-# c2 down to rc2, whose lower head goes to vcc
+# c2 down to rc2, whose lower head goes to vcc; Q2's collector strip covered end to end
 lassign [resistor xrc2 145.0 65.5 2 2.04] rc2_lo rc2_hi
 rect metal1 144.05 [expr {$rc2_hi - 0.1}] 145.95 [expr {$q2_y - 1.02}]
+rect metal1 $q2_x1 69.0 151.3 [expr {$q2_y - 1.02}]
 head 145.0 $rc2_lo 2
-stack 144.2 [expr {$rc2_lo - 0.3}] 145.8 [expr {$rc2_lo + 0.3}] 2 4
+rect metal2 144.07 [expr {$rc2_lo - 1.9}] 145.93 [expr {$rc2_lo + 0.3}]
+stack 144.2 [expr {$rc2_lo - 1.8}] 145.8 [expr {$rc2_lo + 0.2}] 2 4
 set vcc_x 154.0
-rect metal4 144.1 [expr {$rc2_lo - 0.4}] [expr {$vcc_x + 1.2}] [expr {$rc2_lo + 0.4}]
-rect metal4 $vcc_x [expr {$rc2_lo - 0.4}] [expr {$vcc_x + 1.2}] 230.0
-pin vcc metal4 $vcc_x 229.0 [expr {$vcc_x + 1.2}] 230.0
+set vcc_w 2.4
+rect metal4 144.1 [expr {$rc2_lo - 1.9}] [expr {$vcc_x + $vcc_w}] [expr {$rc2_lo + 0.3}]
+rect metal4 $vcc_x [expr {$rc2_lo - 1.9}] [expr {$vcc_x + $vcc_w}] 230.0
+pin vcc metal4 $vcc_x 229.0 [expr {$vcc_x + $vcc_w}] 230.0
 
 # c2 up to Cc2 beside Q2's emitter, whose bottom plate joins Ccb's ground stripe
 rect metal1 [expr {$q2_x + $s4}] 69.0 151.3 [expr {$q2_y - 1.02}]
@@ -501,7 +522,7 @@ rect metal5 [expr {$cc2_x - 0.6}] [expr {$cc2_y + 20.0}] [expr {$cc2_x + 20.6}] 
 # Q3 row, collectors up to ce3, emitters and bases down to e3 and e2
 set q3_y 72.0
 set ce3_y1 [expr {$q3_y + 5.2}]
-set ce3_y2 [expr {$q3_y + 6.4}]
+set ce3_y2 [expr {$q3_y + 7.2}]
 set e2_y1 [expr {$q3_y - 4.4}]
 set e2_y2 [expr {$q3_y - 3.8}]
 set e3_y1 [expr {$q3_y - 8.6}]
@@ -527,9 +548,9 @@ rect metal2 $q3_left $ce3_y1 $q3_right $ce3_y2
 rect metal2 150.0 $e2_y1 $q3_right $e2_y2
 rect metal3 $q3_left $e3_y1 $q3_right $e3_y2
 
-# Q2's emitter across to the e2 bus
-rect metal2 [expr {$q2_x + $s4}] [expr {$q2_y - 0.5}] 153.6 [expr {$q2_y + 0.5}]
-rect metal2 152.6 $e2_y1 153.6 [expr {$q2_y + 0.5}]
+# Q2's emitter down to the bleeder, which joins e2 beside it
+rect metal2 [expr {$q2_x + $s4}] [expr {$q2_y - 0.75}] 153.6 [expr {$q2_y + 0.75}]
+rect metal2 151.9 $e2_y1 153.6 [expr {$q2_y + 0.75}]
 
 # ties of the Q3 row
 set t3_y1 [expr {$q3_y - 16.0}]
@@ -547,12 +568,13 @@ foreach x {166.0 178.0} {
     rect metal1 $x [expr {$tie_y2 - 0.5}] [expr {$x + 1.0}] [expr {$t3_y1 + 0.5}]
 }
 
-# bleeder from e2 down to the input row's tie
-lassign [resistor xrbl 150.5 60.0 0.5 1.46] rbl_lo rbl_hi
-head 150.5 $rbl_hi 0.5
-rect metal2 150.1 [expr {$rbl_hi - 0.3}] 150.9 $e2_y2
-head 150.5 $rbl_lo 0.5
-rect metal1 150.25 [expr {$tie_y2 - 0.5}] 150.75 [expr {$rbl_lo + 0.1}]
+# Bleeder, 3 um wide for Q2's 1.33 mA at ff_cold, from e2 up to Cc2's bottom
+# plate, which is ground
+set rbl_x 158.5
+lassign [resistor xrbl $rbl_x 74.36 3 10.04] rbl_lo rbl_hi
+rect metal2 151.9 $e2_y1 [expr {$rbl_x + 1.43}] [expr {$rbl_lo + 0.15}]
+rect metal2 [expr {$rbl_x - 1.43}] [expr {$rbl_hi - 0.15}] [expr {$rbl_x + 1.43}] 81.8
+stack [expr {$rbl_x - 1.3}] [expr {$rbl_hi + 0.3}] [expr {$rbl_x + 1.3}] 81.7 2 5
 
 # Qc3 above the row centre
 set qc3_y 96.0
@@ -570,11 +592,16 @@ rect metal1 181.0 [expr {$qc3_y - 5.4}] $qc3_x1 [expr {$qc3_y - 3.0}]
 stack 181.2 [expr {$qc3_y - 5.2}] 183.8 [expr {$qc3_y - 3.2}] 1 6
 rect metal6 180.75 [expr {$qc3_y - 5.65}] 184.25 [expr {$ccb_y + 1.0}]
 
-# c3 up to R_L, with a stack to Cout's top plate just above
-set c3_x1 [expr {$q3_xc - 2.0}]
-lassign [resistor xrl $q3_xc 103.0 4 1.577] rl_lo rl_hi
-rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] [expr {$q3_xc + 2.0}] [expr {$rl_lo + 0.1}]
-rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] 199.5 98.7
+# c3: the collector strip covered end to end and carried on Metal1 to Metal3 to
+# R_L's lower head beside Qc3, with a stack to Cout's top plate on the way
+set rl_x 206.0
+lassign [resistor xrl $rl_x 101.0 7 2.97] rl_lo rl_hi
+set rl_x1 [expr {$rl_x - 3.43}]
+set rl_x2 [expr {$rl_x + 3.43}]
+set c3_x1 [expr {$qc3_x - 0.925}]
+rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] [expr {$rl_x1 - 0.2}] 100.0
+rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] $rl_x2 [expr {$rl_lo + 0.15}]
+stack [expr {$c3_x1 + 0.2}] 97.25 [expr {$rl_x2 - 0.2}] [expr {$rl_lo - 0.55}] 1 3
 stack 197.3 97.2 199.3 98.6 1 6
 set cout_x 196.0
 set cout_y 106.5
@@ -614,13 +641,17 @@ rect metal5 $gnd_x2 0.0 [expr {$ce3_x + 0.4}] 4.0
 rect metal5 187.0 0.0 [expr {$ce3_x + 0.4}] 14.0
 
 # rf_out: Cout's bottom plate on a 2 um strip to the right edge
-pin rf_out metal5 [expr {$cout_x + 30.0}] 120.0 $right_x 122.0
+rect metal5 [expr {$cout_x + 30.0}] 120.0 $right_x 122.0
+pin rf_out metal5 [expr {$right_x - 1.0}] 120.0 $right_x 122.0
 
-# lpk: R_L's upper head to the right edge
-head $q3_xc $rl_hi 4
-via 2 [expr {$q3_xc - 1.8}] [expr {$rl_hi - 0.3}] [expr {$q3_xc + 1.8}] [expr {$rl_hi + 0.3}]
-rect metal3 [expr {$q3_xc - 1.9}] [expr {$rl_hi - 0.4}] $right_x [expr {$rl_hi + 0.6}]
-pin lpk metal3 [expr {$right_x - 1.0}] [expr {$rl_hi - 0.4}] $right_x [expr {$rl_hi + 0.6}]
+# lpk: R_L's upper head stacked to TopMetal1 and on to the right edge
+rect metal2 $rl_x1 [expr {$rl_hi - 0.15}] $rl_x2 [expr {$rl_hi + 1.6}]
+stack [expr {$rl_x1 + 0.13}] [expr {$rl_hi + 0.18}] [expr {$rl_x2 - 0.13}] [expr {$rl_hi + 1.48}] 2 5
+via 5 [expr {$rl_x1 + 0.13}] [expr {$rl_hi + 0.18}] [expr {$rl_x2 - 0.13}] [expr {$rl_hi + 1.48}]
+set lpk_y1 [expr {$rl_hi - 0.27}]
+set lpk_y2 [expr {$rl_hi + 1.93}]
+rect metal6 [expr {$rl_x1 - 0.32}] $lpk_y1 $right_x $lpk_y2
+pin lpk metal6 [expr {$right_x - 1.0}] $lpk_y1 $right_x $lpk_y2
 
 # ----------------------------------------------------------------------------
 # Ccb and its ground
@@ -633,9 +664,13 @@ foreach {y1 y2} [list [expr {$ccb_y - 3.0}] [expr {$ccb_y - 1.5}] [expr {$ccb_y2
     rect metal5 137.0 [expr {min($y1, $ccb_y2)}] 186.0 [expr {max($y2, $ccb_y)}]
     tie 137.0 $y1 186.0 $y2 0.3
     stack 137.2 [expr {$y1 + 0.2}] [expr {$vcc_x - 1.2}] [expr {$y2 - 0.2}] 1 5
-    stack [expr {$vcc_x + 2.4}] [expr {$y1 + 0.2}] 185.8 [expr {$y2 - 0.2}] 1 5
+    stack [expr {$vcc_x + $vcc_w + 1.2}] [expr {$y1 + 0.2}] 185.8 [expr {$y2 - 0.2}] 1 5
 }
 rect metal1 170.0 [expr {$t3_y2 - 0.5}] 171.0 [expr {$ccb_y - 2.0}]
+
+# ground trunk from Ccb's upper stripe to the bias band
+rect metal5 $trunk_x1 [expr {$ccb_y2 - 1.0}] $trunk_x2 207.5
+stack [expr {$trunk_x1 + 0.2}] 206.2 [expr {$trunk_x2 - 0.2}] 207.3 3 5
 
 # cb up to the bias band on Metal3
 rect metal6 130.0 [expr {$ccb_y2 - 1.0}] 135.0 176.0
@@ -666,25 +701,26 @@ rect metal1 79.6 173.0 80.4 [expr {$qf_y - 1.02}]
 stack 79.6 173.2 80.4 175.6 1 3
 via 2 79.3 [expr {$qf_y - 0.55}] 80.7 [expr {$qf_y + 0.55}]
 rect metal3 79.3 180.0 80.7 [expr {$qf_y + 0.77}]
-lassign [resistor xrcf 80.0 198.0 1 1.4] rcf_lo rcf_hi
-rect metal1 79.6 [expr {$qf_y + 1.01}] 80.4 [expr {$rcf_lo + 0.1}]
-rect metal2 79.7 [expr {$rcf_hi - 0.3}] 80.3 222.0
-head 80.0 $rcf_hi 1
-via 2 79.7 220.2 80.3 221.8
-lassign [resistor xrvs 92.0 190.0 1 6.4] rvs_lo rvs_hi
-rect metal2 91.6 180.0 92.4 [expr {$rvs_lo + 0.3}]
-head 92.0 $rvs_lo 1
-via 2 91.6 180.2 92.4 181.3
-rect metal1 91.6 [expr {$rvs_hi - 0.1}] 92.4 206.5
+# rcf and rvs are 2 um wide for the follower's 0.82 mA at ff_hot and code 15
+lassign [resistor xrcf 80.0 198.0 2 3.065] rcf_lo rcf_hi
+rect metal1 79.0 [expr {$qf_y + 1.01}] 81.0 [expr {$rcf_lo + 0.1}]
+rect metal2 79.0 [expr {$rcf_hi - 0.3}] 81.0 222.0
+head 80.0 $rcf_hi 2
+via 2 79.1 220.2 80.9 221.8
+lassign [resistor xrvs 92.0 190.0 2 13.035] rvs_lo rvs_hi
+rect metal2 91.0 180.0 93.0 [expr {$rvs_lo + 0.3}]
+head 92.0 $rvs_lo 2
+via 2 91.1 180.2 92.9 181.3
+rect metal1 91.0 [expr {$rvs_hi - 0.1}] 93.0 206.5
 
 # vref bus to the left edge and down to rx
-rect metal3 0 180.0 92.4 181.5
+rect metal3 0 180.0 93.0 181.5
 via 3 25.2 180.2 26.8 181.3
 pin vref metal3 0 180.0 1.0 181.5
 
 # vcc bus along the top
-rect metal3 79.0 220.0 [expr {$vcc_x + 1.2}] 222.0
-via 3 [expr {$vcc_x + 0.1}] 220.2 [expr {$vcc_x + 1.1}] 221.8
+rect metal3 79.0 220.0 [expr {$vcc_x + $vcc_w}] 222.0
+via 3 [expr {$vcc_x + 0.1}] 220.2 [expr {$vcc_x + $vcc_w - 0.1}] 221.8
 
 # Darlington bias stack: Q2s and Q3s diode-connected, re3s beside them
 foreach {name ox} {q2s 205.0 q3s 220.0} {
@@ -708,16 +744,21 @@ rect metal2 231.6 [expr {$re3s_lo - 0.3}] 232.4 190.6
 head 232.0 $re3s_hi 0.5
 rect metal1 231.75 [expr {$re3s_hi - 0.1}] 232.25 206.5
 
-# bias band ground, joined to Ccb's upper stripe
+# Bias band ground, joined to Ccb's upper stripe. Metal3 over the tie carries
+# rvs's and rcbb's current to the ground trunk, with gaps where rcbt's Metal2 crosses.
 tie 60.0 206.0 240.0 207.5
 rect metal1 183.6 [expr {$ccb_y2 + 2.0}] 184.6 206.5
+rect metal3 88.0 206.1 180.0 207.4
+stack 88.2 206.2 118.8 207.3 1 3
+stack 121.2 206.2 179.8 207.3 1 3
 
 # ----------------------------------------------------------------------------
 # bias column on the left edge
 # ----------------------------------------------------------------------------
 
 rect metal4 0.5 [expr {$rb_lo - 0.6}] 3.0 172.4
-pin bias metal4 0.0 [expr {$rb_lo - 0.6}] 3.0 [expr {$rb_lo + 1.4}]
+rect metal4 0.0 [expr {$rb_lo - 0.6}] 3.0 [expr {$rb_lo + 1.4}]
+pin bias metal4 0.0 [expr {$rb_lo - 0.6}] 1.0 [expr {$rb_lo + 1.4}]
 rect metal2 33.6 [expr {$rrb_hi - 0.35}] 34.4 [expr {$rrb_hi + 0.35}]
 via 2 33.6 [expr {$rrb_hi - 0.35}] 34.4 [expr {$rrb_hi + 0.35}]
 rect metal3 0.5 [expr {$rrb_hi - 0.35}] 34.4 [expr {$rrb_hi + 0.55}]
@@ -732,8 +773,11 @@ stack 0.7 80.2 2.8 83.8 3 6
 pin x metal2 0 $x_y1 1.0 $x_y2
 foreach {name layer x1 y1 x2 y2} [list \
     ce1 metal2 $q_left $ce1_y1 [expr {$q_left + 1.0}] $ce1_y2 \
-    re metal4 $r_left $re_y1 [expr {$r_left + 1.0}] $re_y2 \
     rbase metal2 $r_left $rbase_y1 [expr {$r_left + 1.0}] $rbase_y2 \
+    rea metal4 [expr {[lindex $r_x1 0] - 2.5}] 47.5 [expr {[lindex $r_x1 0] - 1.5}] 48.5 \
+    reb metal4 [expr {[lindex $r_x1 1] - 2.5}] 47.5 [expr {[lindex $r_x1 1] - 1.5}] 48.5 \
+    rec metal4 [expr {[lindex $r_x1 2] - 2.5}] 47.5 [expr {[lindex $r_x1 2] - 1.5}] 48.5 \
+    red metal4 [expr {[lindex $r_x1 3] - 2.5}] 47.5 [expr {[lindex $r_x1 3] - 1.5}] 48.5 \
     c1 metal1 [expr {$row_xc - 2.0}] 67.0 [expr {$row_xc + 2.0}] 68.0 \
     cb metal3 60.0 172.0 61.0 175.8 \
     b2 metal5 135.0 74.4 136.0 76.5 \
@@ -742,7 +786,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     ce3 metal2 [expr {$q3_right - 1.0}] $ce3_y1 $q3_right $ce3_y2 \
     e3 metal3 [expr {$q3_right - 1.0}] $e3_y1 $q3_right $e3_y2 \
     e3b metal6 240.0 [expr {$ce3_y + 50.5}] 241.0 [expr {$ce3_y + 51.5}] \
-    c3 metal1 [expr {$q3_xc - 2.0}] 100.0 [expr {$q3_xc + 2.0}] 101.0 \
+    c3 metal1 [expr {$q3_xc - 2.0}] 98.5 [expr {$q3_xc + 2.0}] 99.5 \
     s3 metal2 209.0 189.4 210.0 190.6 \
     s4 metal2 226.0 189.4 227.0 190.6 \
     cf metal1 79.6 194.0 80.4 195.0 \
