@@ -154,8 +154,8 @@ set s10 [span 10]
 # bus heights around the row
 set ce1_y1 [expr {$row_y + 5.2}]
 set ce1_y2 [expr {$row_y + 7.0}]
-set x_y1 [expr {$row_y + 9.0}]
-set x_y2 [expr {$row_y + 9.6}]
+set x_y1 [expr {$row_y + 7.6}]
+set x_y2 [expr {$row_y + 8.2}]
 # replica emitter resistors between the x bus and the top tie, and their return bus
 set rre_y [expr {$row_y + 11.5}]
 set rre_return_y1 [expr {$row_y + 12.2}]
@@ -378,24 +378,24 @@ stack 28.2 73.1 30.3 74.0 4 5
 # the outer pair each see the same return.
 foreach ox $r_x1 name {xrrea xrreb xrrec xrred} {
     lassign [resistor $name $ox $rre_y 5 0.5] lo hi
-    rect metal2 [expr {$ox - 2.43}] [expr {$lo - 1.16}] [expr {$ox + 2.43}] [expr {$lo + 0.15}]
-    stack [expr {$ox - 2.3}] [expr {$lo - 1.06}] [expr {$ox + 2.3}] [expr {$lo - 0.41}] 2 5
-    rect metal2 [expr {$ox - 2.43}] [expr {$hi - 0.15}] [expr {$ox + 2.43}] [expr {$hi + 1.0}]
-    stack [expr {$ox - 2.3}] [expr {$hi + 0.3}] [expr {$ox + 2.3}] [expr {$hi + 0.9}] 2 5
+    rect metal2 [expr {$ox - 2.43}] [expr {$x_y2 + 0.25}] [expr {$ox + 2.43}] [expr {$lo + 0.15}]
+    stack [expr {$ox - 2.3}] [expr {$x_y2 + 0.35}] [expr {$ox + 2.3}] [expr {$lo - 0.41}] 2 5
+    rect metal2 [expr {$ox - 2.43}] [expr {$hi - 0.15}] [expr {$ox + 2.43}] [expr {$rre_return_y2 - 0.5}]
+    stack [expr {$ox - 2.3}] [expr {$hi + 0.3}] [expr {$ox + 2.3}] [expr {$rre_return_y2 - 0.6}] 2 5
 }
-rect metal5 [expr {$r_left - 1.7}] $rre_return_y1 [expr {$r_right + 1.7}] $rre_return_y2
-set tap_x1 [expr {$row_xc - 1.5}]
-set tap_x2 [expr {$row_xc + 1.5}]
+# The bus is Metal4 and Metal5, and it and the return are sized so that the
+# replica's emitter wiring, vias included, is ten times Q1's.
+via 4 [expr {$r_left - 1.6}] [expr {$rre_return_y1 + 0.1}] [expr {$r_right + 1.6}] [expr {$rre_return_y2 - 0.1}]
+set tap_x1 [expr {$row_xc - 3.0}]
+set tap_x2 [expr {$row_xc + 3.0}]
 via 5 $tap_x1 [expr {$rre_return_y1 + 0.4}] $tap_x2 [expr {$rre_return_y2 - 0.4}]
-via 6 [expr {$tap_x1 - 0.45}] [expr {$rre_return_y1 - 0.05}] [expr {$tap_x2 + 0.45}] [expr {$rre_return_y2 + 0.05}]
+via 6 [expr {$tap_x1 - 0.45}] [expr {$rre_return_y1 - 0.05}] [expr {$tap_x2 + 0.45}] 59.5
 
 # B: TopMetal2 from the tap across to the right of the row and down to its
 # island at the pin
 set return_x2 188.0
-set return_w 2.0
-rect metal7 [expr {$tap_x1 - 0.45}] [expr {$rre_return_y1 - 0.05}] [expr {$tap_x2 + 0.45}] [expr {57.5 + $return_w}]
-rect metal7 [expr {$tap_x1 - 0.45}] 57.5 $return_x2 [expr {57.5 + $return_w}]
-rect metal7 [expr {$return_x2 - $return_w}] 14.0 $return_x2 [expr {57.5 + $return_w}]
+rect metal7 [expr {$tap_x1 - 0.45}] 55.5 $return_x2 59.5
+rect metal7 [expr {$return_x2 - 2.0}] 14.0 $return_x2 59.5
 
 # x: rx from the bus to vref
 lassign [resistor xrx 26.0 65.0 2 6.35] rx_lo rx_hi
@@ -592,8 +592,9 @@ rect metal1 181.0 [expr {$qc3_y - 5.4}] $qc3_x1 [expr {$qc3_y - 3.0}]
 stack 181.2 [expr {$qc3_y - 5.2}] 183.8 [expr {$qc3_y - 3.2}] 1 6
 rect metal6 180.75 [expr {$qc3_y - 5.65}] 184.25 [expr {$ccb_y + 1.0}]
 
-# c3: the collector strip covered end to end and carried on Metal1 to Metal3 to
-# R_L's lower head beside Qc3, with a stack to Cout's top plate on the way
+# c3: the collector strip covered end to end and carried on Metal1 and Metal2
+# to R_L's lower head beside Qc3, with a stack to Cout's top plate on the way.
+# No Metal3 there, which would couple c3 to the ce3 riser below.
 set rl_x 206.0
 lassign [resistor xrl $rl_x 101.0 7 2.97] rl_lo rl_hi
 set rl_x1 [expr {$rl_x - 3.43}]
@@ -601,7 +602,7 @@ set rl_x2 [expr {$rl_x + 3.43}]
 set c3_x1 [expr {$qc3_x - 0.925}]
 rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] [expr {$rl_x1 - 0.2}] 100.0
 rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] $rl_x2 [expr {$rl_lo + 0.15}]
-stack [expr {$c3_x1 + 0.2}] 97.25 [expr {$rl_x2 - 0.2}] [expr {$rl_lo - 0.55}] 1 3
+via 1 [expr {$c3_x1 + 0.2}] 97.25 [expr {$rl_x2 - 0.2}] [expr {$rl_lo - 0.55}]
 stack 197.3 97.2 199.3 98.6 1 6
 set cout_x 196.0
 set cout_y 106.5
