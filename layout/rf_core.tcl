@@ -430,7 +430,12 @@ rect metal1 [expr {$qc1_x - 0.975}] 60.2 [expr {$row_xc - 5.3}] [expr {$qc1_y - 
 rect metal1 [expr {$row_xc + 5.3}] 60.2 $qc1_x2 [expr {$qc1_y - 1.02}]
 rect metal1 [expr {$qc1_x - 0.975}] 60.2 $qc1_x2 60.7
 rect metal1 $qc1_x2 60.2 116.0 62.0
-stack 113.2 60.3 115.8 61.9 1 6
+# a long stack, because its cuts are most of cb's resistance to Ccb
+stack 110.4 60.3 115.8 61.9 1 6
+# Metal2 bridge under the riser, so the left plate's bases do not feed through the link
+rect metal2 [expr {$qc1_x - 0.975}] 60.3 115.9 61.9
+via 1 [expr {$qc1_x - 0.675}] 60.5 [expr {$row_xc - 5.6}] 61.7
+via 1 [expr {$row_xc + 5.6}] 60.5 [expr {$qc1_x2 - 0.3}] 61.7
 rect metal6 113.0 58.0 137.6 62.0
 rect metal6 135.6 58.0 137.6 [expr {$ccb_y + 1.0}]
 

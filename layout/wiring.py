@@ -162,9 +162,19 @@ def head_probes(layout, top):
             contacts = cont & pya.Region(head)
             if contacts.is_empty():
                 continue
-            probes.append(dict(device=f"r{number}", kind="h", finger=end, at=center(contacts.bbox(), dbu),
+            probes.append(dict(device=f"r{number}", kind="h", finger=end, at=head_point(contacts, dbu),
                                cuts=contacts.count(), width=round(width * dbu, 4)))
     return probes
+
+
+def head_point(contacts, dbu):
+    """The centre of the head's contact nearest the middle of its row.
+
+    The middle of a long row can fall between two contacts, where Magic left the
+    probe out of the net.
+    """
+    middle = contacts.bbox().center()
+    return center(min((polygon.bbox() for polygon in contacts.each()), key=lambda box: box.center().sq_distance(middle)), dbu)
 
 
 def tie_probes(layout, top, outlines):
