@@ -220,6 +220,34 @@ The intercept at the fast corners
    The stack's resistor is now 5.8 um long in place of 5 um, which sets Q3 at 3.8 mA (schematic operating point at tt; Q2 at 1.20 mA) and lifts the intercept at ff_hot by 1.4 dB on the quick two-tone. The supply current at tt rises from 9.23 to 9.82 mA, above the 9.5 mA we aim for and under the specification's 10 mA.
    With it the model's IIP3 is -10.8, -9.8, -10.2, -11.6 and -11.8 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff run`` in the work tree at commit 9627434, 09:03 to 09:17 UTC), so the stretch row is met at every corner.
 
+Repairs to the kit's current limits
+-----------------------------------
+
+The figures in this section come from operating points of the extracted core at trim code 15 (10 us transients at each corner), from ``signoff sim`` runs on the work tree of the repair (2026-12-24, 16:32 to 16:48 UTC, commit de614e8) and from ``make wiring`` on the merged tree (17:00 to 17:10 UTC).
+
+Resistors and straps over the kit's current density
+   Sign-off checks neither current density nor breakdown, and several conductors of the released core ran over the kit's limits at code 15: the bleeder (one contact a head, 1.35 mA at ff_cold, 4.4 times the contact limit), R1 and R_L (11 contacts a head for 4.39 and 3.91 mA), the lpk and lpk1 straps (Metal3 1.0 and 1.6 um wide, 1.96 and 1.37 times), the vref follower's resistors (two Via1 cuts for 0.82 mA) and the bleeder's ground link (Metal1 0.5 um, 2.66 times).
+   R1 and R_L are now 7 um wide with 20 contacts a head, the bleeder 3 um wide with 8, the follower's resistors 2 um wide, lpk and lpk1 run on TopMetal1, and the bleeder returns through a Via2 to Via4 stack.
+
+The transistor cell's collector strip
+   The npn13G2 cell's own collector strip is Metal1 0.44 um wide (0.44 mA). Qc1, Qc3 and Q2 were fed at one point of it, so it carried 1.7, 1.1 and 0.6 mA along its length.
+   Each strip is now covered end to end by our own Metal1.
+
+Drawing rules met on the way
+   Our own Via1 area merged with the resistor generator's Via1 row into one dense array (rule V1.b1), so our vias keep 0.55 um away. A Metal1 notch beside R_L's head (M1.b) was closed by covering the head's Metal1 fully. crb's top plate starts at 76.2 um and not 76.39, which broke TopMetal1 spacing (TM1.b) until the lpk1 stack moved beside R1.
+
+mu after the wider resistors
+   mu at ss_hot first fell to 1.0856 because c3 grew from 12.2 to 18.1 fF. Taking Metal3 off the c3 plane, where it coupled to the ce3 riser, brought it back to 1.087. The rest of the loss (from 1.090) comes from the wider R_L and R1 and is not recovered.
+
+The replica's return
+   The first wiring of the four replica resistors came to about 3.9 ohm against ten times Q1's 0.18 ohm. Taller via pads, Metal4 on the bus, a larger tap and a 4 um TopMetal2 return bring it to about 1.84 ohm (estimated from the kit's sheet and via resistances).
+
+Noise figure with every net's wiring
+   With every net of the signal path and the bias network in ``make wiring``, the noise figure at ss_hot was 4.85 dB on the released core and 4.807 dB on the repaired one, over the 4.8 dB we hold with the wiring.
+   Shorting one net's wiring at a time showed what each costs at ss_hot: e1 0.044 dB, b1 0.039, cb 0.034, ce1 0.029 and c1 0.006.
+   Most of cb's resistance to Ccb was in the via stack from Metal1 to TopMetal1, and the left half of Qc1's base plate fed through a 0.5 um link under the ce1 riser. A stack twice as long and a Metal2 bridge under the riser give 4.790 dB.
+   Metal3 over the ce1 bus cut its resistance from 1.91 to 1.47 ohm lumped but gave 4.814 dB, because its capacitance to the TopMetal1 emitter sheet costs more than the resistance saves, so it was not kept.
+
 Open observations
 -----------------
 
