@@ -1,15 +1,15 @@
 """Current density of every DC conductor of the drawn blocks against the kit's limits, as a signoff command bench.
 
 The operating point comes from a transient of the whole amplifier at trim code 15, on a copy of
-the extracted netlist in which every device terminal sits behind its own 0 V source. rf_core's
+the extracted netlist in which every device terminal sits behind its own 0 V source. Each block's
 nets are solved on the resistor networks that layout/wiring.py extracts with Magic, each device
-terminal's current fed in at its probe and each pin taking the rest. A Magic resistor between the
-probes of one via array or stack belongs to that array, which is judged by the current through
-its place; any other resistor is one piece of metal, judged at the narrowest width along it on
-the layer that both its ends lie on, or the narrowest of their layers where that is ambiguous.
-bias_opamp and trim_dac have no MOS probes yet, so each of their nets is judged by the whole
-current that passes through it against the weakest conductor of that net (of the block where
-the net's name is not in the layout), which bounds every piece from above.
+terminal's current fed in at its probes (a MOS strip's spread over its contacts) and each pin
+taking the rest. A Magic resistor between the probes of one via array or stack belongs to that
+array, which is judged by the current through its place; any other resistor is one piece of
+metal, judged at the narrowest width along it on the layer that both its ends lie on, or the
+narrowest of their layers where that is ambiguous. A piece with both ends off every metal runs
+through the substrate, diffusion or poly, for which the kit gives no limit; it is judged as one
+contact, which its current must pass on the way to metal.
 """
 
 import json
@@ -40,7 +40,6 @@ CONTACT = 0.3
 RESISTOR = {"rppd": 1.2, "rhigh": 0.6}
 
 BLOCKS = {"rf_core": "xcore", "bias_opamp": "xamp", "trim_dac": "xdac"}
-SOLVED = ("rf_core",)
 TERMINALS = {"npn13g2": 3, "rppd": 2}
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 WIRING = "layout/wiring.py"
@@ -51,9 +50,7 @@ BALANCE = 1e-6
 
 
 def metal_limit(layer, width):
-    """mA that a line of the layer and width may carry; unplaced pieces count as the narrowest Metal1."""
-    if layer == "unplaced":
-        layer = "Metal1"
+    """mA that a line of the layer and width may carry."""
     if layer not in METAL:
         raise MeasError(f"no current limit for layer {layer}")
     wide, narrow, low, high = METAL[layer]
@@ -165,9 +162,11 @@ def load(path):
                 if not (isinstance(ohms, (int, float)) and ohms > 0 and 0 <= conductor < len(data["conductors"])):
                     raise ValueError
         for conductor in data["conductors"]:
-            if conductor["kind"] not in ("metal", "vias"):
+            if conductor["kind"] not in ("metal", "vias", "silicon"):
                 raise ValueError
-        data["devices"]
+        for device in data["devices"]:
+            if set(device["positions"]) != set(device["terminals"]):
+                raise ValueError
     except OSError:
         raise MeasError(f"{path}: extraction missing") from None
     except (ValueError, KeyError, TypeError):
@@ -183,22 +182,13 @@ def injections(data, currents, lines, block):
     for device in data["devices"]:
         sharing[device["line"]] += device["fingers"]
     for device in data["devices"]:
-        fields = lines.get(device["line"])
-        if fields is None:
+        if device["line"] not in lines:
             raise MeasError(f"{block}: the extraction's device {device['line']} is not in the netlist")
         share = device["fingers"] / sharing[device["line"]]
         for kind, nodes in device["terminals"].items():
-            if device["model"] == "npn13g2":
-                position = "cbe".index(kind)
-            else:
-                net = device["nets"][kind]
-                matches = [k for k in (0, 1) if fields[1 + k] == net]
-                if not matches:
-                    raise MeasError(f"{block}: {device['line']} has no terminal on {net}")
-                position = matches[0] if kind == "h0" or len(matches) == 1 else matches[-1]
-            key = (block, device["line"], position)
+            key = (block, device["line"], device["positions"][kind])
             if key not in currents:
-                raise MeasError(f"{block}: no current for terminal {position} of {device['line']}")
+                raise MeasError(f"{block}: no current for terminal {key[2]} of {device['line']}")
             # Magic leaves a probe out of the network where it joins it to another node
             net = device["nets"][kind]
             kept = [node for node in nodes if node in present.get(net, ())] or nodes[:1]
@@ -249,8 +239,14 @@ def capacity(conductor):
     """(mA allowed, words) of a conductor."""
     x, y = conductor["at"]
     if conductor["kind"] == "metal":
-        return (metal_limit(conductor["layer"], conductor["width"]),
-                f"{conductor['layer']} {conductor['width']:.2f} um wide at ({x:.2f}, {y:.2f}) on {conductor['net']}")
+        words = f"{conductor['layer']} {conductor['width']:.2f} um wide at ({x:.2f}, {y:.2f}) on {conductor['net']}"
+        if "cell" in conductor:
+            words = f"{conductor['cell']}, {words}"
+        if conductor.get("ambiguous"):
+            words += ", the narrowest of its ends' layers"
+        return metal_limit(conductor["layer"], conductor["width"]), words
+    if conductor["kind"] == "silicon":
+        return CONTACT, f"{conductor['what']} path at ({x:.2f}, {y:.2f}) on {conductor['net']}, judged as one contact"
     levels = [(level["cuts"] * VIA[level["layer"]], level) for level in conductor["levels"]]
     allowed, level = min(levels, key=lambda item: item[0])
     return allowed, f"{level['layer']} array of {level['cuts']} cuts at ({x:.2f}, {y:.2f}) on {conductor['net']}"
@@ -284,52 +280,39 @@ def judge_network(data, fed, pins):
     return rows
 
 
-def judge_resistors(data, currents, lines, block):
-    """Rows of each drawn resistor's body and head contacts."""
+def judge_devices(data, currents, block):
+    """Rows of each drawn resistor's body and head contacts, and of each MOS diffusion strip's contacts."""
     rows = []
+    strips = {}
     for device in data["devices"]:
-        if device["model"] not in RESISTOR:
-            continue
-        amps = abs(currents[block, device["line"], 0]) * 1e3
-        x, y = device["at"]
-        body = device["width"] * RESISTOR[device["model"]]
-        rows.append((amps / body, amps, body, f"{device['model']} {device['line']} body {device['width']:.2f} um wide at ({x:.2f}, {y:.2f})"))
-        for kind, cuts in sorted(device["cuts"].items()):
-            allowed = cuts * CONTACT
-            rows.append((amps / allowed, amps, allowed, f"{device['model']} {device['line']} head {kind[1]} with {cuts} contacts at ({x:.2f}, {y:.2f})"))
-    return rows
-
-
-def judge_bound(data, currents, lines, pins, block):
-    """Rows of a block judged net by net on the whole current through the net, and its resistors with one contact a head."""
-    fed = defaultdict(list)
-    for (name, line, position), amps in currents.items():
-        if name == block:
-            fed[lines[line][1 + position]].append(-amps)
-    weakest = {}
-    for conductor in data["conductors"]:
-        allowed, words = capacity(conductor)
-        for key in (conductor["net"], None):
-            if key not in weakest or allowed < weakest[key][0]:
-                weakest[key] = (allowed, words)
-    if None not in weakest:
-        raise MeasError(f"{block}: the extraction holds no conductor")
-    rows = []
-    for net, amounts in sorted(fed.items()):
-        if net in pins:
-            amounts = amounts + [-sum(amounts)]
-        through = sum(amps for amps in amounts if amps > 0) * 1e3
-        allowed, words = weakest.get(net, weakest[None])
-        rows.append((through / allowed, through, allowed, f"{block} net {net}, all of its current through {words}"))
-    for line, fields in lines.items():
-        position, model = model_of(fields)
+        model = device["model"]
         if model in RESISTOR:
-            width = next((float(field.split("=")[1].rstrip("u")) for field in fields if field.lower().startswith("w=")), None)
-            if width is None:
-                raise MeasError(f"{block}: {line} has no w=")
-            amps = abs(currents[block, line, 0]) * 1e3
-            for allowed, part in ((width * RESISTOR[model], "body"), (CONTACT, "head, one contact")):
-                rows.append((amps / allowed, amps, allowed, f"{block} {model} {line} {part}"))
+            amps = abs(currents[block, device["line"], 0]) * 1e3
+            x, y = device["at"]
+            body = device["width"] * RESISTOR[model]
+            rows.append((amps / body, amps, body, f"{model} {device['line']} body {device['width']:.2f} um wide at ({x:.2f}, {y:.2f})"))
+            for kind, cuts in sorted(device["cuts"].items()):
+                allowed = cuts * CONTACT
+                x, y = device["heads"][kind]
+                rows.append((amps / allowed, amps, allowed, f"{model} {device['line']} head {kind[1]} with {cuts} contacts at ({x:.2f}, {y:.2f})"))
+        elif model in MOS:
+            # a strip between two fingers carries the sum of both
+            for kind, strip in device["strips"].items():
+                entry = strips.setdefault(strip["strip"], dict(amps=0.0, cuts=strip["cuts"], width=strip["width"], at=strip["at"],
+                                                               under_vias=strip["under_vias"], lines=[], model=model))
+                entry["amps"] += currents[block, device["line"], device["positions"][kind]]
+                entry["lines"].append(device["line"])
+    for entry in strips.values():
+        amps = abs(entry["amps"]) * 1e3
+        x, y = entry["at"]
+        name = f"{entry['model']} {' '.join(entry['lines'])} strip at ({x:.2f}, {y:.2f})"
+        allowed = entry["cuts"] * CONTACT
+        rows.append((amps / allowed, amps, allowed, f"{name}, its {entry['cuts']} contacts"))
+        # Metal1 under a via array along the strip belongs to the array in the network, so it is
+        # judged here with the whole strip's current, though the Metal2 above shares it.
+        if entry["under_vias"]:
+            allowed = metal_limit("Metal1", entry["width"])
+            rows.append((amps / allowed, amps, allowed, f"{name}, its Metal1 {entry['width']:.2f} um wide under Via1 with all of its current"))
     return rows
 
 
@@ -356,9 +339,7 @@ def extract(folder, block, netlist):
     target = folder / f"{block}_conductors.json"
     target.unlink(missing_ok=True)
     command = [python, WIRING, f"build/layout/{block}.gds", "--work", str(folder / f"{block}_magic"), "--vias",
-               "--conductors", str(target)]
-    if block in SOLVED:
-        command += ["--lines", str(netlist), "--cell", block]
+               "--conductors", str(target), "--lines", str(netlist), "--cell", block]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=MAGIC_MINUTES * 60)
     except subprocess.TimeoutExpired:
@@ -373,15 +354,24 @@ def check(datas, currents, netlist):
     rows = []
     for block, data in datas.items():
         lines, pins = block_lines(netlist, block)
-        if block in SOLVED:
-            fed = injections(data, currents, lines, block)
-            rows += judge_network(data, fed, pins)
-            rows += judge_resistors(data, currents, lines, block)
-        else:
-            rows += judge_bound(data, currents, lines, pins, block)
+        fed = injections(data, currents, lines, block)
+        rows += [(ratio, amps, allowed, f"{block} {words}") for ratio, amps, allowed, words in judge_network(data, fed, pins)]
+        rows += [(ratio, amps, allowed, f"{block} {words}") for ratio, amps, allowed, words in judge_devices(data, currents, block)]
     if not rows:
         raise MeasError("no conductor carries current")
     return sorted(rows, key=lambda row: -row[0])
+
+
+def summary(datas):
+    """Lines that count the pieces judged on a stand-in conductor, a block a line."""
+    lines = []
+    for block, data in datas.items():
+        silicon = sum(1 for conductor in data["conductors"] if conductor["kind"] == "silicon")
+        ambiguous = sum(1 for conductor in data["conductors"] if conductor.get("ambiguous"))
+        bars = sum(1 for conductor in data["conductors"] if "cell" in conductor)
+        lines.append(f"{block}: {len(data['conductors'])} conductors, {silicon} off every metal judged as one contact, "
+                     f"{ambiguous} between two metals judged on the narrower, {bars} on the npn13G2 cells' own Metal1\n")
+    return "".join(lines)
 
 
 def reduce(argv):
@@ -397,7 +387,7 @@ def reduce(argv):
     currents = operating_point(folder, header, netlist, [existing(path) for path in arguments.cells])
     rows = check(datas, currents, netlist)
     report = folder / "density.txt"
-    report.write_text("* written by asalna_meas/density.py\nratio     mA     limit_mA  conductor\n" +
+    report.write_text("* written by asalna_meas/density.py\n" + summary(datas) + "ratio     mA     limit_mA  conductor\n" +
                       "".join(f"{ratio:6.3f} {amps:8.4f} {allowed:8.4f}  {words}\n" for ratio, amps, allowed, words in rows))
     ratio, amps, allowed, words = rows[0]
     print(f"worst: {words}, {amps:.3f} mA against {allowed:.3f} mA")

@@ -27,6 +27,7 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
+THICK_OXIDE = (44, 0)
 EMITTER = (33, 0)
 POLYRES = (128, 0)
 PIN, LABEL = 2, 25
@@ -60,9 +61,12 @@ RETURNS = [
 ]
 
 PROBE = 0.05
+STRIP_PITCH = 1.0
 TIE_REACH = 6.0
 MAGIC_MINUTES = 10
-KINDS = {"b": "base", "c": "collector", "e": "emitter", "h": "head", "s": "substrate ties", "top": "top plate", "bottom": "bottom plate"}
+KINDS = {"b": "base", "c": "collector", "e": "emitter", "h": "head", "s": "substrate ties", "top": "top plate", "bottom": "bottom plate",
+         "x": "source or drain", "g": "gate"}
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 
 MAGIC_SCRIPT = """\
 crashbackups stop
@@ -167,6 +171,67 @@ def head_probes(layout, top):
     return probes
 
 
+def mos_probes(layout, top, outlines):
+    """Probes on the source and drain contacts of each MOS channel, and one on a gate contact.
+
+    Each channel is one device, as extraction gives one line a finger. A strip between two
+    channels serves both, so its probes name both owners.
+    """
+    dbu = layout.dbu
+    activ, poly, cont = (region(layout, top, spec) for spec in (ACTIV, GATPOLY, CONT))
+    polyres, psd, thick = (region(layout, top, spec) for spec in (POLYRES, PSD, THICK_OXIDE))
+    gates = (activ & poly).not_interacting(polyres)
+    for outline, _ in outlines.values():
+        gates = gates.not_inside(pya.Region(outline))
+    strips = list((activ - poly).interacting(gates).each())
+    strip_region = [pya.Region(strip) for strip in strips]
+    probes, found, owners = [], [], defaultdict(list)
+    for number, gate in enumerate(sorted(gates.each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y))):
+        device = f"t{number}"
+        inside = pya.Region(gate)
+        x, y = center(gate.bbox(), dbu)
+        model = ("sg13_hv_" if not thick.interacting(inside).is_empty() else "sg13_lv_") + \
+                ("pmos" if not psd.interacting(inside).is_empty() else "nmos")
+        sides = [k for k, strip in enumerate(strip_region) if not strip.interacting(inside).is_empty()]
+        if len(sides) != 2:
+            raise WiringError(f"the MOS gate at ({x:.3f}, {y:.3f}) touches {len(sides)} diffusion strips, expected 2")
+        for side, strip in enumerate(sorted(sides, key=lambda k: (strips[k].bbox().center().x, strips[k].bbox().center().y))):
+            owners[strip].append((device, f"x{side}", model))
+        gate_poly = poly.interacting(inside)
+        contacts = (cont & (gate_poly - activ))
+        if contacts.is_empty():
+            raise WiringError(f"the MOS gate at ({x:.3f}, {y:.3f}) has no contact")
+        nearest = min(contacts.each(), key=lambda p: (p.bbox().center() - gate.bbox().center()).length())
+        found.append(dict(device=device, model=model, gate=center(nearest.bbox(), dbu)))
+    gate_probes = {}
+    for item in found:
+        key = item["gate"]
+        if key not in gate_probes:
+            gate_probes[key] = dict(device=item["device"], kind="g", finger=0, at=key, owners=[])
+            probes.append(gate_probes[key])
+        gate_probes[key]["owners"].append((item["device"], "g", item["model"]))
+    for strip, hands in sorted(owners.items()):
+        contacts = sorted((cont & strip_region[strip]).each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y))
+        if not contacts:
+            x, y = center(strips[strip].bbox(), dbu)
+            raise WiringError(f"the MOS diffusion at ({x:.3f}, {y:.3f}) has no contact")
+        # one probe about every STRIP_PITCH along the strip keeps Magic's run short
+        axis = 1 if strips[strip].bbox().height() >= strips[strip].bbox().width() else 0
+        contacts.sort(key=lambda p: span(p.bbox(), axis)[0])
+        groups = [[contacts[0]]]
+        for contact in contacts[1:]:
+            if (span(contact.bbox(), axis)[1] - span(groups[-1][0].bbox(), axis)[0]) * dbu > STRIP_PITCH:
+                groups.append([])
+            groups[-1].append(contact)
+        bounds = pya.Box()
+        for contact in contacts:
+            bounds += contact.bbox()
+        for group in groups:
+            probes.append(dict(device=hands[0][0], kind="x", finger=0, at=center(group[len(group) // 2].bbox(), dbu),
+                               owners=hands, strip=strip, cuts=len(contacts), middle=center(bounds, dbu)))
+    return probes
+
+
 def tie_probes(layout, top, outlines):
     """The substrate tie contact nearest to each end of every HBT's row of fingers, within TIE_REACH."""
     dbu = layout.dbu
@@ -192,16 +257,31 @@ def tie_probes(layout, top, outlines):
     return probes
 
 
+def via_groups(cuts, lower, upper, gap, dbu):
+    """Cuts within the gap of each other under one lower and one upper shape, each a list of boxes.
+
+    The shapes keep apart the cuts of neighbouring wires, such as a transistor's gate and its strips.
+    """
+    groups = []
+    for near in cuts.sized(round(gap / 2 / dbu)).merged().each():
+        inside = cuts.interacting(pya.Region(near))
+        for below in lower.interacting(inside).each():
+            under = inside.interacting(pya.Region(below))
+            for above in upper.interacting(under).each():
+                boxes = [polygon.bbox() for polygon in under.interacting(pya.Region(above)).each()]
+                if boxes:
+                    groups.append(boxes)
+    return groups
+
+
 def via_arrays(layout, top):
     """Every array of cuts of each via level, with its cut count and the centre of its middle cut."""
     dbu = layout.dbu
     arrays = []
     for level, (spec, lower, upper, gap) in VIAS.items():
         cuts = region(layout, top, spec)
-        for group in cuts.sized(round(gap / 2 / dbu)).merged().each():
-            inside = [polygon.bbox() for polygon in cuts.interacting(pya.Region(group)).each()]
-            if not inside:
-                continue
+        lower_region, upper_region = region(layout, top, METALS[lower]), region(layout, top, METALS[upper])
+        for inside in via_groups(cuts, lower_region, upper_region, gap, dbu):
             bounds = pya.Box()
             for box in inside:
                 bounds += box
@@ -260,7 +340,7 @@ def prepare(gds, work, vias=False):
     layout.cleanup()
 
     hbts, outlines = hbt_probes(layout, top)
-    probes = hbts + head_probes(layout, top) + tie_probes(layout, top, outlines)
+    probes = hbts + head_probes(layout, top) + tie_probes(layout, top, outlines) + mos_probes(layout, top, outlines)
     arrays = via_arrays(layout, top) if vias else []
     probes += via_probes(arrays, probes)
 
@@ -284,6 +364,10 @@ def prepare(gds, work, vias=False):
     layout.write(str(work / "flat.gds"), options)
     (work / "probes.json").write_text(json.dumps(probes, indent=1) + "\n")
     (work / "vias.json").write_text(json.dumps(arrays, indent=1) + "\n")
+    cells = [dict(device=device, box=[outline.left * layout.dbu, outline.bottom * layout.dbu,
+                                      outline.right * layout.dbu, outline.top * layout.dbu])
+             for device, (outline, _) in outlines.items()]
+    (work / "hbts.json").write_text(json.dumps(cells, indent=1) + "\n")
 
 
 def run_magic(work):
@@ -416,6 +500,10 @@ class Extraction:
             if probe["kind"] == "l":
                 continue
             node = f"{probe['name']}_0/p"
+            if "owners" in probe:
+                for device, kind, model in probe["owners"]:
+                    self.add(device, kind, node, model)
+                continue
             self.add(probe["device"], probe["kind"] + (str(probe["finger"]) if probe["kind"] in "hs" else ""), node,
                      "rppd" if probe["kind"] == "h" else "npn13g2")
         for number, fields in enumerate(devices):
@@ -435,6 +523,9 @@ class Extraction:
 
     def net(self, node):
         base = re.sub(r"\.[nt]\d+$", "", node)
+        # Magic drops the # of an unlabelled net's name in its resistor nodes
+        if base not in self.nets.parent and base + "#" in self.nets.parent:
+            base += "#"
         return self.nets.find(base)
 
     def place(self, device, kind):
@@ -537,7 +628,7 @@ def terminals_on(extraction, net):
 def describe(extraction, device, kind):
     model = extraction.devices[device]["model"]
     x, y = extraction.place(device, kind)
-    name = {"npn13g2": "HBT", "rppd": "rppd", "cap_cmim": "MIM"}[model]
+    name = {"npn13g2": "HBT", "rppd": "rppd", "cap_cmim": "MIM"}.get(model, model)
     return f"{name} {KINDS[kind.rstrip('01')]} ({x:.2f}, {y:.2f})"
 
 
@@ -580,7 +671,7 @@ def returns(extraction):
     claimed = {device for hits in found.values() for device, _ in hits}
     for device, entry in sorted(extraction.devices.items(), key=lambda item: (item[0][0], int(item[0][1:]))):
         nets = entry["nets"]
-        if device in claimed or entry["model"] == "npn13g2" or GROUND not in nets.values():
+        if device in claimed or entry["model"] not in ("rppd", "cap_cmim") or GROUND not in nets.values():
             continue
         others = sorted(net for net in nets.values() if net != GROUND) or [GROUND]
         found.setdefault(f"{entry['model']}_to_{others[0]}", []).append(
@@ -635,12 +726,35 @@ def measure(extraction, nets, with_returns):
 # netlist with the resistor networks
 # ----------------------------------------------------------------------------
 
-MODELS = {"npn13g2": {"c": 0, "b": 1, "e": 2}, "rppd": {"h0": None, "h1": None}, "cap_cmim": {"top": 0, "bottom": 1}}
-MODEL_OF_LINE = {kind: model for model, kinds in MODELS.items() for kind in kinds}
+# each model's terminals and their places on its netlist line; the two ends of an rppd, and the
+# source and drain of a MOS, are told apart by their nets
+MODELS = {"npn13g2": {"c": 0, "b": 1, "e": 2}, "rppd": {"h0": None, "h1": None}, "cap_cmim": {"top": 0, "bottom": 1},
+          **{model: {"x0": None, "x1": None, "g": 1} for model in MOS}}
+EITHER = {"rppd": (0, 1), **{model: (0, 2) for model in MOS}}
 
 
 def device_key(model, nets):
+    """The nets that find a netlist line, from the line's nets in order."""
+    if model in MOS:
+        return tuple(sorted((nets[0], nets[2]))) + (nets[1],)
     return tuple(sorted(nets[:2])) if model == "rppd" else tuple(nets[: len(MODELS[model])])
+
+
+def drawn_key(model, nets):
+    """The same key from a drawn device's {terminal: net}."""
+    if model in MOS:
+        return tuple(sorted((nets["x0"], nets["x1"]))) + (nets["g"],)
+    if model == "rppd":
+        return tuple(sorted((nets["h0"], nets["h1"])))
+    return tuple(nets[kind] for kind in MODELS[model])
+
+
+def line_position(model, kind, fields, net):
+    """Place on the line's node list of a drawn terminal."""
+    position = MODELS[model][kind]
+    if position is None:
+        position = next((i for i in EITHER[model] if fields[1 + i] == net), EITHER[model][0])
+    return position
 
 
 def read_netlist(path, cell=None):
@@ -686,7 +800,71 @@ def fingers(extraction, device):
     return len(extraction.devices[device]["terminals"].get("e", [])) or 1
 
 
-def place_devices(extraction, devices, rows, source):
+def arrangements(model, nets):
+    """Each order of a drawn device's nets in which a netlist line may list them."""
+    if model in EITHER:
+        ends = [kind for kind in MODELS[model] if MODELS[model][kind] is None]
+        rest = tuple(nets[kind] for kind in MODELS[model] if MODELS[model][kind] is not None)
+        return {(nets[ends[0]], nets[ends[1]]) + rest, (nets[ends[1]], nets[ends[0]]) + rest}
+    return {tuple(nets[kind] for kind in MODELS[model])}
+
+
+def line_order(model, fields):
+    """A line's nets in the order of arrangements()."""
+    if model in MOS:
+        return (fields[0], fields[2], fields[1])
+    return tuple(fields[: len(MODELS[model])])
+
+
+def match_nets(extraction, devices, lines, source):
+    """{drawn net: netlist net}. Labelled nets keep their names; each unlabelled one takes the
+    netlist's net that every device on it allows, found by narrowing until nothing changes."""
+    orders = defaultdict(list)
+    for fields in lines:
+        models = [k for k, field in enumerate(fields) if field.lower() in MODELS]
+        if models:
+            model = fields[models[0]].lower()
+            orders[model].append(line_order(model, fields[1:models[0]]))
+    known = {net for order in orders.values() for nets in order for net in nets}
+    drawn = {net for device in devices for net in extraction.devices[device]["nets"].values()}
+    rename = {net: net for net in drawn if net in known}
+    open_nets = {net: None for net in drawn if net not in known}
+    changed = True
+    while open_nets and changed:
+        changed = False
+        taken = set(rename.values())
+        for device in devices:
+            entry = extraction.devices[device]
+            if not any(net in open_nets for net in entry["nets"].values()):
+                continue
+            allowed = defaultdict(set)
+            for drawn_order in arrangements(entry["model"], entry["nets"]):
+                for line in orders[entry["model"]]:
+                    pairs = list(zip(drawn_order, line))
+                    if all(rename[a] == b if a in rename else b not in taken and (open_nets[a] is None or b in open_nets[a])
+                           for a, b in pairs):
+                        for a, b in pairs:
+                            if a in open_nets:
+                                allowed[a].add(b)
+            for net in {net for net in entry["nets"].values() if net in open_nets}:
+                narrowed = allowed[net] if open_nets[net] is None else open_nets[net] & allowed[net]
+                if not narrowed:
+                    raise WiringError(f"{source}: no net fits {net}, which the {describe(extraction, device, next(iter(entry['terminals'])))} reaches")
+                if narrowed != open_nets[net]:
+                    open_nets[net] = narrowed
+                    changed = True
+                if len(narrowed) == 1:
+                    rename[net] = next(iter(narrowed))
+                    del open_nets[net]
+                    taken.add(rename[net])
+                    changed = True
+    if open_nets:
+        net, candidates = sorted(open_nets.items())[0]
+        raise WiringError(f"{source}: {len(open_nets)} unlabelled nets fit more than one net, {net} among {sorted(candidates)}")
+    return rename
+
+
+def place_devices(extraction, devices, rows, source, rename=None):
     """{device: line number}: each drawn device onto the netlist's line with the same nets.
 
     Like lines are alike. Where extraction merged parallel HBTs into one line with nx, the
@@ -698,8 +876,8 @@ def place_devices(extraction, devices, rows, source):
         kinds = MODELS[entry["model"]]
         if lacking := [kind for kind in kinds if kind not in entry["nets"]]:
             raise WiringError(f"the {entry['model']} at {describe(extraction, device, next(iter(entry['terminals'])))} has no {KINDS[lacking[0].rstrip('01')]}")
-        nets = [entry["nets"][kind] for kind in (sorted(kinds) if entry["model"] == "rppd" else kinds)]
-        drawn.setdefault((entry["model"], device_key(entry["model"], nets)), []).append(device)
+        nets = {kind: (rename or {}).get(net, net) for kind, net in entry["nets"].items()}
+        drawn.setdefault((entry["model"], drawn_key(entry["model"], nets)), []).append(device)
     placed = {}
     for key, group in drawn.items():
         found = rows.get(key, [])
@@ -749,9 +927,8 @@ def write_netlist(extraction, nets, with_returns, source, target):
         nodes = [net] + [f"{net}__w{k}" for k in range(len(joined))]
         for k, (number, kind) in enumerate(joined):
             row = fields[number]
-            position = MODELS[MODEL_OF_LINE[kind]][kind] if kind in MODEL_OF_LINE else None
-            if position is None:
-                position = next((i for i in (0, 1) if row[1 + i] == net), 0)
+            device = next(device for device, number_of in placed.items() if number_of == number)
+            position = line_position(extraction.devices[device]["model"], kind, row, net)
             if row[1 + position] != net:
                 raise WiringError(f"{source}: {row[0]} has {row[1 + position]} where the layout has {net}")
             row[1 + position] = nodes[k + 1]
@@ -774,7 +951,6 @@ def write_netlist(extraction, nets, with_returns, source, target):
 
 GRID = 10.0
 STEP = 0.2
-NARROWEST = 0.16
 MOST_SAMPLES = 200
 
 
@@ -824,8 +1000,54 @@ class Widths:
             return None
         return min(best), shape
 
+    def across(self, layer, x, y, axis, shapes, reach=2.0):
+        """Width of the layer's nearest cross-section through the point, for a point beside the metal
+        on a straight line between two nodes; axis 1 for a line along x. None if none is within reach."""
+        along, aside = (x, y) if axis == 1 else (y, x)
+        best = None
+        for i in range(int(x // GRID) - 1, int(x // GRID) + 2):
+            for j in range(int(y // GRID) - 1, int(y // GRID) + 2):
+                for x1, y1, x2, y2, width, run_axis, number in self.index[layer].get((i, j), ()):
+                    if run_axis != axis or number not in shapes:
+                        continue
+                    low, high, side_low, side_high = (x1, x2, y1, y2) if axis == 1 else (y1, y2, x1, x2)
+                    if low <= along <= high:
+                        distance = max(side_low - aside, aside - side_high, 0.0)
+                        if distance <= reach and (best is None or distance < best[0]):
+                            best = (distance, width)
+        return None if best is None else (best[1], None)
+
     def layers(self, x, y):
         return {layer: found[1] for layer in METALS if (found := self.at(layer, x, y))}
+
+
+class Silicon:
+    """What lies under a piece that is off every metal: diffusion, poly, or the bare substrate."""
+
+    def __init__(self, layout, top):
+        self.dbu = layout.dbu
+        self.regions = [("rppd body", region(layout, top, POLYRES)), ("poly", region(layout, top, GATPOLY)),
+                        ("diffusion", region(layout, top, ACTIV))]
+
+    def at(self, x1, y1, x2, y2):
+        found = []
+        for x, y in ((x1, y1), (x2, y2)):
+            point = pya.Box(round(x / self.dbu) - 1, round(y / self.dbu) - 1, round(x / self.dbu) + 1, round(y / self.dbu) + 1)
+            found.append(next((name for name, shapes in self.regions if not shapes.interacting(pya.Region(point)).is_empty()),
+                              "substrate"))
+        return " to ".join(sorted(set(found)))
+
+
+def kit_bar(extraction, hbts, net, at):
+    """Words for a piece of Metal1 inside an npn13G2 cell, which the kit's cell draws."""
+    x, y = at
+    for cell in hbts:
+        x1, y1, x2, y2 = cell["box"]
+        if x1 <= x <= x2 and y1 <= y <= y2:
+            entry = extraction.devices.get(cell["device"], {"nets": {}})
+            kind = next((KINDS[kind] for kind in "cbe" if entry["nets"].get(kind) == net), "Metal1")
+            return f"npn13G2 {kind} bar of the device at ({(x1 + x2) / 2:.2f}, {(y1 + y2) / 2:.2f})"
+    return None
 
 
 def piece(widths, start, end, start_layers, end_layers):
@@ -836,10 +1058,15 @@ def piece(widths, start, end, start_layers, end_layers):
     count = min(MOST_SAMPLES, max(2, int(length / STEP) + 1))
     points = [(start[0] + (end[0] - start[0]) * k / (count - 1), start[1] + (end[1] - start[1]) * k / (count - 1))
               for k in range(count)]
+    # where the straight line leaves the metal, as past a neck, the metal's cross-section there counts
+    axis = 1 if abs(end[0] - start[0]) >= abs(end[1] - start[1]) else 0
     narrowest = None
     for layer, shapes in candidates.items():
-        for x, y in points:
-            found = widths.at(layer, x, y, shapes)
+        on = [(x, y, widths.at(layer, x, y, shapes)) for x, y in points]
+        if not any(found for _, _, found in on):
+            continue
+        for x, y, found in on:
+            found = found or widths.across(layer, x, y, axis, shapes)
             if found and (narrowest is None or found[0] < narrowest[1]):
                 narrowest = (layer, found[0], (round(x, 3), round(y, 3)))
     return narrowest
@@ -852,12 +1079,18 @@ def conductors(extraction, work, lines=None, cell=None):
     to that array; the array is judged by the current through its place. Any other resistor is
     a piece of metal on the layer that both its ends lie on (the probes say which), judged at the
     narrowest width along the line between its ends; where the ends share no layer or several,
-    the narrowest of their layers counts.
+    the narrowest of their layers counts. A resistor with both ends off every metal is a piece of
+    silicon. Conductors carry the netlist's name of their net, the networks Magic's.
     """
     layout = pya.Layout()
     layout.read(str(work / "flat.gds"))
     top = layout.top_cell()
     widths = Widths(layout, top)
+    silicon = Silicon(layout, top)
+    try:
+        hbts = json.loads((work / "hbts.json").read_text())
+    except (OSError, ValueError):
+        raise WiringError(f"{work / 'hbts.json'}: missing or can't parse") from None
     try:
         arrays = json.loads((work / "vias.json").read_text())
     except (OSError, ValueError):
@@ -925,12 +1158,17 @@ def conductors(extraction, work, lines=None, cell=None):
             metal = piece(widths, places[a], places[b], layers[a], layers[b])
             conductor = len(found)
             if metal is None:
-                # Magic's node lies off every metal (diffusion, poly, or a tile corner), so the
-                # piece is judged as the narrowest line that the kit draws
+                # Both ends lie off every metal: Magic's substrate between ties and a device's
+                # substrate terminal, or a path through diffusion or poly between contacts.
                 middle = [round((places[a][i] + places[b][i]) / 2, 3) for i in (0, 1)]
-                found.append(dict(kind="metal", net=net, layer="unplaced", width=NARROWEST, at=middle))
+                found.append(dict(kind="silicon", net=net, what=silicon.at(*places[a], *places[b]), at=middle))
             else:
-                found.append(dict(kind="metal", net=net, layer=metal[0], width=round(metal[1], 4), at=list(metal[2])))
+                item = dict(kind="metal", net=net, layer=metal[0], width=round(metal[1], 4), at=list(metal[2]))
+                if not (layers[a].keys() & layers[b].keys()) and len(layers[a].keys() | layers[b].keys()) > 1:
+                    item["ambiguous"] = True
+                if metal[0] == "Metal1" and (bar := kit_bar(extraction, hbts, net, metal[2])):
+                    item["cell"] = bar
+                found.append(item)
         nets.setdefault(net, {"port": net if net in extraction.ports else None, "resistors": []})
         nets[net]["resistors"].append([a, b, ohms, conductor])
     for net, entry in nets.items():
@@ -943,15 +1181,19 @@ def conductors(extraction, work, lines=None, cell=None):
         if conductor["kind"] == "vias":
             conductor["nodes"] = [node for node in conductor["nodes"] if extraction.net(node) == conductor["net"]]
 
-    devices = []
+    devices, names = [], {}
     if lines:
-        devices = device_lines(extraction, layout, top, lines, cell)
+        devices, names = device_lines(extraction, widths, arrays, lines, cell)
+    for conductor in found:
+        conductor["net"] = names.get(conductor["net"], conductor["net"])
     return {"generated": "layout/wiring.py", "nets": nets, "conductors": found, "devices": devices}
 
 
-def device_lines(extraction, layout, top, path, cell):
-    """Each drawn HBT and rppd with the netlist line it was extracted as, its terminals' nodes, and an rppd's width and cuts."""
+def device_lines(extraction, widths, arrays, path, cell):
+    """Each drawn HBT, rppd and MOS with the netlist line it was extracted as and its terminals' nodes, an rppd's
+    width and cuts, and a MOS strip's cuts and narrowest Metal1."""
     lines = read_netlist(path, cell)
+    boxes = [array["box"] for array in arrays if array["lower"] == "Metal1"]
     rows = {}
     names = {}
     for number, line in enumerate(lines):
@@ -965,22 +1207,39 @@ def device_lines(extraction, layout, top, path, cell):
         nx = next((int(float(field.split("=")[1])) for field in fields if field.lower().startswith("nx=")), 1)
         rows.setdefault((model, device_key(model, fields[1:models[0]])), []).append((number, nx))
         names[number] = fields[0]
-    wanted = [device for device, entry in extraction.devices.items() if entry["model"] in ("npn13g2", "rppd")
-              and not (entry["model"] == "npn13g2" and set(entry["nets"].values()) == {GROUND})]
-    placed = place_devices(extraction, wanted, rows, path)
+    # HBTs wholly on gnd, and MOS dummies with source and drain on one net, carry no current
+    wanted = [device for device, entry in extraction.devices.items()
+              if (entry["model"] == "npn13g2" and set(entry["nets"].values()) != {GROUND}) or entry["model"] == "rppd"
+              or (entry["model"] in MOS and entry["nets"]["x0"] != entry["nets"]["x1"])]
+    rename = match_nets(extraction, wanted, [line.split() for line in lines], path)
+    placed = place_devices(extraction, wanted, rows, path, rename)
     devices = []
     for device in sorted(wanted, key=lambda name: (name[0], int(name[1:]))):
         entry = extraction.devices[device]
         terminals = {kind: nodes for kind, nodes in entry["terminals"].items() if kind[0] != "s"}
+        fields = lines[placed[device]].split()
         item = dict(name=device, model=entry["model"], line=names[placed[device]], fingers=fingers(extraction, device),
                     terminals=terminals, nets={kind: entry["nets"][kind] for kind in terminals},
+                    positions={kind: line_position(entry["model"], kind, fields, rename[entry["nets"][kind]]) for kind in terminals},
                     at=[round(value, 3) for value in extraction.place(device, next(iter(terminals)))])
         if entry["model"] == "rppd":
             heads = {f"h{probe['finger']}": probe for probe in extraction.probes.values() if probe["device"] == device}
             item["width"] = next(iter(heads.values()))["width"]
             item["cuts"] = {kind: probe["cuts"] for kind, probe in heads.items()}
+            item["heads"] = {kind: [round(value, 3) for value in probe["at"]] for kind, probe in heads.items()}
+        if entry["model"] in MOS:
+            item["strips"] = {}
+            for kind in ("x0", "x1"):
+                probes = [extraction.probes[node.split("_0/")[0]] for node in entry["terminals"][kind]]
+                points = [probe["at"] for probe in probes]
+                found = [widths.at("Metal1", *point) for point in points]
+                if not all(found):
+                    raise WiringError(f"the {entry['model']} strip at ({points[0][0]:.3f}, {points[0][1]:.3f}) has a contact without Metal1")
+                inside = all(any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in boxes) for x, y in points)
+                item["strips"][kind] = dict(strip=probes[0]["strip"], cuts=probes[0]["cuts"], width=round(min(width for width, _ in found), 4),
+                                            under_vias=inside, at=[round(value, 3) for value in probes[0]["middle"]])
         devices.append(item)
-    return devices
+    return devices, {net: name for net, name in rename.items() if net != name}
 
 
 def table(rows):

@@ -17,7 +17,8 @@ CASE = CASES / "wiring"
 # kit's Magic extraction, Metal5 (ohm a square)
 METAL5 = 0.088
 
-# Case text to GDS: 'box LAYER DATATYPE X1 Y1 X2 Y2', 'label TEXT LAYER DATATYPE X Y' and
+# Case text to GDS: 'box LAYER DATATYPE X1 Y1 X2 Y2', 'row LAYER DATATYPE X1 Y1 X2 Y2 COUNT DX DY'
+# (the box repeated COUNT times, each moved by DX, DY), 'label TEXT LAYER DATATYPE X Y' and
 # 'mim X Y SIDE', a MIM drawn as the kit's PCell draws it (plates, TopMetal1 and Vmim cuts).
 WRITER = """
 import sys
@@ -36,6 +37,11 @@ for line in open(sys.argv[1]):
         continue
     if fields[0] == "box":
         box(int(fields[1]), int(fields[2]), *map(float, fields[3:7]))
+    elif fields[0] == "row":
+        x1, y1, x2, y2 = map(float, fields[3:7])
+        dx, dy = map(float, fields[8:10])
+        for k in range(int(fields[7])):
+            box(int(fields[1]), int(fields[2]), x1 + k * dx, y1 + k * dy, x2 + k * dx, y2 + k * dy)
     elif fields[0] == "label":
         top.shapes(layout.layer(int(fields[2]), int(fields[3]))).insert(pya.DText(fields[1], float(fields[4]), float(fields[5])))
     elif fields[0] == "mim":
