@@ -9,7 +9,7 @@ DRAWN := rf_core bias_opamp trim_dac
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv sim test signoff layout model pictures crossings linearity touchstone datasheet clean
+.PHONY: all venv sim test signoff layout model pictures crossings linearity ratings touchstone datasheet clean
 
 all: test sim
 
@@ -102,6 +102,51 @@ linearity: venv layout
 	    [ -f $$table ] || { echo "FAILED: $$bench at $$corner wrote no sweep.txt" | tee -a build/linearity.log; failed=1; }; \
 	  done; \
 	done; exit $$failed
+
+# HBT overstress under a 6.5 GHz input burst and under supply ramps on the extracted core, outside CI.
+# Each run's output goes to build/ratings.log, failures too, each case's table to build/ratings/,
+# and one line a case to build/ratings/summary.txt.
+RATINGS_BURST_CORNERS ?= tt ss_cold ff_hot
+RATINGS_LEVELS ?= -20 -15 -10 0 10
+RATINGS_RAMP_CORNERS ?= ff_hot ss_cold
+RATINGS_RAMPS_NS ?= 10 100 1000
+RATINGS_CODES ?= 0 6 15
+RATINGS_JOBS ?= 2
+ratings_list = $(subst $(space),$(comma),$(strip $(1)))
+
+ratings: venv layout model
+	@rm -rf build/ratings build/ratings.log
+	@mkdir -p build/ratings
+	@start=$$(date +%s); failed=0; \
+	echo "== make ratings from $$(date -u '+%Y-%m-%d %H:%M') UTC, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with changes')" \
+	  | tee -a build/ratings.log; \
+	for bench in burst ramp; do \
+	  if [ $$bench = burst ]; then \
+	    corners="$(call ratings_list,$(RATINGS_BURST_CORNERS))"; \
+	    cases="--at level=$(call ratings_list,$(RATINGS_LEVELS))"; \
+	    expected=$$(( $(words $(RATINGS_BURST_CORNERS)) * $(words $(RATINGS_LEVELS)) )); \
+	  else \
+	    corners="$(call ratings_list,$(RATINGS_RAMP_CORNERS))"; \
+	    cases="--at ramp_ns=$(call ratings_list,$(RATINGS_RAMPS_NS)) --at code=$(call ratings_list,$(RATINGS_CODES))"; \
+	    expected=$$(( $(words $(RATINGS_RAMP_CORNERS)) * $(words $(RATINGS_RAMPS_NS)) * $(words $(RATINGS_CODES)) )); \
+	  fi; \
+	  echo "== $$bench at $$corners, $$cases" | tee -a build/ratings.log; \
+	  signoff sim benches/ratings.toml $$bench --corner $$corners $$cases -j $(RATINGS_JOBS) --out build/ratings/$$bench \
+	    > build/ratings/$$bench.out 2>&1; status=$$?; \
+	  cat build/ratings/$$bench.out | tee -a build/ratings.log; \
+	  [ $$status -eq 0 ] || { echo "FAILED: $$bench, exit $$status" | tee -a build/ratings.log; failed=1; }; \
+	  found=0; for table in build/ratings/$$bench/spec/$$bench/*/ratings.txt; do \
+	    [ -f $$table ] || continue; found=$$((found + 1)); \
+	    cp $$table build/ratings/$${bench}_$$(basename $$(dirname $$table)).txt; \
+	  done; \
+	  [ $$found -eq $$expected ] || { echo "FAILED: $$bench wrote $$found of $$expected tables" | tee -a build/ratings.log; failed=1; }; \
+	done; \
+	echo "== one line a case" | tee -a build/ratings.log; \
+	$(VENV)/bin/python -m asalna_meas.ratings summary build/ratings/burst_*.txt build/ratings/ramp_*.txt \
+	  > build/ratings/summary.txt 2> build/ratings/summary.err || failed=1; \
+	cat build/ratings/summary.txt build/ratings/summary.err | tee -a build/ratings.log; \
+	echo "== make ratings took $$(( $$(date +%s) - start )) s, on $(RATINGS_JOBS) cores" | tee -a build/ratings.log; \
+	exit $$failed
 
 # S-parameters of the bare extracted amplifier at every corner, renormalised to 50 ohm, and
 # the model cards, as the model bench writes them
