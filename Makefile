@@ -107,9 +107,9 @@ linearity: venv layout
 # Each run's output goes to build/ratings.log, failures too, each case's table to build/ratings/,
 # and one line a case to build/ratings/summary.txt.
 RATINGS_BURST_CORNERS ?= tt ss_cold ff_hot
-RATINGS_LEVELS ?= -20 -15 -10 0 10
+RATINGS_LEVELS ?= -30 -25 -20 -10 0 10
 RATINGS_RAMP_CORNERS ?= ff_hot ss_cold
-RATINGS_RAMPS_NS ?= 10 100 1000
+RATINGS_RAMPS_NS ?= 10 100 300 1000
 RATINGS_CODES ?= 0 6 15
 RATINGS_JOBS ?= 2
 ratings_list = $(subst $(space),$(comma),$(strip $(1)))

@@ -33,8 +33,8 @@ RECOVERY_TOLERANCE = 0.01
 # burst bench: one level in dBm available a run, burst.txt with case.txt
 TONE = 6.5e9
 SOURCE_OHMS = 50.0
-BURST_START = 1e-9
-BURST_END = 21e-9
+BURST_START = 0.0
+BURST_END = 20e-9
 SOURCE_SLACK = 0.03
 BURST_COLUMNS = [("time", False), ("source", False), ("q1_ic", False), ("cb", False)] + [
     (f"{quantity}_{device}", False) for device in DEVICES for quantity in ("vce", "veb")
@@ -151,14 +151,12 @@ def reduce_burst(folder):
     time = table["time"]
     check_source(path, time, table["source"], level)
 
-    before = time < BURST_START
-    if np.count_nonzero(before) < 2:
-        raise MeasError(f"{path}: fewer than two samples before the burst")
-    idle = float(np.mean(table["q1_ic"][before]))
-    if abs(idle / bias["q1_ic"] - 1) > RECOVERY_TOLERANCE / 10:
+    # the run starts from the operating point
+    idle = bias["q1_ic"]
+    if abs(table["q1_ic"][0] / idle - 1) > RECOVERY_TOLERANCE / 10:
         raise MeasError(
-            f"{path}: Q1 takes {idle * 1e3:.4g} mA before the burst, "
-            f"{bias['q1_ic'] * 1e3:.4g} mA at the operating point"
+            f"{path}: Q1 takes {table['q1_ic'][0] * 1e3:.4g} mA at the start, "
+            f"{idle * 1e3:.4g} mA at the operating point"
         )
     case = {
         "level": level,
@@ -292,50 +290,62 @@ def over_text(devices, quantity, limit):
     )
 
 
+def dbm_text(level):
+    return f"{level:+g} dBm" if level else "0 dBm"
+
+
 def burst_lines(path, rows):
+    """Sort keys and lines of the burst cases, and whether one did not recover."""
     cases = groups(path, rows, ("corner", "level_dbm"), ("veb_max_v", "veb_over_ns", "vce_max_v", "vce_over_ns"))
     failed = False
     lines = []
     for (corner, level), devices in cases.items():
         first = next(row for row in rows if (row["corner"], row["level_dbm"]) == (corner, level))
+        level = number(path, first, "level_dbm")
         veb, vce = worst(devices, "veb_max_v"), worst(devices, "vce_max_v")
         if first["recovery_ns"] == "none":
             recovery = "Q1 not recovered by the end of the record"
             failed = True
         else:
             recovery = f"Q1 within 1% in {number(path, first, 'recovery_ns'):.0f} ns"
-        lines.append(
-            f"burst {corner} {float(level):+g} dBm: reverse Vbe {devices[veb]['veb_max_v']:.3f} V ({DEVICES[veb]}), "
+        line = (
+            f"burst {corner} {dbm_text(level)}: reverse Vbe {devices[veb]['veb_max_v']:.3f} V ({DEVICES[veb]}), "
             f"{over_text(devices, 'veb', VEB_LIMIT)}; Vce {devices[vce]['vce_max_v']:.3f} V ({DEVICES[vce]}), "
             f"{over_text(devices, 'vce', VCE_LIMIT)}; cb down to {number(path, first, 'cb_min_v'):.3f} V; {recovery}"
         )
+        lines.append((("burst", corner, level), line))
     return lines, failed
 
 
 def ramp_lines(path, rows):
+    """Sort keys and lines of the ramp cases."""
     cases = groups(path, rows, ("corner", "ramp_ns", "code"), ("vce_max_v", "vce_over_ns"))
     lines = []
     for (corner, ramp_ns, code), devices in cases.items():
+        first = next(row for row in rows if (row["corner"], row["ramp_ns"], row["code"]) == (corner, ramp_ns, code))
         vce = worst(devices, "vce_max_v")
-        lines.append(
+        line = (
             f"ramp {corner} {ramp_ns} ns code {code}: Vce {devices[vce]['vce_max_v']:.3f} V ({DEVICES[vce]}), "
             f"{over_text(devices, 'vce', VCE_LIMIT)}"
         )
+        lines.append((("ramp", corner, number(path, first, "ramp_ns"), number(path, first, "code")), line))
     return lines, False
 
 
 def summary(paths):
-    """One line a case from the tables; fails after printing if a case did not recover."""
+    """One line a case from the tables, bursts then ramps by corner and level or ramp and code,
+    and whether a burst case did not recover."""
     if not paths:
         raise MeasError("no tables given")
-    lines = [f"# asalna_meas.ratings summary of {' '.join(str(path) for path in paths)}"]
-    failed = False
+    keyed, failed = [], False
     for path in paths:
         header, rows = read_rows(path)
         more, bad = (burst_lines if header == BURST_HEADER else ramp_lines)(path, rows)
-        lines += more
+        keyed += more
         failed = failed or bad
-    return lines, failed
+    count = f"{len(paths)} table" + ("s" if len(paths) > 1 else "")
+    lines = [f"# written by asalna_meas.ratings summary from {count}"]
+    return lines + [line for _, line in sorted(keyed)], failed
 
 
 def main(argv=None):

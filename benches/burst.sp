@@ -10,9 +10,11 @@ xdut p1 p2 vcc vcc1 0 iref trim3 trim2 trim1 trim0 asalna
 vvcc vcc 0 {vdd}
 iiref 0 iref 50u
 
-* burst from 1 ns to 21 ns; the second sine, 130 whole cycles later, cancels the first
-vburst s1 0 dc 0 sin(0 {amplitude} 6.5e9 1n)
-vstop s1 s2 dc 0 sin(0 {amplitude} 6.5e9 21n)
+* burst from 0 to 20 ns; the second sine, 130 whole cycles later, cancels the first
+* The burst starts at once. One that started at 1 ns stopped the run at ff_hot and +10 dBm,
+* with "timestep too small" in Q3 at 0.93 ns after large steps through the idle nanosecond.
+vburst s1 0 dc 0 sin(0 {amplitude} 6.5e9 0)
+vstop s1 s2 dc 0 sin(0 {amplitude} 6.5e9 20n)
 rs1 s2 p1 50
 rmixer p2 0 100
 

@@ -38,7 +38,8 @@ def burst_waves(level, peaks=None, tau=TAU):
 
     Q1's reverse Vbe is -0.8 + 2.0 |sin| in the burst: 1.2 V at its peak and above 1.0 V
     where |sin| > 0.9, 1 - 2 asin(0.9)/pi of the 20 ns. Qc1's Vce rises from 1.2 V at 10 ns
-    to 2.0 V at 20 ns and falls back by 40 ns: above 1.5 V from 13.75 to 32.5 ns.
+    to 2.0 V at 20 ns and falls back by 40 ns: above 1.5 V from 13.75 to 32.5 ns. Q1's
+    current falls to half in the first nanosecond and comes back with time constant tau.
     """
     time = burst_time()
     burst = (time >= BURST_START) & (time <= BURST_END)
@@ -47,7 +48,7 @@ def burst_waves(level, peaks=None, tau=TAU):
     waves["source"] = np.where(burst, amplitude(level) * np.sin(phase), 0.0)
 
     after = np.clip(time - BURST_END, 0, None)
-    waves["q1_ic"] = np.where(time < BURST_START, IDLE, IDLE * (1 - 0.5 * np.exp(-after / tau)))
+    waves["q1_ic"] = np.where(burst, IDLE * (1 - 0.5 * np.clip(time / 1e-9, 0, 1)), IDLE * (1 - 0.5 * np.exp(-after / tau)))
     waves["cb"] = 1.98 - 0.9 * np.interp(time, [0, 10e-9, 21e-9, 200e-9], [0, 0, 1, 0])
     for device in DEVICES:
         waves[f"vce_{device}"] += 1.0
@@ -191,11 +192,11 @@ def test_burst_wrong_level_fails(tmp_path):
 def test_burst_short_record_fails_and_keeps_the_table(burst_copy):
     path = burst_copy / "burst.txt"
     lines = path.read_text().splitlines(keepends=True)
-    # end the record 60 ns after the burst, while Q1 is still 15% off
-    keep = [line for line in lines[1:] if float(line.split()[0]) <= 81e-9]
+    # end the record 60 ns after the burst, while Q1 is still 0.5 exp(-1.2) off
+    keep = [line for line in lines[1:] if float(line.split()[0]) <= BURST_END + 60.0001e-9]
     path.write_text(lines[0] + "".join(keep))
     line = failure(run_module("ratings", "burst", burst_copy))
-    assert "burst.txt" in line and "still 15" in line and "end of the record" in line
+    assert "burst.txt" in line and "still 15.1% off" in line and "end of the record, 60 ns after" in line
     assert "none" in (burst_copy / "ratings.txt").read_text()
 
 
@@ -218,6 +219,12 @@ def test_burst_garbled_case_fails(burst_copy):
     (burst_copy / "case.txt").write_text("level_dbm = ten\n")
     line = failure(run_module("ratings", "burst", burst_copy))
     assert "case.txt" in line and "not a number" in line
+
+
+def test_burst_start_off_the_operating_point(burst_copy):
+    write_bias(burst_copy, q1_ic=1.01 * IDLE)
+    line = failure(run_module("ratings", "burst", burst_copy))
+    assert "burst.txt" in line and "at the start" in line
 
 
 def test_burst_bias_guard(burst_copy):
@@ -292,7 +299,7 @@ def test_summary_lines():
     done = run_module("ratings", "summary", cases / "burst_tt.txt", cases / "ramp_ff_hot.txt")
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    assert lines[0].startswith("# asalna_meas.ratings summary")
+    assert lines[0] == "# written by asalna_meas.ratings summary from 2 tables"
     assert lines[1] == (
         "burst tt +10 dBm: reverse Vbe 1.540 V (Q1), 1 above 1.0 V, longest Q1 6.2 ns; "
         "Vce 2.670 V (Qc1), 2 above 1.5 V, longest Qc1 34.0 ns; cb down to 0.890 V; Q1 within 1% in 417 ns"
