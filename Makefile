@@ -103,14 +103,17 @@ linearity: venv layout
 	  done; \
 	done; exit $$failed
 
-# HBT overstress under a 6.5 GHz input burst and under supply ramps on the extracted core, outside CI.
-# Each run's output goes to build/ratings.log, failures too, each case's table to build/ratings/,
-# and one line a case to build/ratings/summary.txt.
+# HBT overstress under a 6.5 GHz input burst and under supply ramps on the extracted core, and
+# the steady state above the supply's range after a 1 us ramp, outside CI. Each run's output goes to
+# build/ratings.log, failures too, each case's table to build/ratings/, and one line a case to
+# build/ratings/summary.txt.
 RATINGS_BURST_CORNERS ?= tt ss_cold ff_hot
 RATINGS_LEVELS ?= -30 -25 -20 -10 0 10
 RATINGS_RAMP_CORNERS ?= ff_hot ss_cold
 RATINGS_RAMPS_NS ?= 10 100 300 1000
 RATINGS_CODES ?= 0 6 15
+RATINGS_SUPPLY_CORNERS ?= ff_hot ff_cold
+RATINGS_SUPPLIES ?= 2.7 2.8 2.9
 RATINGS_JOBS ?= 2
 ratings_list = $(subst $(space),$(comma),$(strip $(1)))
 
@@ -120,29 +123,31 @@ ratings: venv layout model
 	@start=$$(date +%s); failed=0; \
 	echo "== make ratings from $$(date -u '+%Y-%m-%d %H:%M') UTC, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with changes')" \
 	  | tee -a build/ratings.log; \
-	for bench in burst ramp; do \
-	  if [ $$bench = burst ]; then \
-	    corners="$(call ratings_list,$(RATINGS_BURST_CORNERS))"; \
+	for part in burst ramp supply; do \
+	  case $$part in \
+	  burst) bench=burst; corners="$(call ratings_list,$(RATINGS_BURST_CORNERS))"; \
 	    cases="--at level=$(call ratings_list,$(RATINGS_LEVELS))"; \
-	    expected=$$(( $(words $(RATINGS_BURST_CORNERS)) * $(words $(RATINGS_LEVELS)) )); \
-	  else \
-	    corners="$(call ratings_list,$(RATINGS_RAMP_CORNERS))"; \
+	    expected=$$(( $(words $(RATINGS_BURST_CORNERS)) * $(words $(RATINGS_LEVELS)) ));; \
+	  ramp) bench=ramp; corners="$(call ratings_list,$(RATINGS_RAMP_CORNERS))"; \
 	    cases="--at ramp_ns=$(call ratings_list,$(RATINGS_RAMPS_NS)) --at code=$(call ratings_list,$(RATINGS_CODES))"; \
-	    expected=$$(( $(words $(RATINGS_RAMP_CORNERS)) * $(words $(RATINGS_RAMPS_NS)) * $(words $(RATINGS_CODES)) )); \
-	  fi; \
-	  echo "== $$bench at $$corners, $$cases" | tee -a build/ratings.log; \
-	  signoff sim benches/ratings.toml $$bench --corner $$corners $$cases -j $(RATINGS_JOBS) --out build/ratings/$$bench \
-	    > build/ratings/$$bench.out 2>&1; status=$$?; \
-	  cat build/ratings/$$bench.out | tee -a build/ratings.log; \
-	  [ $$status -eq 0 ] || { echo "FAILED: $$bench, exit $$status" | tee -a build/ratings.log; failed=1; }; \
-	  found=0; for table in build/ratings/$$bench/spec/$$bench/*/ratings.txt; do \
+	    expected=$$(( $(words $(RATINGS_RAMP_CORNERS)) * $(words $(RATINGS_RAMPS_NS)) * $(words $(RATINGS_CODES)) ));; \
+	  supply) bench=ramp; corners="$(call ratings_list,$(RATINGS_SUPPLY_CORNERS))"; \
+	    cases="--at ramp_ns=1000 --at code=0,15 --at vdd=$(call ratings_list,$(RATINGS_SUPPLIES))"; \
+	    expected=$$(( $(words $(RATINGS_SUPPLY_CORNERS)) * 2 * $(words $(RATINGS_SUPPLIES)) ));; \
+	  esac; \
+	  echo "== $$part: $$bench at $$corners, $$cases" | tee -a build/ratings.log; \
+	  signoff sim benches/ratings.toml $$bench --corner $$corners $$cases -j $(RATINGS_JOBS) --out build/ratings/$$part \
+	    > build/ratings/$$part.out 2>&1; status=$$?; \
+	  cat build/ratings/$$part.out | tee -a build/ratings.log; \
+	  [ $$status -eq 0 ] || { echo "FAILED: $$part, exit $$status" | tee -a build/ratings.log; failed=1; }; \
+	  found=0; for table in build/ratings/$$part/spec/$$bench/*/ratings.txt; do \
 	    [ -f $$table ] || continue; found=$$((found + 1)); \
-	    cp $$table build/ratings/$${bench}_$$(basename $$(dirname $$table)).txt; \
+	    cp $$table build/ratings/$${part}_$$(basename $$(dirname $$table)).txt; \
 	  done; \
-	  [ $$found -eq $$expected ] || { echo "FAILED: $$bench wrote $$found of $$expected tables" | tee -a build/ratings.log; failed=1; }; \
+	  [ $$found -eq $$expected ] || { echo "FAILED: $$part wrote $$found of $$expected tables" | tee -a build/ratings.log; failed=1; }; \
 	done; \
 	echo "== one line a case" | tee -a build/ratings.log; \
-	$(VENV)/bin/python -m asalna_meas.ratings summary build/ratings/burst_*.txt build/ratings/ramp_*.txt \
+	$(VENV)/bin/python -m asalna_meas.ratings summary build/ratings/burst_*.txt build/ratings/ramp_*.txt build/ratings/supply_*.txt \
 	  > build/ratings/summary.txt 2> build/ratings/summary.err || failed=1; \
 	cat build/ratings/summary.txt build/ratings/summary.err | tee -a build/ratings.log; \
 	echo "== make ratings took $$(( $$(date +%s) - start )) s, on $(RATINGS_JOBS) cores" | tee -a build/ratings.log; \

@@ -46,7 +46,7 @@ RAMP_SLACK = 0.05
 SETTLED_WINDOW = 100e-9
 
 BURST_HEADER = "corner level_dbm device veb_max_v veb_over_ns vce_max_v vce_over_ns cb_min_v recovery_ns"
-RAMP_HEADER = "corner ramp_ns code device vce_max_v vce_over_ns"
+RAMP_HEADER = "corner vdd_v ramp_ns code device vce_max_v vce_over_ns vce_end_v"
 
 
 def time_above(time, values, limit):
@@ -195,10 +195,11 @@ def reduce_ramp(folder):
     except MeasError as error:
         raise MeasError(f"{path}: {error}") from None
 
-    for device in DEVICES:
-        if table[f"vce_{device}"][-1] > VCE_LIMIT:
-            raise MeasError(f"{path}: {DEVICES[device]} is still above {VCE_LIMIT:g} V at the end of the record")
-    return {"ramp_ns": ramp_ns, "code": code, "devices": device_peaks(table, time, ("vce",), {"vce": VCE_LIMIT})}
+    # a device still above the limit at the end sits there in steady state, and its time above runs to the end
+    devices = device_peaks(table, time, ("vce",), {"vce": VCE_LIMIT})
+    for device, values in devices.items():
+        values["vce_end_v"] = float(table[f"vce_{device}"][-1])
+    return {"vdd": float(supply[-1]), "ramp_ns": ramp_ns, "code": code, "devices": devices}
 
 
 def worst(devices, key):
@@ -225,7 +226,8 @@ def write_ramp(path, corner, case, source):
     lines = [f"# written by asalna_meas.ratings ramp from {source}", RAMP_HEADER]
     for device, values in case["devices"].items():
         lines.append(
-            f"{corner} {case['ramp_ns']:g} {case['code']} {device} {values['vce_max_v']:.4f} {values['vce_over_ns']:.2f}"
+            f"{corner} {case['vdd']:.3f} {case['ramp_ns']:g} {case['code']} {device} {values['vce_max_v']:.4f} "
+            f"{values['vce_over_ns']:.2f} {values['vce_end_v']:.4f}"
         )
     path.write_text("\n".join(lines) + "\n")
 
@@ -319,16 +321,20 @@ def burst_lines(path, rows):
 
 def ramp_lines(path, rows):
     """Sort keys and lines of the ramp cases."""
-    cases = groups(path, rows, ("corner", "ramp_ns", "code"), ("vce_max_v", "vce_over_ns"))
+    keys = ("corner", "vdd_v", "ramp_ns", "code")
+    cases = groups(path, rows, keys, ("vce_max_v", "vce_over_ns", "vce_end_v"))
     lines = []
-    for (corner, ramp_ns, code), devices in cases.items():
-        first = next(row for row in rows if (row["corner"], row["ramp_ns"], row["code"]) == (corner, ramp_ns, code))
-        vce = worst(devices, "vce_max_v")
+    for (corner, vdd, ramp_ns, code), devices in cases.items():
+        first = next(row for row in rows if tuple(row[name] for name in keys) == (corner, vdd, ramp_ns, code))
+        vce, end = worst(devices, "vce_max_v"), worst(devices, "vce_end_v")
         line = (
-            f"ramp {corner} {ramp_ns} ns code {code}: Vce {devices[vce]['vce_max_v']:.3f} V ({DEVICES[vce]}), "
+            f"ramp {corner} {vdd} V {ramp_ns} ns code {code}: Vce {devices[vce]['vce_max_v']:.3f} V ({DEVICES[vce]}), "
             f"{over_text(devices, 'vce', VCE_LIMIT)}"
         )
-        lines.append((("ramp", corner, number(path, first, "ramp_ns"), number(path, first, "code")), line))
+        if devices[end]["vce_end_v"] > VCE_LIMIT:
+            line += f"; {DEVICES[end]} still at {devices[end]['vce_end_v']:.3f} V at the end"
+        key = ("ramp", corner) + tuple(number(path, first, name) for name in keys[1:])
+        lines.append((key, line))
     return lines, False
 
 
@@ -379,7 +385,7 @@ def main(argv=None):
         else:
             case = reduce_ramp(folder)
             write_ramp(folder / "ratings.txt", corner, case, folder)
-            figures = worst_figures(case["devices"], ("vce_max_v", "vce_over_ns"))
+            figures = worst_figures(case["devices"], ("vce_max_v", "vce_over_ns", "vce_end_v"))
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasError(f"{name} is not finite")

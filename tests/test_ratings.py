@@ -238,10 +238,10 @@ def test_burst_bias_guard(burst_copy):
 
 def test_ramp_known(ramp_run):
     values = figures(run_module("ratings", "ramp", ramp_run))
-    assert values == pytest.approx({"vce_max_v": 1.9, "vce_over_ns": 40.0}, abs=0.01)
+    assert values == pytest.approx({"vce_max_v": 1.9, "vce_over_ns": 40.0, "vce_end_v": 1.2}, abs=0.01)
     table = (ramp_run / "ratings.txt").read_text().splitlines()
     assert table[0].startswith("# written by asalna_meas.ratings ramp")
-    assert table[2].split()[1:4] == ["100", "6", "q1"]
+    assert table[2].split()[1:5] == ["2.625", "100", "6", "q1"]
 
 
 @pytest.mark.parametrize("ramp_ns, code", [(10, 0), (1000, 15)])
@@ -263,12 +263,15 @@ def test_ramp_worst_in_both_orders(tmp_path, first, second):
     assert f"Vce 2.100 V ({named}), 3 above 1.5 V, longest Q2 40.0 ns" in lines[1]
 
 
-def test_ramp_still_high_fails(ramp_copy):
+def test_ramp_steady_above_the_limit(ramp_copy):
     time, waves = ramp_waves(100, 6)
     waves["vce_q3"] = np.full_like(time, 1.6)
     write_table(ramp_copy / "ramp.txt", RAMP_COLUMNS, zip(time, *(waves[name] for name, _ in RAMP_COLUMNS[1:])))
-    line = failure(run_module("ratings", "ramp", ramp_copy))
-    assert "ramp.txt" in line and "Q3 is still above 1.5 V" in line
+    values = figures(run_module("ratings", "ramp", ramp_copy))
+    # above 1.5 V for the whole record of 1.1 us
+    assert values == pytest.approx({"vce_max_v": 1.9, "vce_over_ns": 1100.0, "vce_end_v": 1.6}, abs=0.01)
+    lines = run_module("ratings", "summary", ramp_copy / "ratings.txt").stdout.splitlines()
+    assert lines[1].endswith("longest Q3 1100.0 ns; Q3 still at 1.600 V at the end")
 
 
 def test_ramp_wrong_ramp_fails(tmp_path):
@@ -304,8 +307,12 @@ def test_summary_lines():
         "burst tt +10 dBm: reverse Vbe 1.540 V (Q1), 1 above 1.0 V, longest Q1 6.2 ns; "
         "Vce 2.670 V (Qc1), 2 above 1.5 V, longest Qc1 34.0 ns; cb down to 0.890 V; Q1 within 1% in 417 ns"
     )
-    assert lines[2] == "ramp ff_hot 10 ns code 15: Vce 1.900 V (Q2), 2 above 1.5 V, longest Q2 160.0 ns"
-    assert lines[3] == "ramp ff_hot 1000 ns code 15: Vce 1.330 V (Q2), none above 1.5 V"
+    assert lines[2] == "ramp ff_hot 2.625 V 10 ns code 15: Vce 1.900 V (Q2), 2 above 1.5 V, longest Q2 160.0 ns"
+    assert lines[3] == "ramp ff_hot 2.625 V 1000 ns code 15: Vce 1.330 V (Q2), none above 1.5 V"
+    assert lines[4] == (
+        "ramp ff_hot 2.900 V 1000 ns code 15: Vce 1.560 V (Q2), 1 above 1.5 V, longest Q2 905.3 ns; "
+        "Q2 still at 1.550 V at the end"
+    )
 
 
 def test_summary_unrecovered_fails():
