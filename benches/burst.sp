@@ -35,7 +35,7 @@ set wr_singlescale
 set wr_vecnames
 
 * replica emitters
-set replica_emitters = ( re )
+set replica_emitters = ( rea reb rec red )
 
 save v(s2) i(vvcc1) i(l.xdut.xle.lcoil) v(xdut.b1) v(xdut.e1) v(xdut.istack) v(xdut.x) v(xdut.vref)
 save v(xdut.xcore.ce1) v(xdut.xcore.c1) v(xdut.xcore.cb) v(xdut.xcore.b2) v(xdut.xcore.c2) v(xdut.xcore.e2)

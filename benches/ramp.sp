@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 
 * replica emitters
-set replica_emitters = ( re )
+set replica_emitters = ( rea reb rec red )
 
 save v(vcc) i(vvcc1) i(l.xdut.xle.lcoil) v(xdut.e1) v(xdut.istack) v(xdut.x) v(xdut.vref)
 save v(xdut.xcore.ce1) v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.e2)
