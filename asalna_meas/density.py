@@ -5,7 +5,9 @@ the extracted netlist in which every device terminal sits behind its own 0 V sou
 nets are solved on the resistor networks that layout/wiring.py extracts with Magic, each device
 terminal's current fed in at its probes (a MOS strip's spread over its contacts) and each pin
 taking the rest. A Magic resistor between the probes of one via array or stack belongs to that
-array, which is judged by the current through its place; any other resistor is one piece of
+stack; each of its via levels is judged by the current that enters the stack on the metals below
+that level, so a line that only passes across the stack on one metal loads none of its vias. Any
+other resistor is one piece of
 metal, judged at the narrowest width along it on the layer that both its ends lie on, or the
 narrowest of their layers where that is ambiguous. A piece with both ends off every metal runs
 through the substrate, diffusion or poly, for which the kit gives no limit; it is judged as one
@@ -37,6 +39,10 @@ METAL = {"Metal1": (1.0, 0.36, 0.16, 0.36), "Metal2": (2.0, 0.6, 0.2, 0.3), "Met
          "TopMetal2": (16.0, 16.0, 0, 0)}
 VIA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
 CONTACT = 0.3
+# metals from the bottom, and the metal under each via level
+RANK = {"Metal1": 1, "Metal2": 2, "Metal3": 3, "Metal4": 4, "Metal5": 5, "TopMetal1": 6, "TopMetal2": 7}
+VIAS_LOWER = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal3", "Via4": "Metal4", "TopVia1": "Metal5",
+              "TopVia2": "TopMetal1"}
 RESISTOR = {"rppd": 1.2, "rhigh": 0.6}
 
 BLOCKS = {"rf_core": "xcore", "bias_opamp": "xamp", "trim_dac": "xdac"}
@@ -228,15 +234,27 @@ def solve(resistors, fed, port):
     return (voltage[a] - voltage[b]) * g, rests
 
 
-def stack_current(nodes, resistors, flows, fed):
-    """Current through a via stack: half of all that crosses its edge or is fed inside it."""
-    inside = set(nodes)
-    crossing = sum(abs(flow) for (a, b, _, _), flow in zip(resistors, flows) if (a in inside) != (b in inside))
-    return (crossing + sum(abs(fed.get(node, 0.0)) for node in inside)) / 2
+def level_currents(conductor, conductors, resistors, flows, fed):
+    """Current through each via level of a stack: what enters the stack on the levels below it.
+
+    A line that passes across the stack on one metal enters and leaves on that metal, so it adds
+    nothing to the vias between other metals. Current fed inside the stack comes from a device
+    terminal, which lies below Metal1; so does a silicon piece.
+    """
+    inside = set(conductor["nodes"])
+    below = sum(fed.get(node, 0.0) for node in inside)
+    entering = []
+    for (a, b, _, number), flow in zip(resistors, flows):
+        if (a in inside) != (b in inside):
+            piece = conductors[number]
+            rank = RANK[piece["layer"]] if piece["kind"] == "metal" else 0
+            entering.append((rank, flow if b in inside else -flow))
+    return [abs(below + sum(amps for rank, amps in entering if rank <= RANK[VIAS_LOWER[level["layer"]]]))
+            for level in conductor["levels"]]
 
 
-def capacity(conductor):
-    """(mA allowed, words) of a conductor."""
+def capacity(conductor, level=None):
+    """(mA allowed, words) of a conductor, or of one level of a via stack."""
     x, y = conductor["at"]
     if conductor["kind"] == "metal":
         words = f"{conductor['layer']} {conductor['width']:.2f} um wide at ({x:.2f}, {y:.2f}) on {conductor['net']}"
@@ -247,9 +265,9 @@ def capacity(conductor):
         return metal_limit(conductor["layer"], conductor["width"]), words
     if conductor["kind"] == "silicon":
         return CONTACT, f"{conductor['what']} path at ({x:.2f}, {y:.2f}) on {conductor['net']}, judged as one contact"
-    levels = [(level["cuts"] * VIA[level["layer"]], level) for level in conductor["levels"]]
-    allowed, level = min(levels, key=lambda item: item[0])
-    return allowed, f"{level['layer']} array of {level['cuts']} cuts at ({x:.2f}, {y:.2f}) on {conductor['net']}"
+    if level["layer"] not in VIA:
+        raise MeasError(f"no current limit for via level {level['layer']}")
+    return level["cuts"] * VIA[level["layer"]], f"{level['layer']} array of {level['cuts']} cuts at ({x:.2f}, {y:.2f}) on {conductor['net']}"
 
 
 def judge_network(data, fed, pins):
@@ -272,11 +290,14 @@ def judge_network(data, fed, pins):
                 stacks.add(resistor[3])
             else:
                 by_conductor[resistor[3]] = max(by_conductor[resistor[3]], abs(flow))
-        for number in stacks:
-            by_conductor[number] = stack_current(data["conductors"][number]["nodes"], resistors, flows, feeding)
         for number, amps in by_conductor.items():
             allowed, words = capacity(data["conductors"][number])
             rows.append((amps * 1e3 / allowed, amps * 1e3, allowed, words))
+        for number in sorted(stacks):
+            stack = data["conductors"][number]
+            for level, amps in zip(stack["levels"], level_currents(stack, data["conductors"], resistors, flows, feeding)):
+                allowed, words = capacity(stack, level)
+                rows.append((amps * 1e3 / allowed, amps * 1e3, allowed, words))
     return rows
 
 

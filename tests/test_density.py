@@ -48,6 +48,18 @@ def test_contact_array():
     assert row(found, "Metal1 2.00 um")[0] == pytest.approx(0.6)
 
 
+@pytest.mark.parametrize("entry, through", [("m1", 0.0), ("n1", 1.2)])
+def test_stack_levels(entry, through):
+    """A Metal3 line across a Via1-Via2 stack carries nothing through its vias; from Metal1 all passes both."""
+    data = density.load(CASE / "pass.json")
+    data["devices"][0]["terminals"]["c"] = [entry]
+    found = rows("pass", 1.2e-3, data)
+    assert row(found, "Via1 array of 4 cuts")[1] == pytest.approx(through)
+    assert row(found, "Via2 array of 2 cuts")[1] == pytest.approx(through)
+    assert row(found, "Via2 array of 2 cuts")[0] == pytest.approx(through / 0.8)
+    assert row(found, "Metal3 2.00 um wide at (3.00, 0.50)")[1] == pytest.approx(1.2)
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_parallel_paths(reverse):
     data = density.load(CASE / "parallel.json")
