@@ -3,15 +3,25 @@
 The operating point comes from a transient of the whole amplifier at trim code 15, on a copy of
 the extracted netlist in which every device terminal sits behind its own 0 V source. Each block's
 nets are solved on the resistor networks that layout/wiring.py extracts with Magic, each device
-terminal's current fed in at its probes (a MOS strip's spread over its contacts) and each pin
-taking the rest. A Magic resistor between the probes of one via array or stack belongs to that
-stack; each of its via levels is judged by the current that enters the stack on the metals below
-that level, so a line that only passes across the stack on one metal loads none of its vias. Any
-other resistor is one piece of
-metal, judged at the narrowest width along it on the layer that both its ends lie on, or the
-narrowest of their layers where that is ambiguous. A piece with both ends off every metal runs
-through the substrate, diffusion or poly, for which the kit gives no limit; it is judged as one
-contact, which its current must pass on the way to metal.
+terminal's current fed in at its probes (a MOS strip's and, in a mesh, an rppd head's spread over
+its contacts) and each pin taking the rest. In rf_core and bias_opamp a probe about every MESH um
+along every metal keeps Magic's resistors short, so that each stands for one piece of metal.
+
+A Magic resistor between the probes of one via array or stack belongs to that stack; each of its
+via levels, with the cuts of all its arrays at that level, is judged by the current that enters
+the stack on the metals below that level, so a line that only passes across the stack on one
+metal loads none of its vias. Any other resistor is one piece of metal on the layer that both its
+ends lie on, judged at the narrowest cross-section across the line between its ends (on a line
+shorter than wiring.py's SHORT, the narrowest width in any direction). Where both ends lie on
+several metals, as inside a stack, the metals are side by side and each takes its share by width
+over sheet resistance; where they share none, the narrowest of their layers counts. A piece with
+both ends off every metal runs through the substrate, diffusion or poly, for which the kit gives
+no limit; it is judged as one contact, which its current must pass on the way to metal.
+
+What this leaves approximate: Magic's networks are reduced, so a resistor's current is the
+current of the piece that it stands for only as far as the probes pin its ends; and Magic's
+extraction of the kit gives diffusion no resistance, so a substrate tie stripe shorts gnd's
+metal where its diffusion runs beside it.
 """
 
 import json
@@ -39,6 +49,8 @@ METAL = {"Metal1": (1.0, 0.36, 0.16, 0.36), "Metal2": (2.0, 0.6, 0.2, 0.3), "Met
          "TopMetal2": (16.0, 16.0, 0, 0)}
 VIA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
 CONTACT = 0.3
+# sheet resistance in mohm of each metal, as Magic's extraction of the kit takes it
+SHEET = {"Metal1": 110, "Metal2": 88, "Metal3": 88, "Metal4": 88, "Metal5": 88, "TopMetal1": 18, "TopMetal2": 11}
 # metals from the bottom, and the metal under each via level
 RANK = {"Metal1": 1, "Metal2": 2, "Metal3": 3, "Metal4": 4, "Metal5": 5, "TopMetal1": 6, "TopMetal2": 7}
 VIAS_LOWER = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal3", "Via4": "Metal4", "TopVia1": "Metal5",
@@ -49,6 +61,10 @@ BLOCKS = {"rf_core": "xcore", "bias_opamp": "xamp", "trim_dac": "xdac"}
 TERMINALS = {"npn13g2": 3, "rppd": 2}
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 WIRING = "layout/wiring.py"
+# um between probes along every metal, so that each of Magic's resistors is one short piece.
+# trim_dac goes without: its mesh took 380 s against 132 s a run, and at ff_cold both gave
+# the same worst piece (a switch strip at 0.792 of its limit).
+MESH = {"rf_core": 1.0, "bias_opamp": 1.0, "trim_dac": None}
 MAGIC_MINUTES = 15
 
 # a net's currents must balance to this unless it is a pin
@@ -249,12 +265,20 @@ def level_currents(conductor, conductors, resistors, flows, fed):
             piece = conductors[number]
             rank = RANK[piece["layer"]] if piece["kind"] == "metal" else 0
             entering.append((rank, flow if b in inside else -flow))
-    return [abs(below + sum(amps for rank, amps in entering if rank <= RANK[VIAS_LOWER[level["layer"]]]))
-            for level in conductor["levels"]]
+    return [abs(below + sum(amps for rank, amps in entering if rank <= RANK[VIAS_LOWER[layer]]))
+            for layer in stack_levels(conductor)]
 
 
-def capacity(conductor, level=None):
-    """(mA allowed, words) of a conductor, or of one level of a via stack."""
+def stack_levels(conductor):
+    """{via layer: cuts} of a stack: the arrays of one level in a stack share its current, as they touch one node."""
+    levels = defaultdict(int)
+    for level in conductor["levels"]:
+        levels[level["layer"]] += level["cuts"]
+    return dict(levels)
+
+
+def capacity(conductor, level=None, cuts=None):
+    """(mA allowed, words) of a conductor, or of one level of a via stack with its cuts."""
     x, y = conductor["at"]
     if conductor["kind"] == "metal":
         words = f"{conductor['layer']} {conductor['width']:.2f} um wide at ({x:.2f}, {y:.2f}) on {conductor['net']}"
@@ -262,12 +286,23 @@ def capacity(conductor, level=None):
             words = f"{conductor['cell']}, {words}"
         if conductor.get("ambiguous"):
             words += ", the narrowest of its ends' layers"
+        if conductor.get("parallel"):
+            # side by side, each metal takes its width over its sheet resistance; the allowed
+            # current is the least at which one of them reaches its own limit
+            if unknown := [item["layer"] for item in conductor["parallel"] if item["layer"] not in SHEET]:
+                raise MeasError(f"no sheet resistance for layer {unknown[0]}")
+            shares = {item["layer"]: item["width"] / SHEET[item["layer"]] for item in conductor["parallel"]}
+            total = sum(shares.values())
+            allowed = min(metal_limit(item["layer"], item["width"]) * total / shares[item["layer"]]
+                          for item in conductor["parallel"])
+            beside = ", ".join(f"{item['layer']} {item['width']:.2f} um" for item in conductor["parallel"])
+            return allowed, f"{beside} side by side at ({x:.2f}, {y:.2f}) on {conductor['net']}"
         return metal_limit(conductor["layer"], conductor["width"]), words
     if conductor["kind"] == "silicon":
         return CONTACT, f"{conductor['what']} path at ({x:.2f}, {y:.2f}) on {conductor['net']}, judged as one contact"
-    if level["layer"] not in VIA:
-        raise MeasError(f"no current limit for via level {level['layer']}")
-    return level["cuts"] * VIA[level["layer"]], f"{level['layer']} array of {level['cuts']} cuts at ({x:.2f}, {y:.2f}) on {conductor['net']}"
+    if level not in VIA:
+        raise MeasError(f"no current limit for via level {level}")
+    return cuts * VIA[level], f"{level} level of {cuts} cuts at ({x:.2f}, {y:.2f}) on {conductor['net']}"
 
 
 def judge_network(data, fed, pins):
@@ -295,8 +330,9 @@ def judge_network(data, fed, pins):
             rows.append((amps * 1e3 / allowed, amps * 1e3, allowed, words))
         for number in sorted(stacks):
             stack = data["conductors"][number]
-            for level, amps in zip(stack["levels"], level_currents(stack, data["conductors"], resistors, flows, feeding)):
-                allowed, words = capacity(stack, level)
+            for (level, cuts), amps in zip(stack_levels(stack).items(),
+                                           level_currents(stack, data["conductors"], resistors, flows, feeding)):
+                allowed, words = capacity(stack, level, cuts)
                 rows.append((amps * 1e3 / allowed, amps * 1e3, allowed, words))
     return rows
 
@@ -359,7 +395,8 @@ def extract(folder, block, netlist):
     python = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
     target = folder / f"{block}_conductors.json"
     target.unlink(missing_ok=True)
-    command = [python, WIRING, f"build/layout/{block}.gds", "--work", str(folder / f"{block}_magic"), "--vias",
+    mesh = ["--mesh", str(MESH[block])] if MESH[block] else []
+    command = [python, WIRING, f"build/layout/{block}.gds", "--work", str(folder / f"{block}_magic"), "--vias", *mesh,
                "--conductors", str(target), "--lines", str(netlist), "--cell", block]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=MAGIC_MINUTES * 60)

@@ -41,10 +41,13 @@ proc stack {x1 y1 x2 y2 from to} {
     }
 }
 
-# Substrate tie stripe; trim keeps the contacts of crossing stripes apart.
+# Substrate tie stripe; trim keeps the contacts of crossing stripes apart. The
+# stripes' Metal1 is part of gnd's mesh, so it runs 0.3 um beyond the diffusion:
+# 1.6 um wide, for the 1.05 to 1.24 mA that the current-density check finds in it at
+# ff_cold, where Magic's extraction takes the ties' diffusion for a short.
 proc tie {x1 y1 x2 y2 {trim 0}} {
     rect ptap $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
     if {$y2 - $y1 > $x2 - $x1} {
         set y1 [expr {$y1 + $trim}]
         set y2 [expr {$y2 - $trim}]
@@ -456,8 +459,8 @@ set cc_y 76.0
 mim cc 26 $cc_x $cc_y
 
 # lpk1: R1's upper head on Metal2 to a stack beside R1, then TopMetal1 to the
-# left edge
-rect metal2 89.6 [expr {$r1_hi - 0.34}] [expr {$row_xc + 3.43}] [expr {$r1_hi + 1.46}]
+# left edge. The Metal2 is 2.74 um wide for Q1's 4.4 mA at ff_cold (2 mA a um).
+rect metal2 89.6 [expr {$r1_hi - 0.34}] [expr {$row_xc + 3.43}] [expr {$r1_hi + 2.4}]
 rect metal2 89.6 [expr {$r1_hi - 1.14}] 96.4 [expr {$r1_hi + 1.46}]
 stack 90.0 [expr {$r1_hi - 0.94}] 96.0 [expr {$r1_hi + 0.96}] 2 5
 via 5 90.0 [expr {$r1_hi - 0.94}] 96.0 [expr {$r1_hi + 0.96}]
@@ -607,7 +610,13 @@ set rl_x2 [expr {$rl_x + 3.43}]
 set c3_x1 [expr {$qc3_x - 0.925}]
 rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] [expr {$rl_x1 - 0.2}] 100.0
 rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] $rl_x2 [expr {$rl_lo + 0.15}]
-via 1 [expr {$c3_x1 + 0.2}] 97.25 [expr {$rl_x2 - 0.2}] [expr {$rl_lo - 0.55}]
+via 1 [expr {$c3_x1 + 0.2}] 97.2 [expr {$rl_x2 - 0.2}] [expr {$rl_lo - 0.395}]
+# Beside Qc3 the strip widens down to 94.5 on Metal1 and Metal2, and the Metal2
+# joins R_L's head strip, so that Q3's whole 3.9 mA (ff_cold) fits either metal.
+rect metal1 197.0 94.5 $rl_x2 97.1
+rect metal2 197.0 94.5 [expr {$rl_x2 - 0.1}] 97.2
+rect metal2 [expr {$rl_x1 - 0.6}] 98.7 [expr {$rl_x2 - 0.1}] [expr {$rl_lo + 0.18}]
+via 1 197.2 94.7 [expr {$rl_x2 - 0.2}] 96.9
 stack 197.3 97.2 199.3 98.6 1 6
 set cout_x 196.0
 set cout_y 106.5

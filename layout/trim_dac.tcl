@@ -257,6 +257,14 @@ foreach {name width gate unit} {
     stub $bus($unit) $xd $ys $half
 
     set xs [expr {$sx + 0.415}]
+    # From 8 um the strips' Metal1 (0.26 um, 0.094 mA) can't take half the channel's
+    # current to the stack, so both strips get Via1 and Metal2 along their length.
+    if {$width >= 8} {
+        foreach x [list $xd $xs] {
+            rect via1 [expr {$x - 0.1}] [expr {$y - $half_w + 0.2}] [expr {$x + 0.1}] [expr {$y + $half_w - 0.2}]
+            rect metal2 [expr {$x - 0.3}] [expr {$y - $half_w + 0.1}] [expr {$x + 0.3}] [expr {$y + $half_w - 0.1}]
+        }
+    }
     rect via1 [expr {$xs - 0.1}] [expr {$ys - $half}] [expr {$xs + 0.1}] [expr {$ys + $half}]
     rect metal2 [expr {$xs - 0.15}] [expr {$ys - $half}] [expr {$iset_x + 0.4}] [expr {$ys + $half}]
     rect via2 [expr {$iset_x - 0.3}] [expr {$ys - $half}] [expr {$iset_x + 0.3}] [expr {$ys + $half}]

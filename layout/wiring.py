@@ -149,7 +149,9 @@ def hbt_probes(layout, top):
     return probes, outlines
 
 
-def head_probes(layout, top):
+def head_probes(layout, top, spread=False):
+    """A probe on each rppd head's contacts: one in the middle of the row, or with spread one
+    about every STRIP_PITCH along it, which share the head's current as its contacts do."""
     dbu = layout.dbu
     bodies = region(layout, top, POLYRES)
     heads = region(layout, top, GATPOLY) - bodies
@@ -166,8 +168,20 @@ def head_probes(layout, top):
             contacts = cont & pya.Region(head)
             if contacts.is_empty():
                 continue
-            probes.append(dict(device=f"r{number}", kind="h", finger=end, at=head_point(contacts, dbu),
-                               cuts=contacts.count(), width=round(width * dbu, 4)))
+            points = [head_point(contacts, dbu)]
+            if spread:
+                row = sorted(polygon.bbox() for polygon in contacts.each())
+                axis = 0 if contacts.bbox().width() >= contacts.bbox().height() else 1
+                row.sort(key=lambda box: span(box, axis)[0])
+                groups = [[row[0]]]
+                for box in row[1:]:
+                    if (span(box, axis)[1] - span(groups[-1][0], axis)[0]) * dbu > STRIP_PITCH:
+                        groups.append([])
+                    groups[-1].append(box)
+                points = [center(group[len(group) // 2], dbu) for group in groups]
+            for at in points:
+                probes.append(dict(device=f"r{number}", kind="h", finger=end, at=at,
+                                   cuts=contacts.count(), width=round(width * dbu, 4)))
     return probes
 
 
@@ -322,7 +336,42 @@ def via_probes(arrays, others):
     return probes
 
 
-def prepare(gds, work, vias=False):
+def mesh_probes(layout, top, others, pitch):
+    """A probe about every pitch along the middle of each rectangle of every metal, away from the others.
+
+    Magic's network has nodes only at probes and terminals, and between them a resistor that may
+    stand for a whole bus with its branches, whose current is no single piece's. Probes along every
+    piece keep the resistors short, so that each is the piece of metal that it is judged as.
+    """
+    dbu = layout.dbu
+    taken = defaultdict(list)
+    for probe in others:
+        taken[probe.get("layer", "Metal1")].append(probe["at"])
+    probes = []
+    for layer, spec in METALS.items():
+        near = defaultdict(list)
+        for at in taken[layer]:
+            near[int(at[0] // pitch), int(at[1] // pitch)].append(at)
+        for box in region(layout, top, spec).decompose_trapezoids_to_region(pya.Polygon.TD_htrapezoids).each():
+            box = box.bbox()
+            length, width = (box.width(), box.height()) if box.width() >= box.height() else (box.height(), box.width())
+            if width * dbu < 3 * PROBE:
+                continue
+            count = max(1, round((length - width) * dbu / pitch) + 1)
+            for k in range(count):
+                step = (length - width) * (k / (count - 1) if count > 1 else 0.5) + width / 2
+                x, y = ((box.left + step, box.center().y) if box.width() >= box.height() else (box.center().x, box.bottom + step))
+                at = (round(x * dbu, 4), round(y * dbu, 4))
+                cell = int(at[0] // pitch), int(at[1] // pitch)
+                if any(math.dist(at, other) < 2 * PROBE for i in (-1, 0, 1) for j in (-1, 0, 1)
+                       for other in near.get((cell[0] + i, cell[1] + j), ())):
+                    continue
+                near[cell].append(at)
+                probes.append(dict(device="m", kind="l", finger=0, layer=layer, at=at))
+    return probes
+
+
+def prepare(gds, work, vias=False, mesh=None):
     layout = pya.Layout()
     try:
         layout.read(str(gds))
@@ -350,9 +399,11 @@ def prepare(gds, work, vias=False):
     layout.cleanup()
 
     hbts, outlines = hbt_probes(layout, top)
-    probes = hbts + head_probes(layout, top) + tie_probes(layout, top, outlines) + mos_probes(layout, top, outlines)
+    probes = hbts + head_probes(layout, top, bool(mesh)) + tie_probes(layout, top, outlines) + mos_probes(layout, top, outlines)
     arrays = via_arrays(layout, top) if vias else []
     probes += via_probes(arrays, probes)
+    if mesh:
+        probes += mesh_probes(layout, top, probes, mesh)
 
     # Each probe is a cell of its own holding a tiny square of metal with a port.
     # Magic's extresist ends a net's network at every subcell connection, while it
@@ -961,6 +1012,7 @@ def write_netlist(extraction, nets, with_returns, source, target):
 
 GRID = 10.0
 STEP = 0.2
+SHORT = 0.5
 MOST_SAMPLES = 200
 
 
@@ -1009,6 +1061,19 @@ class Widths:
         if not best[0] or not best[1]:
             return None
         return min(best), shape
+
+    def section(self, layer, x, y, axis, shapes=None):
+        """(width, shape) of the layer's cross-section at the point for a current along the axis
+        (1 for x, as in across), or None off the layer."""
+        best = [0.0, 0.0]
+        shape = None
+        for x1, y1, x2, y2, width, run_axis, number in self.index[layer].get((int(x // GRID), int(y // GRID)), ()):
+            if x1 <= x <= x2 and y1 <= y <= y2 and (shapes is None or number in shapes):
+                best[run_axis] = max(best[run_axis], width)
+                shape = number
+        if not best[0] or not best[1]:
+            return None
+        return best[axis], shape
 
     def across(self, layer, x, y, axis, shapes, reach=2.0):
         """Width of the layer's nearest cross-section through the point, for a point beside the metal
@@ -1061,7 +1126,11 @@ def kit_bar(extraction, hbts, net, at):
 
 
 def piece(widths, start, end, start_layers, end_layers):
-    """(layer, narrowest width, where) of the metal between two nodes, the narrower layer where it is ambiguous."""
+    """(layer, narrowest width, where) of the metal between two nodes, the narrower layer where it is ambiguous.
+
+    The width at a point is the metal's cross-section across the line's direction, the current's;
+    on a line shorter than SHORT, whose direction says little, it is the narrower of both.
+    """
     both = {layer: {start_layers[layer], end_layers[layer]} for layer in start_layers.keys() & end_layers.keys()}
     candidates = both or {layer: {shape} for layer, shape in {**start_layers, **end_layers}.items()}
     length = math.dist(start, end)
@@ -1071,14 +1140,20 @@ def piece(widths, start, end, start_layers, end_layers):
     # where the straight line leaves the metal, as past a neck, the metal's cross-section there counts
     axis = 1 if abs(end[0] - start[0]) >= abs(end[1] - start[1]) else 0
     narrowest = None
+    each = {}
     for layer, shapes in candidates.items():
-        on = [(x, y, widths.at(layer, x, y, shapes)) for x, y in points]
+        on = [(x, y, widths.at(layer, x, y, shapes) if length < SHORT else widths.section(layer, x, y, axis, shapes))
+              for x, y in points]
         if not any(found for _, _, found in on):
             continue
         for x, y, found in on:
             found = found or widths.across(layer, x, y, axis, shapes)
-            if found and (narrowest is None or found[0] < narrowest[1]):
-                narrowest = (layer, found[0], (round(x, 3), round(y, 3)))
+            if found and (layer not in each or found[0] < each[layer][1]):
+                each[layer] = (layer, found[0], (round(x, 3), round(y, 3)))
+    if each:
+        narrowest = min(each.values(), key=lambda item: item[1])
+        # ends that both lie on several metals: those metals side by side, each with its share
+        narrowest += ([(layer, round(width, 4)) for layer, width, _ in each.values()] if len(both) > 1 and len(each) > 1 else [],)
     return narrowest
 
 
@@ -1140,6 +1215,14 @@ def conductors(extraction, work, lines=None, cell=None):
         if hits:
             inside[node] = hits
     stack_of = {node: stacks.find(hits[0]) for node, hits in inside.items()}
+    # a node inside a stack lies on every metal of the stack there, joined by its vias
+    metals_of = defaultdict(set)
+    for number, array in enumerate(arrays):
+        metals_of[stacks.find(number)] |= {array["lower"], array["upper"]}
+    for node, stack in stack_of.items():
+        joined = {layer: shape for layer, shape in widths.layers(*places[node]).items() if layer in metals_of[stack]}
+        if joined:
+            layers[node] = joined
 
     found, kinds, nets = [], {}, {}
     for a, b, ohms in extraction.resistors:
@@ -1174,6 +1257,8 @@ def conductors(extraction, work, lines=None, cell=None):
                 found.append(dict(kind="silicon", net=net, what=silicon.at(*places[a], *places[b]), at=middle))
             else:
                 item = dict(kind="metal", net=net, layer=metal[0], width=round(metal[1], 4), at=list(metal[2]))
+                if metal[3]:
+                    item["parallel"] = [dict(layer=layer, width=width) for layer, width in metal[3]]
                 if not (layers[a].keys() & layers[b].keys()) and len(layers[a].keys() | layers[b].keys()) > 1:
                     item["ambiguous"] = True
                 if metal[0] == "Metal1" and (bar := kit_bar(extraction, hbts, net, metal[2])):
@@ -1269,6 +1354,7 @@ def main(argv):
     parser.add_argument("--netlist", type=Path, help="capacitance-only netlist of the same layout")
     parser.add_argument("--write", type=Path, help="that netlist with the RF nets' resistor networks added")
     parser.add_argument("--vias", action="store_true", help="probe both metals of every via array too")
+    parser.add_argument("--mesh", type=float, help="with --vias: also probe every metal about every MESH um")
     parser.add_argument("--conductors", type=Path, help="write every net's network with its conductors here (with --vias), and measure nothing")
     parser.add_argument("--lines", type=Path, help="with --conductors: netlist whose device lines the HBTs and resistors were extracted as")
     parser.add_argument("--cell", help="the subcircuit in --lines")
@@ -1281,7 +1367,7 @@ def main(argv):
         if not arguments.reuse:
             if not arguments.gds.exists():
                 raise WiringError(f"{arguments.gds}: no such file")
-            prepare(arguments.gds, arguments.work, arguments.vias)
+            prepare(arguments.gds, arguments.work, arguments.vias, arguments.mesh)
             run_magic(arguments.work)
         extraction = Extraction(arguments.work)
         if arguments.conductors:

@@ -43,7 +43,7 @@ def test_strip():
 def test_contact_array():
     found = rows("vias", 1.2e-3)
     ratio, amps, allowed, words = found[0]
-    assert words == "rf_core Via1 array of 4 cuts at (2.00, 0.50) on c"
+    assert words == "rf_core Via1 level of 4 cuts at (2.00, 0.50) on c"
     assert (amps, allowed, ratio) == (pytest.approx(1.2), pytest.approx(1.6), pytest.approx(0.75))
     assert row(found, "Metal1 2.00 um")[0] == pytest.approx(0.6)
 
@@ -54,9 +54,9 @@ def test_stack_levels(entry, through):
     data = density.load(CASE / "pass.json")
     data["devices"][0]["terminals"]["c"] = [entry]
     found = rows("pass", 1.2e-3, data)
-    assert row(found, "Via1 array of 4 cuts")[1] == pytest.approx(through)
-    assert row(found, "Via2 array of 2 cuts")[1] == pytest.approx(through)
-    assert row(found, "Via2 array of 2 cuts")[0] == pytest.approx(through / 0.8)
+    assert row(found, "Via1 level of 4 cuts")[1] == pytest.approx(through)
+    assert row(found, "Via2 level of 2 cuts")[1] == pytest.approx(through)
+    assert row(found, "Via2 level of 2 cuts")[0] == pytest.approx(through / 0.8)
     assert row(found, "Metal3 2.00 um wide at (3.00, 0.50)")[1] == pytest.approx(1.2)
 
 
@@ -185,7 +185,7 @@ def drawn(tmp_path, name):
     made = run("-c", WRITER, text, gds)
     assert made.returncode == 0, made.stderr
     target = tmp_path / f"{name}.json"
-    result = run(WIRING, gds, "--work", tmp_path / name, "--vias", "--conductors", target,
+    result = run(WIRING, gds, "--work", tmp_path / name, "--vias", "--mesh", str(density.MESH["rf_core"]), "--conductors", target,
                  "--lines", CASE / "mos.spice", "--cell", "case")
     assert result.returncode == 0, result.stderr
     assert PYTHON_EXE
@@ -201,7 +201,7 @@ def arrays(found):
     """{x of the array: (cuts, ratio)} of the Via1 arrays on the drain."""
     hits = {}
     for ratio, amps, allowed, words in found:
-        match = re.search(r"Via1 array of (\d+) cuts at \(([-\d.]+), [-\d.]+\) on d$", words)
+        match = re.search(r"Via1 level of (\d+) cuts at \(([-\d.]+), [-\d.]+\) on d$", words)
         if match:
             hits[round(float(match[2]))] = (int(match[1]), ratio)
     return hits
@@ -254,3 +254,27 @@ def test_drawn_wrong_line(tmp_path):
     result = run(WIRING, tmp_path / "case.gds", "--work", tmp_path / "work", "--vias", "--conductors", tmp_path / "c.json",
                  "--lines", netlist, "--cell", "case")
     assert result.returncode != 0 and "no sg13_hv_nmos line on d s g" in result.stderr
+
+
+def test_drawn_across(tmp_path):
+    """A current across a bar 0.5 um along it and 10 um long is judged on the bar's length."""
+    found = drawn_rows(drawn(tmp_path, "across"))
+    bar = [item for item in found if item[3].startswith("case Metal1") and "(6." in item[3] and item[3].endswith("on d")]
+    assert bar and max(item[1] for item in bar) == pytest.approx(1.2, rel=0.05)
+    # along the bar nothing flows; across it the 2 um strips on either side are the narrowest
+    assert max(item[1] for item in bar if item[3].startswith("case Metal1 0.50")) == pytest.approx(0.0, abs=1e-6)
+    assert max(item[0] for item in bar) == pytest.approx(1.2 / 2.0, rel=0.05)
+
+
+def test_side_by_side():
+    """Two metals side by side share a current by width over sheet resistance, and the first to
+    reach its own limit sets the piece's."""
+    piece = {"kind": "metal", "net": "d", "layer": "Metal1", "width": 0.26, "at": [0.0, 0.0],
+             "parallel": [{"layer": "Metal1", "width": 0.26}, {"layer": "Metal2", "width": 0.6}]}
+    allowed, words = density.capacity(piece)
+    share = (0.26 / 110) / (0.26 / 110 + 0.6 / 88)
+    assert allowed == pytest.approx(0.36 * 0.26 / share)
+    assert words == "Metal1 0.26 um, Metal2 0.60 um side by side at (0.00, 0.00) on d"
+    piece["parallel"][1]["layer"] = "nokit"
+    with pytest.raises(MeasError, match="no sheet resistance for layer nokit"):
+        density.capacity(piece)
