@@ -3,14 +3,16 @@
 Each admittance is fitted on its own by scikit-rf's vector fitting, from few poles up, until
 it meets the fit tolerance. The result must fit the module's sections (four real poles and
 six complex pairs a transfer), have stable poles, and keep a non-negative real part at the
-ports wherever the transistors' has one; a small negative dip is lifted by a shunt conductance.
+ports wherever the transistors' has one; a small negative dip is lifted by a shunt conductance,
+and a larger one, which the fits show only far above the sweep, is removed by fitting the
+residues again on the same poles with the real part held non-negative.
 """
 
 import warnings
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import nnls
+from scipy.optimize import minimize, nnls
 from skrf import Frequency, Network
 from skrf.vectorFitting import VectorFitting
 
@@ -27,6 +29,9 @@ TOLERANCE = 2e-3
 PASSIVE_CHECK_HZ = 300e9
 # a dip below zero conductance of at most this share of the port's admittance is lifted
 LIFT_LIMIT = 0.02
+# where the real part is checked, and the share of the port's admittance that a refit keeps above zero there
+PASSIVE_GRID = np.concatenate([[1e3], np.geomspace(1e6, PASSIVE_CHECK_HZ, 4000)])
+MARGIN = 1e-6
 
 
 @dataclass
@@ -117,11 +122,14 @@ def fit_rational(frequency, values, what, proportional=False, port=False):
     port=True also asks that its real part stay non-negative from DC to PASSIVE_CHECK_HZ, as
     the transistors' does in the sweep; an order whose fit dips below is passed over, and a
     dip of at most LIFT_LIMIT of the port's largest admittance is lifted by a shunt conductance.
+    Where every fit within the tolerance dips further, each is refitted passive on its own poles
+    (passive_refit), and the refit closest to the sweep is kept if it is within the tolerance.
     """
     frequency, values = check_sweep(frequency, values, what)
     if port and values.real.min() < 0:
         raise MeasError(f"{what}: the transistors' port conductance is negative, so the port is not passive")
     best = None
+    dipping = []
     for n_real, n_pairs in ORDERS:
         rational = vector_fit(frequency, values, n_real, n_pairs, proportional)
         if len(rational.real_poles) > REAL_SLOTS or len(rational.pair_poles) > PAIR_SLOTS:
@@ -141,17 +149,68 @@ def fit_rational(frequency, values, what, proportional=False, port=False):
                 rational.d -= dip
                 rational.lifted = -dip
             return rational
+        dipping.append(rational)
     if best is None:
         raise MeasError(f"{what}: no stable fit fits the module's {REAL_SLOTS} real and {PAIR_SLOTS} complex sections")
     if best.error > TOLERANCE:
         raise MeasError(f"{what}: best fit is {best.error:.3g} off, the tolerance is {TOLERANCE:g}")
+    # every fit within the tolerance dips: each one's poles refitted passive, the closest kept
+    refits = [refit for rational in dipping if (refit := passive_refit(rational, frequency, values, proportional))]
+    refits = [refit for refit in refits if refit.error <= TOLERANCE]
+    if refits:
+        return min(refits, key=lambda refit: refit.error)
     raise MeasError(f"{what}: every fit within the tolerance dips below zero conductance by more than {LIFT_LIMIT:.0%}")
+
+
+def passive_refit(rational, frequency, values, proportional):
+    """The same poles with d, c and the residues fitted again to the sweep by least squares, with
+    the real part held non-negative from DC to PASSIVE_CHECK_HZ and at infinite frequency; None
+    where the solver finds no such fit. A fit whose real part dips only far above the sweep (the
+    transistors' is known to 30 GHz) keeps its poles and gives up a little in-band error."""
+    def basis(f):
+        sn = 2j * np.pi * np.asarray(f, dtype=float) / W0
+        columns = [np.ones_like(sn)]
+        if proportional:
+            columns.append(sn * W0)
+        columns += [1 / (sn - pole) for pole in rational.real_poles]
+        for pole in rational.pair_poles:
+            columns += [1 / (sn - pole) + 1 / (sn - np.conj(pole)), 1j / (sn - pole) - 1j / (sn - np.conj(pole))]
+        return np.stack(columns, axis=1)
+
+    fitted = basis(frequency)
+    scale = np.abs(fitted).max(axis=0)
+    fitted = fitted / scale
+    rows = np.concatenate([fitted.real, fitted.imag])
+    target = np.concatenate([values.real, values.imag])
+    bound = basis(PASSIVE_GRID).real / scale
+    x0 = np.linalg.lstsq(rows, target, rcond=None)[0]
+    size = np.abs(target).max()
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        found = minimize(lambda x: np.sum((rows @ x - target) ** 2) / size**2, x0,
+                         jac=lambda x: 2 * rows.T @ (rows @ x - target) / size**2,
+                         constraints=[{"type": "ineq", "fun": lambda x: bound @ x / size - MARGIN, "jac": lambda x: bound / size},
+                                      {"type": "ineq", "fun": lambda x: np.array([x[0] / size]),
+                                       "jac": lambda x: np.eye(len(x))[:1] / size}],
+                         method="SLSQP", options={"maxiter": 500, "ftol": 1e-14})
+    x = found.x / scale
+    passive = Rational(d=float(x[0]), real_poles=list(rational.real_poles), pair_poles=list(rational.pair_poles))
+    k = 1
+    if proportional:
+        passive.c = float(x[1])
+        k = 2
+    passive.real_residues = [float(value) for value in x[k:k + len(rational.real_poles)]]
+    k += len(rational.real_poles)
+    passive.pair_residues = [complex(x[k + 2 * i], x[k + 2 * i + 1]) for i in range(len(rational.pair_poles))]
+    if not found.success or port_dip(passive) < 0:
+        return None
+    passive.error = float(np.sqrt(np.mean(np.abs(passive(frequency) - values) ** 2)) / np.abs(values).max())
+    return passive
 
 
 def port_dip(rational):
     """Least real part from DC to PASSIVE_CHECK_HZ, and at infinite frequency, where it tends to d."""
-    grid = np.concatenate([[1e3], np.geomspace(1e6, PASSIVE_CHECK_HZ, 4000)])
-    return float(min(rational(grid).real.min(), rational.d))
+    return float(min(rational(PASSIVE_GRID).real.min(), rational.d))
 
 
 def cubic_term(amplitudes, fundamental, product):

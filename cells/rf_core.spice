@@ -28,8 +28,10 @@ xrcbb cb gnd gnd rppd w=0.5u l=23.6u
 xccb cb gnd cap_cmim w=60u l=60u
 
 * Darlington
-* Stage 2 is a buffer whose gain (about -2.8 dB) is Q3's load over its emitter resistor,
-* flat within 0.5 dB across the band, so only stage 1 shapes the response.
+* Stage 2 is a buffer whose gain (about -2.8 dB) is Q3's load over its emitter resistor.
+* From c1 to rf_out it spans 0.72, 0.94, 1.04, 0.45 and 0.51 dB from 3.1 to 10.6 GHz at tt,
+* ss_cold, ss_hot, ff_cold and ff_hot (stage_gain bench, extracted, 2026-12-24 20:48 UTC,
+* commit 7f0f8fc), against 2.7 to 4.7 dB for stage 1, which shapes the response.
 xcc c1 b2 cap_cmim w=26u l=26u
 xrs2 istack b2 gnd rppd w=0.5u l=9.6u
 * Q2 at 1.2 mA, so its emitter drives Q3's input capacitance with little distortion

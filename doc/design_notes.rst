@@ -248,6 +248,32 @@ Noise figure with every net's wiring
    Most of cb's resistance to Ccb was in the via stack from Metal1 to TopMetal1, and the left half of Qc1's base plate fed through a 0.5 um link under the ce1 riser. A stack twice as long and a Metal2 bridge under the riser give 4.790 dB.
    Metal3 over the ce1 bus cut its resistance from 1.91 to 1.47 ohm lumped but gave 4.814 dB, because its capacitance to the TopMetal1 emitter sheet costs more than the resistance saves, so it was not kept.
 
+Current density on every conductor
+----------------------------------
+
+The figures in this section come from ``signoff sim signoff/asalna.toml density`` at ff_cold on the work tree (2026-12-24: ended 18:36 UTC at commit 8fe0590, then 19:20, 19:35, 20:16 and 20:32 UTC on the work tree between that commit and 7f0f8fc), at all five corners at commit 7f0f8fc (20:40 to 20:45 UTC), and from scratch runs of ``layout/wiring.py`` judged with the operating point of the first run.
+The check is our own (``asalna_meas/density.py`` on the networks of ``layout/wiring.py``); sign-off checks no current density.
+
+A line across a via stack counted as the stack's current
+   The first check took half of all the current crossing a stack's edge as the current through its vias, so a TopMetal1 line that passes over c3's stack loaded its TopVia1 with 25.4 mA, and the worst ratio read 9.09.
+   Each via level is now judged by the current that enters the stack on the metals below it. The worst then read 4.27 at ff_cold with 58 pieces over (commit 8fe0590).
+
+Magic's reduced networks put currents on the wrong pieces
+   Most of those 58 were not currents that any piece carries. Magic's network has nodes only at probes and terminals, and a resistor between two far nodes stands for a bus with its branches; the check judged it on the narrowest metal along the straight line between its ends. So e3's bus current (3.9 mA in a 2.6 um Metal3 bus) was put on a 0.7 um emitter bar (1.95 mA) and on 1 um straps, Q1's collector bars on 0.73 mA where a quarter of the fingers feed each half, and each of Qc1's ten emitter Via1 arrays on the whole 4.36 mA of the stack that joins them. ``extresist simplify off`` gave the same network.
+   The check now puts a probe about every 1 um along every metal of rf_core and bias_opamp, spreads each rppd head's current over probes along its contacts, judges a piece on its cross-section across the line (the current's direction), sums the cuts of a stack's arrays at each level, and takes metals that both ends of a piece lie on inside a stack as side by side, each with its share by width over sheet resistance. With those and the layout unchanged, 10 pieces were over at ff_cold.
+   A drawn test case with a row of Via1 cuts along one side of a Metal2 strip and a row of Via2 cuts along the other never came back from Magic's resistance extraction (300 s); it is kept, not run, and listed in ``signoff/pending``. A Metal1 bar that the current crosses stands in for the cross-section test.
+
+Real overloads that the finer check found
+   lpk1: R1's whole current (4.36 mA at ff_cold) ran to its stack on Metal2 1.8 um wide (3.6 mA). The Metal2 is now 2.74 um wide.
+   c3: R_L's head strip (Metal2 0.37 um, drawn by the resistor generator) and the 2.4 um of Metal1 beside the head carried Q3's current towards Qc3. The c3 strip now runs down to 94.5 um beside Qc3 on Metal1 and Metal2, its Metal2 joins the head strip, and its Via1 field reaches within 0.33 um of the head's row. The first try brought it within 0.17 um, which broke V1.b1 (dense arrays keep 0.29 um), and then left a Metal2 notch of 0.11 um (M2.b).
+   trim_dac: the fixed switch's 32 um channel fed each of its strips (Metal1 0.26 um, 0.094 mA) into a via stack at its middle, so each half of the strip carried half its 0.30 mA. From 8 um wide, both strips of a switch now carry Via1 and Metal2 along their length.
+   gnd: the substrate tie stripes' Metal1 (0.8 um) carried 1.05 mA. Magic's extraction of the kit gives diffusion no resistance, so a tie's diffusion shorts gnd's metal along it, and the current in that short is put on the stripe's Metal1. The stripes' Metal1 now runs 0.3 um beyond the diffusion (1.6 um), which holds it with margin whichever way the current really divides.
+
+Met at every corner
+   The worst piece is lpk1's Metal2 at 0.790, 0.787, 0.784, 0.795 and 0.801 of its limit at tt, ss_cold, ss_hot, ff_cold and ff_hot (4.39 mA at ff_hot), with no piece over (commit 7f0f8fc).
+   The finer check costs time: rf_core's extraction takes about 110 s in place of 23 s. trim_dac's took 380 s with probes along its metal and 132 s without, and both gave the same worst piece (a switch strip at 0.792), so trim_dac runs without them. A corner takes about 5 minutes.
+   After these changes ``make wiring`` gives a noise figure of 4.790 dB at ss_hot with every net's wiring, S21 at least 14.61 dB and mu at least 1.083 (20:40 to 20:42 UTC, commit 7f0f8fc).
+
 Open observations
 -----------------
 

@@ -611,12 +611,9 @@ set c3_x1 [expr {$qc3_x - 0.925}]
 rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] [expr {$rl_x1 - 0.2}] 100.0
 rect metal1 $c3_x1 [expr {$qc3_y + 1.02}] $rl_x2 [expr {$rl_lo + 0.15}]
 via 1 [expr {$c3_x1 + 0.2}] 97.2 [expr {$rl_x2 - 0.2}] [expr {$rl_lo - 0.395}]
-# Beside Qc3 the strip widens down to 94.5 on Metal1 and Metal2, and the Metal2
-# joins R_L's head strip, so that Q3's whole 3.9 mA (ff_cold) fits either metal.
-rect metal1 197.0 94.5 $rl_x2 97.1
-rect metal2 197.0 94.5 [expr {$rl_x2 - 0.1}] 97.2
+# The Metal2 joins R_L's head strip, so that Q3's current (3.9 mA at ff_cold)
+# leaves the head on Metal1 and Metal2 side by side.
 rect metal2 [expr {$rl_x1 - 0.6}] 98.7 [expr {$rl_x2 - 0.1}] [expr {$rl_lo + 0.18}]
-via 1 197.2 94.7 [expr {$rl_x2 - 0.2}] 96.9
 stack 197.3 97.2 199.3 98.6 1 6
 set cout_x 196.0
 set cout_y 106.5

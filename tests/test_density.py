@@ -278,3 +278,13 @@ def test_side_by_side():
     piece["parallel"][1]["layer"] = "nokit"
     with pytest.raises(MeasError, match="no sheet resistance for layer nokit"):
         density.capacity(piece)
+
+
+@pytest.mark.xfail(run=False, reason="listed miss in signoff/pending: Magic's resistance extraction did not "
+                                     "return on this case within 300 s")
+def test_drawn_rows(tmp_path):
+    """A current from a row of Via1 cuts along one side of a Metal2 strip to a row of Via2 cuts along
+    the other crosses the strip's 0.9 um and is judged on its 4.2 um length."""
+    found = drawn_rows(drawn(tmp_path, "rows"))
+    strip = [item for item in found if item[3].startswith("case Metal2") and item[3].endswith("on d")]
+    assert strip and max(item[0] for item in strip) == pytest.approx(1.2 / (2.0 * 4.2), rel=0.05)

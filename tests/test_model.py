@@ -14,8 +14,8 @@ from conftest import CASES, failure, run_module
 CASE = CASES / "model"
 
 
-def known_rational():
-    case = tomllib.loads((CASE / "known_rational.toml").read_text())
+def known_rational(name="known_rational"):
+    case = tomllib.loads((CASE / f"{name}.toml").read_text())
     return fit.Rational(
         d=case["d"],
         c=case["c"],
@@ -47,6 +47,19 @@ def test_rational_parameters_fill_every_section():
     assert len(values) == 2 + 2 * fit.REAL_SLOTS + 4 * fit.PAIR_SLOTS
     # unused sections are inert: no residue
     assert values["y11_r2"] == 0.0 and values["y11_rr6"] == 0.0 and values["y11_ri6"] == 0.0
+
+
+def test_dip_above_the_band_refitted_passive():
+    dipping = known_rational("dip_above_band")
+    frequency = np.linspace(0.5e9, 30e9, 200)
+    values = dipping(frequency)
+    assert values.real.min() > 0 and fit.port_dip(dipping) < -0.02 * np.abs(values).max()
+    refit = fit.passive_refit(dipping, frequency, values, proportional=True)
+    assert refit.pair_poles == dipping.pair_poles and refit.real_poles == dipping.real_poles
+    assert fit.port_dip(refit) >= 0
+    assert 0 < refit.error < fit.TOLERANCE
+    fitted = fit.fit_rational(frequency, values, "dip", proportional=True, port=True)
+    assert fit.port_dip(fitted) >= 0 and fitted.error <= fit.TOLERANCE and fitted.lifted == 0
 
 
 def test_port_not_passive_fails():

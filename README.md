@@ -1,16 +1,30 @@
 # asalna
 
-asalna is a 3.1 to 10.6 GHz ultra-wideband low-noise amplifier for the receive front end of a UWB radio in IHP SG13G2.
-It is delivered as one hard IP block with a trimmed bias.
-The input is an inductively degenerated npn13G2 stage whose input capacitance is the last resonator of a third-order Chebyshev bandpass ladder, so the match is wideband while the device stays noise-matched.
-A cascoded Darlington stage follows and drives the mixer (100 ohm in parallel with 150 fF). Its gain is set by resistors, Q3's shunt-peaked load over its emitter resistor, so it is flat across the band, and Q2 and Q3 run at the currents that their loads need for a high intercept.
-An op-amp servo holds a replica of the input device at a reference current that a 4-bit DAC scales, and the input device mirrors the replica.
+asalna is a low-noise amplifier for the receive front end of an ultra-wideband radio, from 3.1 to 10.6 GHz, in IHP SG13G2.
+It takes a 50 ohm antenna signal and drives a mixer input of 100 ohm in parallel with 150 fF, from a 2.5 V supply at under 10 mA.
+It is delivered as one hard IP block with a trimmed bias, a datasheet (`doc/datasheet.md`), a Verilog-A model and Touchstone files.
 
-This release rebalances the second stage. Q2 runs at 1.2 mA and Q3 at 3.8 mA in 12 emitters (0.5 mA into 36 emitters at 3.5 mA before), and most of Q3's emitter resistor is left unbypassed, so stage 2 no longer adds a gain slope of its own. The model's IIP3 at 6.5 GHz now meets the specification's stretch row of -12 dBm at every corner. rf_core is redrawn with Q1's base and emitter fed at the centre of the matched row on wide metal and the replica's emitter resistor on a return of its own, and our own script measures the RF nets' series resistance on the built layout, which sign-off does not extract. The plan of these changes is in `doc/architecture.rst`.
-Earlier releases added the Verilog-A model with its Touchstone files and the datasheet (`doc/datasheet.md`), which holds the block diagram, the pins and the trim procedure.
-The core is drawn: rf_core, bias_opamp and trim_dac are laid out in Magic, clean in the kit's DRC and in LVS, and every row is judged on their extracted netlists. The input ladder and the coils stay as models off the core.
+The input is an inductively degenerated npn13G2 stage whose input capacitance is the last resonator of a third-order Chebyshev bandpass ladder, so the match is wideband while the device stays noise-matched.
+A cascoded Darlington stage follows and drives the mixer. Its gain is set by resistors, Q3's shunt-peaked load over its emitter resistor.
+An op-amp servo holds a replica of the input device at a reference current that a 4-bit DAC scales, and the input device mirrors the replica.
+rf_core, bias_opamp and trim_dac are drawn in Magic and signed off on their extracted netlists; the input ladder and the coils stay as models off the core.
+
+```
+           input_ladder                     rf_core (drawn)                               off-core coils
+rf_in --C1--L1--+--Cdc--Lb--+-- b1 [Q1 x4, Cbe] -- cascode -- R1 -- lpk1 -- Lpk1 -- vcc1
+                |           |         |                        |
+             L2 || C2      R_B        e1 -- Le -- gnd          Cc -- Q2 -> Q3 (R_E3a + R_E3b || Ce3) -- cascode -- R_L -- lpk -- Lpk -- vcc
+                |           |                                                                        |
+               gnd        bias                                                                     Cout -- rf_out
+                            |
+   iref -> trim_dac --I_set--> x: replica, four Nx=1 npn13G2 (Q1 / 10), each on its own 40 ohm ---- bias_opamp (+)
+          (drawn)  trim[3:0]    R_X from x to vref; vref = cascode base - Vbe (npn follower Qf) -- bias_opamp (-)
+                                bias_opamp (drawn) out ------------------------------------------ bias
+```
 
 There is no logic in asalna. The trim code is a static pin held by the radio's register bank, so there is no RTL, no OpenROAD flow and no logic bench.
+
+This release repairs the drawn core to the kit's reliability limits. Every DC conductor of the three drawn blocks is judged against the kit's current density by our own check, a row of `signoff/asalna.toml` at every corner; every net that carries signal or supply current is measured from the block's edge and added to the noise and S-parameter benches by `make wiring`; the replica's four devices stay four through extraction, each with its own emitter resistor and its own mismatch draw; and the datasheet gives absolute maximum ratings for supply, input power and temperature from recorded runs (`make ratings`, `doc/ratings.rst`).
 
 ## Results
 

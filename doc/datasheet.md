@@ -18,7 +18,7 @@ rf_in --C1--L1--+--Cdc--Lb--+-- b1 [Q1 x4, Cbe] -- cascode -- R1 -- lpk1 -- Lpk1
                 |           |                                                                        |
                gnd        bias                                                                     Cout -- rf_out
                             |
-   iref -> trim_dac --I_set--> x: replica Qr (Q1 / 10, 10 R_B with bypass, 10 R_Le) -------------- bias_opamp (+)
+   iref -> trim_dac --I_set--> x: replica, four Nx=1 npn13G2 (Q1 / 10), each on its own 40 ohm ---- bias_opamp (+)
           (drawn)  trim[3:0]    R_X from x to vref; vref = cascode base - Vbe (npn follower Qf) -- bias_opamp (-)
                                 bias_opamp (drawn) out ------------------------------------------ bias
 ```
@@ -109,7 +109,8 @@ It is -22.8 dBm at tt and -21.6 dBm at ss_hot (commit 9627434, finished on 2026-
 ## Trim
 
 The DAC sets I_set = iref x 7 x (32 + code) / 38, and Q1's current follows as 3.5 mA x (32 + code) / 38.
-One LSB is 2.6% of the nominal current, and the codes span -16% to +24% about code 6.
+One LSB is 2.6% of the nominal current, and the codes span -16% to +24% of I_set about code 6.
+The trim therefore corrects a reading at code 6 from 19.15% below the target (38/47 of it, taken to code 15) to 18.75% above it (38/32, taken to code 0); a part whose reading lies outside that range keeps an error beyond half a step.
 
 | Code | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|
