@@ -265,14 +265,18 @@ Magic's reduced networks put currents on the wrong pieces
 
 Real overloads that the finer check found
    lpk1: R1's whole current (4.36 mA at ff_cold) ran to its stack on Metal2 1.8 um wide (3.6 mA). The Metal2 is now 2.74 um wide.
-   c3: R_L's head strip (Metal2 0.37 um, drawn by the resistor generator) and the 2.4 um of Metal1 beside the head carried Q3's current towards Qc3. The c3 strip now runs down to 94.5 um beside Qc3 on Metal1 and Metal2, its Metal2 joins the head strip, and its Via1 field reaches within 0.33 um of the head's row. The first try brought it within 0.17 um, which broke V1.b1 (dense arrays keep 0.29 um), and then left a Metal2 notch of 0.11 um (M2.b).
-   trim_dac: the fixed switch's 32 um channel fed each of its strips (Metal1 0.26 um, 0.094 mA) into a via stack at its middle, so each half of the strip carried half its 0.30 mA. From 8 um wide, both strips of a switch now carry Via1 and Metal2 along their length.
+   c3: R_L's head strip (Metal2 0.37 um, drawn by the resistor generator) and the 2.4 um of Metal1 beside the head carried Q3's current towards Qc3. c3's Metal2 now joins the head strip, and its Via1 field reaches within 0.33 um of the head's row, so the two are one array. The first try brought it within 0.17 um, which broke V1.b1 (dense arrays keep 0.29 um), and then left a Metal2 notch of 0.11 um (M2.b). A widening of the strip down to 94.5 um beside Qc3 was drawn too and taken back: with Metal1 and Metal2 judged side by side, c3 holds 0.50 of its limit without it.
+   trim_dac: the fixed switch's 32 um channel fed each of its strips (Metal1 0.26 um, 0.094 mA) into a via stack at its middle, so each half of the strip carried half its 0.30 mA. From 8 um wide, both strips of a switch now carry Via1 and Metal2 along their length. The Metal2 was 0.6 um wide at first, which the kit's DRC passed but our own wide-metal script did not (M2.e asks 0.24 um beside a line over 0.39 um, and the strips were 0.23 um apart); it is 0.38 um wide.
    gnd: the substrate tie stripes' Metal1 (0.8 um) carried 1.05 mA. Magic's extraction of the kit gives diffusion no resistance, so a tie's diffusion shorts gnd's metal along it, and the current in that short is put on the stripe's Metal1. The stripes' Metal1 now runs 0.3 um beyond the diffusion (1.6 um), which holds it with margin whichever way the current really divides.
 
 Met at every corner
-   The worst piece is lpk1's Metal2 at 0.790, 0.787, 0.784, 0.795 and 0.801 of its limit at tt, ss_cold, ss_hot, ff_cold and ff_hot (4.39 mA at ff_hot), with no piece over (commit 7f0f8fc).
+   The worst piece is lpk1's Metal2 at 0.790, 0.787, 0.784, 0.795 and 0.801 of its limit at tt, ss_cold, ss_hot, ff_cold and ff_hot (4.39 mA at ff_hot), with no piece over (commit 7f0f8fc, and the same figures in ``signoff run`` at commit df14eef, 21:26 to 21:41 UTC).
    The finer check costs time: rf_core's extraction takes about 110 s in place of 23 s. trim_dac's took 380 s with probes along its metal and 132 s without, and both gave the same worst piece (a switch strip at 0.792), so trim_dac runs without them. A corner takes about 5 minutes.
-   After these changes ``make wiring`` gives a noise figure of 4.790 dB at ss_hot with every net's wiring, S21 at least 14.61 dB and mu at least 1.083 (20:40 to 20:42 UTC, commit 7f0f8fc).
+   After these changes ``make wiring`` gives a noise figure of 4.794 dB at ss_hot with every net's wiring, S21 at least 14.63 dB and mu at least 1.083 (21:26 to 21:28 UTC, commit df14eef).
+
+The model's output admittance fit dipped out of band
+   On the repaired core the model bench stopped at four corners: every fit of y22 within the tolerance dipped below zero conductance by more than 2% of the port's admittance, at 60 to 90 GHz, far above the 30 GHz sweep, so the fit refused it (``signoff run`` at commit 7f0f8fc, 20:48 to 21:13 UTC). Taking c3's widening back did not change that.
+   Lifting such a dip by a shunt conductance would move the in-band fit by the same amount, so the fit now keeps the poles of each dipping fit and solves its residues again by least squares with the real part held non-negative on the check grid (``passive_refit`` in ``asalna_meas/fit.py``), and keeps the refit closest to the sweep if it is within the tolerance. The refits are within 2.1e-4 of the sweep against the tolerance of 2e-3, and the model's gain error against the transistors is at most 0.036 dB.
 
 Open observations
 -----------------

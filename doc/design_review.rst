@@ -319,3 +319,84 @@ It showed one serious fault, which was fixed before the work.
 
 Found sound by the reviewer: the headroom at ff_hot (Q2 1.39 V at most) and at ss_cold (nothing saturates), the stack's arithmetic, the supply budget, stage 2's gain of -2.5 to -3.0 dB, and stability (Q3's input goes slightly negative at ff_cold between 3 and 7 GHz from the partial bypass, and a kick at e2 decays 8 to 14 times within 5 ns at every corner).
 Not checked by it: the follower's sink at start-up, the input ladder and stage 1, mu of the whole amplifier, and mismatch.
+
+Review of the rebalanced release
+--------------------------------
+
+The release with the resistor-set second stage was read as a design review against the kit's process specification (its tables of current density and breakdown voltages), and a fresh reader of the plan for its repair added findings 39 to 43; finding 44 belongs to the gain-step bypass, which is not built yet (``signoff/pending``).
+The figures below come from the runs named in each row: ``signoff run signoff/asalna.toml`` in the work tree at commit df14eef (21:26 to 21:41 UTC, SIGNOFF PASS), ``make wiring`` at commit df14eef (21:26 to 21:28 UTC), and ``make ratings`` at commit df14eef (RATINGS_TIME UTC), all on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - 32
+     - Q2's bleeder, an rppd 0.5 um wide with one contact a head, carried 1.33 mA at ff_cold, 2.2 times the kit's width limit and 4.4 times its contact limit; nothing checked current density.
+     - serious
+     - The bleeder is 3 um wide with 8 contacts a head, and our own check judges every DC conductor of the three drawn blocks (``doc/design_notes.rst``, "Current density on every conductor").
+     - row current_density at every corner: worst 0.801 (lpk1's Metal2, 4.39 mA, ff_hot); tests/test_density.py
+   * - 33
+     - Q3's and Q1's whole currents reached lpk and lpk1 on Metal3 1.0 and 1.6 um wide, and R_L had 11 contacts a head for 3.9 mA.
+     - serious
+     - lpk and lpk1 run on TopMetal1; R1 and R_L are 7 um wide with 20 contacts a head; lpk1's Metal2 beside R1 is 2.74 um wide. lpk (1.795 ohm) and lpk1 (2.073 ohm) are part of the wiring that the benches carry.
+     - row current_density; ``make wiring``
+   * - 34
+     - Extraction merged the replica's four Nx=1 devices into one, so the replica took one device's mismatch; untrimmed 21.4% at ff_hot, and two readings of +19.0 and +19.1% outside the range that the trim corrects. The README quoted I_set's range, -16% to +24%.
+     - serious
+     - Each replica device has its own emitter resistor (about 40 ohm), so the four stay apart. The README and datasheet give the correctable range, 19.15% below to 18.75% above the target (38/47 to 38/32 of it). Untrimmed spread at most 13.22% (ff_hot sample 12); worst trimmed error 3.14% (ff_hot sample 17); least margin of a reading to the correctable range 7.40% (ff_cold sample 12).
+     - test_replica_is_four_single_devices in tests/test_extracted.py; rows ic_error_max and ic_untrimmed_spread with 20 samples at every corner
+   * - 35
+     - The wiring script measured four nets of thirteen, from the label; with every net added the noise figure at ss_hot was 4.81 dB.
+     - serious
+     - ``make wiring`` measures every net that carries signal or supply current and ten ground returns (README, "RF wiring"). A longer cb stack and a Metal2 bridge under the ce1 riser bring the noise figure at ss_hot to 4.794 dB.
+     - ``make wiring``: NF 4.794 dB, S21 14.633 dB, S11 -11.292 dB, mu 1.083, all at ss_hot
+   * - 36
+     - A 0 dBm, 6.5 GHz burst pulled cb from 1.98 to 1.09 V, and +10 dBm took Q1's reverse base-emitter voltage to 1.54 V; no input rating was given.
+     - moderate
+     - ``make ratings`` records bursts of -30 to +10 dBm at tt, ss_cold and ff_hot, and the datasheet rates the input power from them (``doc/ratings.rst``). The cascode base was not made stiffer: its 20 ns droop is Ccb's (60 by 60 um) charge against the rectified base currents, a stiffer divider within the 0.18 mA left under the 10 mA supply at tt would not move it, and an npn follower would need its base near 2.85 V, above the least supply.
+     - ``make ratings``, burst part; tests/test_ratings.py
+   * - 37
+     - A 10 ns supply ramp held seven HBTs above 1.5 V for 35 to 160 ns at ff_hot.
+     - moderate
+     - ``make ratings`` records ramps of 10, 100, 300 and 1000 ns at ff_hot and ss_cold at codes 0, 6 and 15; the datasheet states the fastest ramp for which no HBT passes 1.5 V.
+     - ``make ratings``, ramp part
+   * - 38
+     - Stage 2 was described as flat within 0.5 dB, but spans 0.65 dB at tt and 0.94 dB at ss_hot from c1 to rf_out.
+     - minor
+     - ``cells/rf_core.spice`` and ``signoff/pending`` give the measured spans: 0.72, 0.94, 1.04, 0.45 and 0.51 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (stage_gain bench, 20:48 UTC, commit 7f0f8fc).
+     - ``signoff sim benches/stages.toml stage_gain``
+   * - 39
+     - The extracted netlist holds no metal resistance, so its operating point gives no currents in the metal.
+     - serious
+     - The check solves the networks that ``layout/wiring.py`` extracts, with every terminal's current from the operating point of a copy of the extracted netlist with a 0 V source on each terminal. Magic's reduced networks first put bus currents on the wrong pieces; probes along every metal and the other changes in ``doc/design_notes.rst`` fixed that.
+     - tests/test_density.py (a strip and a contact array with known answers, two parallel paths in both orders, a stack that a line only crosses, a bar that the current crosses, broken inputs that fail)
+   * - 40
+     - "No sample ends at a code end" fails a correct design about one time in four.
+     - serious
+     - The trim row judges no reading outside the correctable range and every trimmed error within 4%, and prints each reading's margin to that range.
+     - trim row; test_read_margin and test_correctable_range_from_the_dac in tests/test_trim.py
+   * - 41
+     - Six coils through EM fill three hours before design work.
+     - serious
+     - Not done here: the coils drawn as the kit's spirals and modelled from EM are the next work but one (``signoff/pending``, coils_from_em).
+     - none yet
+   * - 42
+     - With drawn coils the noise figure at ss_hot can pass 5.0 dB, which a fit with no temperature term cannot show.
+     - serious
+     - Not done here, as finding 41; the noise figure with every net's wiring is now 4.794 dB at ss_hot, so the coils' share has 0.21 dB before the limit.
+     - none yet
+   * - 43
+     - Emitter resistors on Q1's four devices would cost 0.11 dB of noise figure and keep apart devices that already are.
+     - minor
+     - Only the replica is ballasted; Q1's four Nx=10 devices share their emitter as before.
+     - test_input_device_is_four_devices_of_ten in tests/test_extracted.py
+   * - 45
+     - ``make sim`` stopped in a fresh clone because it did not build the layouts, and the README opened without the block diagram.
+     - moderate
+     - ``make sim`` builds the layouts and the model first; the README opens with what the IP is, its block diagram and its results.
+     - ``make sim`` in the clean clone of the closing CI run

@@ -258,11 +258,12 @@ foreach {name width gate unit} {
 
     set xs [expr {$sx + 0.415}]
     # From 8 um the strips' Metal1 (0.26 um, 0.094 mA) can't take half the channel's
-    # current to the stack, so both strips get Via1 and Metal2 along their length.
+    # current to the stack, so both strips get Via1 and Metal2 along their length,
+    # 0.38 um wide, under the 0.39 um above which M2.e asks 0.24 um of space.
     if {$width >= 8} {
         foreach x [list $xd $xs] {
             rect via1 [expr {$x - 0.1}] [expr {$y - $half_w + 0.2}] [expr {$x + 0.1}] [expr {$y + $half_w - 0.2}]
-            rect metal2 [expr {$x - 0.3}] [expr {$y - $half_w + 0.1}] [expr {$x + 0.3}] [expr {$y + $half_w - 0.1}]
+            rect metal2 [expr {$x - 0.19}] [expr {$y - $half_w + 0.1}] [expr {$x + 0.19}] [expr {$y + $half_w - 0.1}]
         }
     }
     rect via1 [expr {$xs - 0.1}] [expr {$ys - $half}] [expr {$xs + 0.1}] [expr {$ys + $half}]

@@ -1049,8 +1049,8 @@ class Widths:
                                 grid[i, j].append(piece)
             self.index[layer] = grid
 
-    def at(self, layer, x, y, shapes=None):
-        """(width, shape) of the layer at the point, or None off the layer."""
+    def extents(self, layer, x, y, shapes=None):
+        """([run along x, run along y], shape) of the layer at the point, or None off the layer."""
         best = [0.0, 0.0]
         shape = None
         for x1, y1, x2, y2, width, axis, number in self.index[layer].get((int(x // GRID), int(y // GRID)), ()):
@@ -1060,20 +1060,18 @@ class Widths:
                 shape = number
         if not best[0] or not best[1]:
             return None
-        return min(best), shape
+        return best, shape
+
+    def at(self, layer, x, y, shapes=None):
+        """(width, shape) of the layer at the point, or None off the layer."""
+        found = self.extents(layer, x, y, shapes)
+        return None if found is None else (min(found[0]), found[1])
 
     def section(self, layer, x, y, axis, shapes=None):
         """(width, shape) of the layer's cross-section at the point for a current along the axis
         (1 for x, as in across), or None off the layer."""
-        best = [0.0, 0.0]
-        shape = None
-        for x1, y1, x2, y2, width, run_axis, number in self.index[layer].get((int(x // GRID), int(y // GRID)), ()):
-            if x1 <= x <= x2 and y1 <= y <= y2 and (shapes is None or number in shapes):
-                best[run_axis] = max(best[run_axis], width)
-                shape = number
-        if not best[0] or not best[1]:
-            return None
-        return best[axis], shape
+        found = self.extents(layer, x, y, shapes)
+        return None if found is None else (found[0][axis], found[1])
 
     def across(self, layer, x, y, axis, shapes, reach=2.0):
         """Width of the layer's nearest cross-section through the point, for a point beside the metal

@@ -28,59 +28,84 @@ This release repairs the drawn core to the kit's reliability limits. Every DC co
 
 ## Results
 
-The figures come from `signoff run signoff/asalna.toml` in the work tree at commit 9627434, from 2026-12-24 09:03 to 09:17 UTC (the transistors' IIP3 and P1dB from `make linearity LINEARITY_CORNERS="tt ss_hot"` on the same commit, 09:02 to 10:30 UTC), with rf_core, bias_opamp and trim_dac extracted (capacitance only). The released column is the last release's CI run (commit f91f601, started 03:53 UTC).
-`.ci/run` in a fresh clone of commit fd85c74 with an empty HOME (2026-12-24, 10:17 to 10:38 UTC) passed 244 tests, ended SIGNOFF PASS for asalna and each drawn block, and gave the same figures to the last digit, except the model's IIP3, which differed by at most 0.005 dB from the work-tree run.
+The figures come from `signoff run signoff/asalna.toml` in the work tree at commit df14eef (2026-12-24, 21:26 to 21:41 UTC), which ended SIGNOFF PASS, with rf_core, bias_opamp and trim_dac extracted (capacitance only). The last release's column is its own work-tree run (commit 9627434, 09:03 to 09:17 UTC).
 The five corners are the specification's: tt (2.5 V, 27 C), ss_cold and ss_hot (2.375 V, -20 and 85 C, slow passives and HBTs), ff_cold and ff_hot (2.625 V, -20 and 85 C, fast passives and HBTs).
 The trim rows hold 20 fixed-seed mismatch samples at each corner.
 
-| Row | Limit | Released, worst | Extracted, tt | Extracted, worst | Status |
+| Row | Limit | Last release, worst | tt | Worst | Status |
 |---|---|---|---|---|---|
-| S21, 3.1 to 10.6 GHz | at least 12 dB | 15.01 dB, ss_hot | 16.90 dB | 15.04 dB, ss_hot | met |
-| Noise figure, 3.1 to 10.6 GHz | at most 5.0 dB | 4.66 dB, ss_hot | 3.20 dB | 4.64 dB, ss_hot | met |
-| S11, 3.1 to 10.6 GHz | at most -7 dB | -11.76 dB, ff_cold | -13.15 dB | -11.54 dB, ss_hot | met |
-| mu, 0.5 to 30 GHz | above 1 | 1.104, ss_hot | 1.100 | 1.090, ss_hot | met |
-| Tone gain, -40 dBm at 6.5 GHz, transient | at least 12 dB | 16.94 dB, ff_hot | 17.09 dB | 15.33 dB, ss_hot | met |
-| Q1 current after trim | within 4% | 3.54%, ff_hot | 0.50% (median) | 3.59%, ff_hot sample 17 | met |
-| Q1 current before trim (printed) | none | 11.64% | 6.20% (median) | 21.37%, ff_hot sample 18 | printed |
-| Bias loop phase margin, codes 0, 6, 15 | at least 55 deg | 71.9 deg, ff_cold | 84.2 deg | 71.7 deg, ff_cold | met |
+| S21, 3.1 to 10.6 GHz | at least 12 dB | 15.04 dB, ss_hot | 17.06 dB | 15.24 dB, ss_hot | met |
+| Noise figure, 3.1 to 10.6 GHz | at most 5.0 dB | 4.64 dB, ss_hot | 3.19 dB | 4.64 dB, ss_hot | met |
+| S11, 3.1 to 10.6 GHz | at most -7 dB | -11.54 dB, ss_hot | -13.16 dB | -11.47 dB, ss_hot | met |
+| mu, 0.5 to 30 GHz | above 1 | 1.090, ss_hot | 1.097 | 1.087, ss_hot | met |
+| Tone gain, -40 dBm at 6.5 GHz, transient | at least 12 dB | 15.33 dB, ss_hot | 17.20 dB | 15.49 dB, ss_hot | met |
+| Q1 current after trim | within 4% | 3.59%, ff_hot | 0.54% (median) | 3.14%, ff_hot sample 17 | met |
+| Q1 current before trim (printed) | none | 21.37%, ff_hot | 2.38% (median) | 13.22%, ff_hot sample 12 | printed |
+| Reading's margin to the correctable range (our own) | at least 0 | (not a row) | 16.59% (median) | 7.40%, ff_cold sample 12 | met |
+| Bias loop phase margin, codes 0, 6, 15 | at least 55 deg | 71.7 deg, ff_cold | 84.2 deg | 71.9 deg, ff_cold | met |
 | Start-up to 1%, codes 0, 6, 15 | at most 2 us | 0.36 us, ss_hot | 0.19 us | 0.36 us, ss_hot | met |
-| Highest HBT Vce at 2.625 V | at most 1.5 V | 1.40 V, ff_hot | 1.25 V | 1.33 V, ff_hot | met |
-| Supply current at 2.5 V, 27 C | at most 10 mA | 8.87 mA | 9.82 mA | (tt only) | met |
-| Model gain against transistors, 6.5 GHz | within 1 dB | 0.166 dB, ss_cold | 0.028 dB | 0.044 dB, ff_hot | met |
-| IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | -25.0 dBm, ss_hot | -10.8 dBm | -11.8 dBm, ff_hot | met |
-| Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | 10.40 dB, ff_cold | 2.03 dB | 2.77 dB, ss_hot | missed |
-| IIP3 at 6.5 GHz, transistors (`make linearity`) | | -21.9 dBm, tt; -25.0 dBm, ss_hot | -11.2 dBm | -11.2 dBm, tt (ss_hot -10.5 dBm; only these two run) | printed |
-| Input P1dB at 6.5 GHz, transistors (`make linearity`) | | -30.7 dBm, tt (07:12 to 07:34 UTC, commit d0a849a) | -22.8 dBm | -22.8 dBm, tt (ss_hot -21.6 dBm; only these two run) | printed |
-| Group delay variation, 3.1 to 10.6 GHz (stretch, our own row) | at most 100 ps | (151 ps, from the review) | 109.3 ps | 122.1 ps, ff_hot | missed |
+| Highest HBT Vce at 2.625 V | at most 1.5 V | 1.33 V, ff_hot | 1.25 V | 1.33 V, ff_hot | met |
+| Supply current at 2.5 V, 27 C | at most 10 mA | 9.82 mA | 9.82 mA | (tt only) | met |
+| Current density, every DC conductor, code 15 (our own) | at most 1 of the kit's limit | (not a row) | 0.790 | 0.801, ff_hot | met |
+| Model gain against transistors, 6.5 GHz | within 1 dB | 0.044 dB, ff_hot | 0.036 dB | 0.036 dB, tt | met |
+| IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | -11.8 dBm, ff_hot | -10.7 dBm | -11.5 dBm, ff_hot | met |
+| Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | 2.77 dB, ss_hot | 2.19 dB | 2.86 dB, ff_hot | missed |
+| Group delay variation, 3.1 to 10.6 GHz (stretch, our own) | at most 100 ps | 122.1 ps, ff_hot | 108.4 ps | 121.1 ps, ff_hot | missed |
 
-Every binding row is met on the extracted core, and so is the stretch row for IIP3. Gain flatness is missed at every corner and group delay variation at every corner but ss_cold (99.2 ps), and both stand in `signoff/pending` with their best figures.
-We aim for more margin than the specification asks: noise figure 4.5 dB with the wiring resistance, mu 1.1, trimmed current 3%, supply current 9.5 mA, least S21 14 dB, S11 -9 dB. The noise figure (4.72 dB at ss_hot with the wiring, 4.64 dB without), mu (1.090 at ss_hot), the trimmed current (3.59% in one ff_hot sample) and the supply current (9.82 mA, spent on Q3 for the intercept) miss those aims.
-The untrimmed spread reaches 21.4% in one sample, against 11.6% in the last release. The nominal part trims to 0.17% at tt and 1.52% at ff_hot (`signoff sim signoff/asalna.toml trim --corner tt,ff_hot --samples 0`, 09:25 UTC), so the wider spread comes from the mismatch draws, which change with the netlist. It stays inside the trim's range of -16% to +24%.
+Every binding row is met on the extracted core, and so is the stretch row for IIP3. Gain flatness is missed at every corner and group delay variation at every corner but ss_cold (98.5 ps); both stand in `signoff/pending` with their best figures.
+The model's fit changed in this release: on the repaired core every fit of the output admittance within the tolerance dipped below zero conductance between 60 and 90 GHz, far above the sweep, so the fit now refits such a fit's residues with its conductance held non-negative (`asalna_meas/fit.py`). The output admittance was refitted so at tt, ss_cold, ff_cold and ff_hot, within 2.1e-4 of the sweep (rms against the largest value) where the tolerance is 2e-3; ss_hot's fit passed as it stood.
+The untrimmed spread fell from 21.4% to 13.2% once the replica's four devices stayed four through extraction, each with its own mismatch draw. The trim corrects a code-6 reading from 19.15% below the target to 18.75% above it (38/47 to 38/32 of the target), and the closest reading stays 7.40% inside that range.
+We aim for more margin than the specification asks: noise figure 4.5 dB with the wiring resistance, mu 1.1, trimmed current 3%, supply current 9.5 mA, least S21 14 dB, S11 -9 dB. The noise figure (4.794 dB at ss_hot with every net's wiring), mu (1.087 at ss_hot), the trimmed current (3.14% in one ff_hot sample) and the supply current (9.82 mA, spent on Q3 for the intercept) miss those aims.
 
 ### RF wiring
 
-Sign-off extracts capacitance only. `layout/wiring.py` measures the RF nets' series resistance on the built rf_core with Magic's resistance extraction, and `make wiring` adds the measured networks to the extracted core and runs the noise and sparam benches at every corner (2026-12-24, 09:17 to 09:19 UTC, commit 9627434).
+Sign-off extracts capacitance only. `make wiring` (2026-12-24, 21:26 to 21:28 UTC, commit df14eef) measured every net that carries signal or supply current and the ground returns with `layout/wiring.py`, each from the net's label (at the block's edge for the block's pins) to each terminal with the others open; lumped is the one resistor that dissipates as much with the current shared equally. It then ran the noise and sparam benches at every corner with all these networks added to the extracted core.
 
-| Net | Worst (ohm) | Lumped (ohm) | Last release, worst (ohm) |
-|---|---|---|---|
-| b1, pin to the four Q1 bases | 1.35 | 0.55 | 22.1 |
-| e1, pin to the four Q1 emitters | 0.47 | 0.18 | 1.71 |
-| c1 | 0.06 | 0.06 | 0.06 |
-| rf_out | 0.54 | 0.54 | 0.04 |
-| ground return of Q3's emitter resistor | 0.47 | 0.47 | 1.94 |
-| ground return of the replica's emitter resistor | 1.16 | 1.16 | 2.75 |
-
-The replica's own return (1.16 ohm) plus 0.63 ohm from its resistor to its emitters make 1.78 ohm, against ten times Q1's lumped emitter wiring (1.80 ohm), so the drops match at a tenth of the current. The replica's return shares no metal with Q3's.
+| Net | Terminals | Worst (ohm) | Lumped (ohm) | Worst at |
+|---|---|---|---|---|
+| b1 | 4 | 1.362 | 0.559 | HBT base (113.47, 38.86) |
+| e1 | 4 | 0.470 | 0.180 | HBT emitter (52.27, 40.00) |
+| ce1 | 5 | 5.308 | 1.913 | HBT collector (148.72, 41.13) |
+| c1 | 1 | 0.012 | 0.012 | HBT collector (100.50, 65.13) |
+| cb | 3 | 4.111 | 1.968 | HBT base (189.70, 94.86) |
+| lpk1 | 1 | 2.073 | 2.073 | rppd head (100.33, 72.98) |
+| b2 | 1 | 3.242 | 3.242 | HBT base (144.28, 73.14) |
+| c2 | 1 | 0.039 | 0.039 | HBT collector (144.28, 70.87) |
+| e2 | 5 | 10.786 | 3.403 | HBT base (170.20, 70.86) |
+| e3 | 4 | 2.152 | 0.644 | HBT emitter (170.20, 72.00) |
+| e3b | 3 | 0.788 | 0.196 | rppd head (233.50, 60.59) |
+| ce3 | 5 | 3.169 | 0.876 | HBT collector (170.20, 73.13) |
+| c3 | 1 | 0.033 | 0.033 | HBT collector (189.70, 97.13) |
+| lpk | 1 | 1.795 | 1.795 | rppd head (205.83, 102.77) |
+| rf_out | 1 | 1.034 | 1.034 | MIM bottom plate (211.00, 121.50) |
+| vcc | 3 | 16.507 | 4.465 | rppd head (120.00, 185.08) |
+| istack | 2 | 15.554 | 14.278 | HBT base (205.00, 188.86) |
+| x | 4 | 33.992 | 12.703 | HBT collector (166.35, 41.13) |
+| vref | 1 | 7.325 | 7.325 | HBT emitter (80.00, 190.00) |
+| ground return: q1 ties | 4 | 0.895 | 0.716 | HBT substrate ties (39.47, 39.34) |
+| ground return: q3 emitter resistor | 1 | 0.469 | 0.469 | rppd head (233.33, 55.22) |
+| ground return: q3 emitter bypass | 1 | 0.171 | 0.171 | MIM bottom plate (224.00, 27.00) |
+| ground return: replica emitter resistor | 4 | 3.044 | 1.510 | rppd head (34.82, 52.03) |
+| ground return: bleeder | 1 | 3.966 | 3.966 | rppd head (158.33, 79.66) |
+| ground return: cb divider | 1 | 4.264 | 4.264 | rppd head (110.00, 202.08) |
+| ground return: cb bypass | 1 | 1.303 | 1.303 | MIM bottom plate (160.00, 136.00) |
+| ground return: q2 collector bypass | 1 | 1.429 | 1.429 | MIM bottom plate (149.30, 92.00) |
+| ground return: vref sink | 1 | 3.966 | 3.966 | rppd head (92.17, 196.80) |
+| ground return: stack resistor | 1 | 6.325 | 6.325 | rppd head (232.00, 193.18) |
 
 | Corner | NF max (dB) | S21 min (dB) | S11 max (dB) | mu min |
 |---|---|---|---|---|
-| tt | 3.28 | 16.75 | -12.99 | 1.100 |
-| ss_cold | 3.33 | 17.00 | -14.38 | 1.090 |
-| ss_hot | 4.72 | 14.90 | -11.43 | 1.090 |
-| ff_cold | 2.54 | 18.32 | -11.79 | 1.111 |
-| ff_hot | 3.51 | 16.28 | -11.60 | 1.111 |
+| tt | 3.329 | 16.425 | -13.199 | 1.093 |
+| ss_cold | 3.382 | 16.681 | -14.615 | 1.085 |
+| ss_hot | 4.794 | 14.633 | -11.292 | 1.083 |
+| ff_cold | 2.546 | 17.907 | -12.044 | 1.104 |
+| ff_hot | 3.545 | 15.958 | -11.771 | 1.103 |
+| worst | 4.794 (ss_hot) | 14.633 (ss_hot) | -11.292 (ss_hot) | 1.083 (ss_hot) |
+| limit | at most 5 | at least 12 | at most -7 | at least 1 |
 
-Every row is met at every corner with the wiring. It adds 0.08 dB of noise figure at ss_hot, where the last layout's base bus added 0.56 dB.
+Every row is met at every corner with the wiring of every net; the noise figure at ss_hot is 4.794 dB against the 4.8 dB we hold with the wiring, and the 5.0 dB limit.
+The bias nets istack, x and vref carry small currents (the stack's 0.1 mA, the replica's 0.35 mA), and vcc's highest figure is to a resistor head of the bias network at (120.00, 185.08); the benches carry every one of these networks.
+
 The design's failures and their fixes are in `doc/design_notes.rst`, the reviews in `doc/design_review.rst`, and the crossing runs in `doc/crossings.rst`.
 
 The op-amp's inputs (x and vref) sit near 1.13 V at tt and between 0.98 and 1.28 V over the corners (dc bench of the last release, extracted; stage 1 and the bias loop are unchanged), inside the PMOS pair's range. During start-up x rises up to 0.4 V above vref while all of I_set flows through R_X.
@@ -89,7 +114,7 @@ The op-amp's inputs (x and vref) sit near 1.13 V at tt and between 0.98 and 1.28
 
 | Block | Size | Matching | Own row (configuration) |
 |---|---|---|---|
-| rf_core | 57,431 um2 | Q1's four Nx=10 devices and the replica's four Nx=1 devices interleaved in one row about its centre, dummies at the ends; Q1's base fed by an H-tree on TopMetal2 and its emitter by a TopMetal1 spine, both from the row's centre; the replica's emitter resistor on its own return | S21 at 6.5 GHz of the whole amplifier, at least 14 dB (signoff/rf_core.toml) |
+| rf_core | 57,431 um2 | Q1's four Nx=10 devices and the replica's four Nx=1 devices interleaved in one row about its centre, dummies at the ends; Q1's base fed by an H-tree on TopMetal2 and its emitter by a TopMetal1 spine, both from the row's centre; the replica's four emitter resistors on their own return | S21 at 6.5 GHz of the whole amplifier, at least 14 dB (signoff/rf_core.toml) |
 | bias_opamp | 94.8 by 62.0 um | input pair and load mirror as common-centroid rows (ABBA) with dummies, degeneration resistors interleaved | open-loop gain, at least 45 dB (signoff/bias_opamp.toml) |
 | trim_dac | 82.3 by 127.5 um | 60 PMOS units in one common-centroid array inside a ring of dummies, the NMOS mirror likewise | code-15 to code-0 ratio within 1% of 47/32 (signoff/trim_dac.toml) |
 
@@ -100,9 +125,9 @@ Four faults are planted by signoff in a copy of the project, as patches in `test
 
 | Fault | Caught by |
 |---|---|
-| the ladder's shunt capacitor at a tenth of its area | row s11_max (S11 near -2.1 dB at ss_hot) |
+| the ladder's shunt capacitor at a tenth of its area | row s11_max (S11 -2.04 dB at ss_hot) |
 | one unit of the DAC array typed into the wrong bit in the layout script | LVS of trim_dac |
-| Q3's unbypassed emitter resistor drawn 2 um wide instead of 8 um, in the layout script and the schematic | row s21_min (4.14 dB at ss_hot) |
+| Q3's unbypassed emitter resistor drawn 2 um wide instead of 8 um, in the layout script and the schematic | row s21_min (4.32 dB at ss_hot) |
 | the model's forward transfer counted twice in the Verilog-A code | the model-code test, `tests/test_model_code.py` |
 
 The ladder's fault moves the model too. In a copy with the patch applied, `signoff sim signoff/asalna.toml model --corner tt` (2026-12-24, 09:35 to 09:42 UTC, commit 4c75004) fits the model to the faulty amplifier, and its gain at 6.5 GHz falls from 17.09 to 16.42 dB, its flatness rises from 2.03 to 3.71 dB and its IIP3 moves from -10.79 to -9.09 dBm. The same run on the fault in Q3's emitter resistor stops, because the transistors' third-order product at -50 and -45 dBm is then 1.20 dB off a cube and the fit refuses it (09:24 to 09:32 UTC, commit 9627434).
@@ -110,7 +135,7 @@ The ladder's fault moves the model too. In a copy with the patch applied, `signo
 ## Getting started
 
 The project needs the machine's EDA image: ngspice 45, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`.
-`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. This release ends SIGNOFF PASS for asalna and for each drawn block. The two stretch rows that the model misses, IIP3 and gain flatness, are printed and gate nothing.
+`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. This release ends SIGNOFF PASS for asalna and for each drawn block. The stretch rows missed, gain flatness and group delay variation, are printed and gate nothing.
 
 ```
 make sim     # the whole amplifier on every bench at tt (CORNER=ss_hot for another corner)

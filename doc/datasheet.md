@@ -54,33 +54,33 @@ Each row is judged on the extracted core at the five corners of the specificatio
 The benches run with trim code 6, except the trim rows, which pick each part's code as described below.
 
 <!-- table: written by doc/datasheet_table.py -->
-Figures from signoff run signoff/asalna.toml in the work tree at commit 9627434, 2026-12-24 09:03 to 09:17 UTC, read from its spec/values.csv.
+Figures from signoff run signoff/asalna.toml in the work tree at commit df14eef, 2026-12-24 21:26 to 21:41 UTC, read from its spec/values.csv.
 Min and max are over the five corners and, for the trim rows, over their 20 mismatch samples at each corner.
 Typical is tt, or the median of its samples for the trim rows.
 
 | Parameter | Min | Typical | Max | Unit | Limit | Status |
 |---|---|---|---|---|---|---|
-| S21, 3.1 to 10.6 GHz, least in band | 15.04 | 16.90 | 18.47 | dB | at least 12 | met |
-| S11, 3.1 to 10.6 GHz, highest in band | -14.57 | -13.15 | -11.54 | dB | at most -7 | met |
-| Noise figure, 3.1 to 10.6 GHz, highest in band | 2.49 | 3.20 | 4.64 | dB | at most 5 | met |
-| Stability factor mu, 0.5 to 30 GHz, least | 1.090 | 1.100 | 1.112 |  | at least 1 | met |
-| S21 group delay variation, 3.1 to 10.6 GHz | 99.2 | 109.3 | 122.1 | ps | at most 100 | missed (stretch) |
-| Transducer gain, -40 dBm at 6.5 GHz, transient | 15.33 | 17.09 | 18.52 | dB | at least 12 | met |
+| S21, 3.1 to 10.6 GHz, least in band | 15.24 | 17.06 | 18.56 | dB | at least 12 | met |
+| S11, 3.1 to 10.6 GHz, highest in band | -14.58 | -13.16 | -11.47 | dB | at most -7 | met |
+| Noise figure, 3.1 to 10.6 GHz, highest in band | 2.49 | 3.19 | 4.64 | dB | at most 5 | met |
+| Stability factor mu, 0.5 to 30 GHz, least | 1.087 | 1.097 | 1.110 |  | at least 1 | met |
+| S21 group delay variation, 3.1 to 10.6 GHz | 98.5 | 108.4 | 121.1 | ps | at most 100 | missed (stretch) |
+| Transducer gain, -40 dBm at 6.5 GHz, transient | 15.49 | 17.20 | 18.56 | dB | at least 12 | met |
 | Supply current, 2.5 V, 27 C |  | 9.82 |  | mA | at most 10 | met |
 | Highest HBT Vce, 2.625 V | 1.19 | 1.25 | 1.33 | V | at most 1.5 | met |
-| Q1 current error before trim (code 6) | 0.12 | 6.20 | 21.37 | % | none | printed |
-| Q1 current error after trim | 0.03 | 0.50 | 3.59 | % | at most 4 | met |
-| Bias loop phase margin, codes 0, 6, 15 | 71.7 | 84.2 | 100.7 | deg | at least 55 | met |
+| Q1 current error before trim (code 6) | 0.00 | 2.65 | 13.22 | % | none | printed |
+| Q1 current error after trim | 0.00 | 0.55 | 3.14 | % | at most 4 | met |
+| Bias loop phase margin, codes 0, 6, 15 | 71.9 | 84.2 | 100.7 | deg | at least 55 | met |
 | Start-up, Q1 current within 1% | 0.13 | 0.19 | 0.36 | us | at most 2 | met |
-| Model gain error against transistors, 6.5 GHz | 0.017 | 0.028 | 0.044 | dB | at most 1 | met |
-| Input IP3, 6.5 GHz, model | -11.8 | -10.8 | -9.8 | dBm | at least -12 | met |
-| Gain flatness, 3.1 to 10.6 GHz, model | 2.03 | 2.03 | 2.77 | dB | at most 1.5 | missed (stretch) |
+| Model gain error against transistors, 6.5 GHz | 0.005 | 0.036 | 0.036 | dB | at most 1 | met |
+| Input IP3, 6.5 GHz, model | -11.5 | -10.7 | -9.7 | dBm | at least -12 | met |
+| Gain flatness, 3.1 to 10.6 GHz, model | 2.19 | 2.19 | 2.86 | dB | at most 1.5 | missed (stretch) |
 <!-- end of table -->
 
 The stretch row for IIP3 is met at every corner. The intercept is set by Q3 at 3.8 mA, and it is lowest at ff_hot, where the gain is highest.
-The stretch row for gain flatness is missed at every corner (2.03 dB at tt, 2.77 dB at ss_hot) and gates nothing.
-The second stage is flat within 0.5 dB, and what is left is the first stage's gain at the top of the band, which the peaking coil Lpk1 holds up and which moves with the corner: S21 dips near 7.5 GHz at the slow corners and peaks near 10 GHz at the fast ones (see the S21 curve).
-The group delay varies by 99 to 122 ps across the band over the corners, against the 100 ps that we aim for.
+The stretch row for gain flatness is missed at every corner (2.19 dB at tt, 2.86 dB at ff_hot) and gates nothing.
+The second stage spans 0.45 to 1.04 dB across the band over the corners (1.04 dB at ss_hot; stage_gain bench, 2026-12-24 20:48 UTC, commit 7f0f8fc), and most of the rest is the first stage's gain at the top of the band, which the peaking coil Lpk1 holds up and which moves with the corner: S21 dips near 7.5 GHz at the slow corners and peaks near 10 GHz at the fast ones (see the S21 curve).
+The group delay varies by 98.5 to 121.1 ps across the band over the corners, against the 100 ps that we aim for.
 
 The input 1 dB compression point at 6.5 GHz is not a row of the sign-off.
 It comes from `make linearity` on the extracted transistors, which steps a single tone up from -60 dBm available and finds the level where the transducer gain is 1 dB below its small-signal value.
