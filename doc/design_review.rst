@@ -324,7 +324,7 @@ Review of the rebalanced release
 --------------------------------
 
 The release with the resistor-set second stage was read as a design review against the kit's process specification (its tables of current density and breakdown voltages), and a fresh reader of the plan for its repair added findings 39 to 43; finding 44 belongs to the gain-step bypass, which is not built yet (``signoff/pending``).
-The figures below come from the runs named in each row: ``signoff run signoff/asalna.toml`` in the work tree at commit df14eef (21:26 to 21:41 UTC, SIGNOFF PASS), ``make wiring`` at commit df14eef (21:26 to 21:28 UTC), and ``make ratings`` at commit df14eef (RATINGS_TIME UTC), all on 2026-12-24.
+The figures below come from the runs named in each row: ``signoff run signoff/asalna.toml`` in the work tree at commit df14eef (21:26 to 21:41 UTC, SIGNOFF PASS), ``make wiring`` at commit df14eef (21:26 to 21:28 UTC), and ``make ratings`` at commit df14eef (21:28 to 21:53 UTC), all on 2026-12-24.
 
 .. list-table::
    :header-rows: 1

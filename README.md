@@ -154,6 +154,8 @@ Outside CI:
 | `make datasheet` | the datasheet's curves in `doc/plots/` from the last sign-off run in `build/signoff/asalna` |
 | `make pictures` | the layout pictures in `doc/plots/` |
 | `make wiring` | rf_core's RF wiring resistance measured by Magic (`layout/wiring.py`), added to the extracted core for the noise and sparam benches at every corner and judged against the specification's limits, results in `build/wiring/` |
+| `make ratings` | input bursts of -30 to +10 dBm at tt, ss_cold and ff_hot, supply ramps of 10 ns to 1 us at ff_hot and ss_cold, and supplies of 2.7 to 2.9 V, each HBT's overstress recorded, results in `build/ratings/`, recorded in `doc/ratings.rst` |
+| `signoff sim benches/stages.toml stage_gain` | each stage's gain across the band in the whole extracted amplifier |
 
 ## Layout of the repository
 
@@ -162,8 +164,8 @@ Outside CI:
 | cells/ | one hand-written SPICE subcircuit per block: asalna (top), input_ladder, coil, rf_core, bias_opamp, trim_dac |
 | layout/ | one Magic script per drawn block, the PCell and EXTBlock helpers they call, our own LU.b and wide-metal rule scripts, and the RF wiring resistance script |
 | va/ | the Verilog-A model asalna_lna |
-| benches/ | ngspice testbenches: sparam, noise, tone, dc, loop, startup, their shared fixture, the drawn blocks' own benches (core_gain, opamp_gain, dac_ratio), the crossing corners, the transistors' two-tone and compression sweeps, and the wiring configuration |
-| asalna_meas/ | Python reduction of the benches' output (S-parameters, mu, group delay, noise figure, tone gain, two-tone IIP3, input P1dB, wiring table, bias guard), the trim procedure and the model bench with its fit |
+| benches/ | ngspice testbenches: sparam, noise, tone, dc, loop, startup, burst and ramp (ratings), stage_gain, their shared fixture, the drawn blocks' own benches (core_gain, opamp_gain, dac_ratio), the crossing corners, the transistors' two-tone and compression sweeps, and the wiring configuration |
+| asalna_meas/ | Python reduction of the benches' output (S-parameters, mu, group delay, noise figure, tone gain, two-tone IIP3, input P1dB, wiring table, bias guard, ratings, current density), the trim procedure and the model bench with its fit |
 | tests/ | pytest tests of asalna_meas, of the compiled model and of the rule scripts, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (asalna, and one per drawn block), the locked limits and the list of open items |
 | doc/ | the second stage's plan, datasheet and its curves with their scripts, the model, design review, design notes, crossing runs and the layout pictures |

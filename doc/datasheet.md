@@ -47,6 +47,19 @@ They are simulated here as the kit's MIM capacitors and as coil models with seri
 | Reference current iref | | 50 | | uA |
 | Source impedance | | 50 | | ohm |
 | Load | | 100 ohm in parallel with 150 fF | | |
+| Supply ramp, 0 V to vcc (iref with it) | 1 | | | us |
+
+A supply that rises in 1 us or more keeps every HBT's Vce under 1.5 V at ff_hot and ss_cold and every code; a 300 ns ramp holds the replica at 1.56 V for 70 ns at ff_hot, a 10 ns ramp up to seven HBTs above 1.5 V for up to 160 ns (`doc/ratings.rst`).
+
+## Absolute maximum ratings
+
+From `make ratings` on the extracted core (work tree at commit df14eef, 2026-12-24 21:28 to 21:53 UTC), judged against the npn13G2's breakdown voltages in the kit's process specification (BVCEO 1.4 to 1.6 V, BVCBO 3.8 V or more, BVEBO 1.0 V or more). `doc/ratings.rst` gives every case.
+
+| Parameter | Rating | What the runs show |
+|---|---|---|
+| Supply vcc and vcc1 | 2.7 V | After a 1 us ramp every HBT stays under 1.5 V at 2.7 V (1.42 V, Q2, ff_hot); at 2.8 V Q2 sits at 1.50 to 1.52 V at ff_hot. |
+| Input power at rf_in in gain mode, 50 ohm source, 6.5 GHz | -10 dBm | Reverse base-emitter voltage at most 0.93 V (Q2, ff_hot), under BVEBO; Vce up to 2.22 V for at most 6.8 ns, under BVCBO; Q1 back within 1% in 88 ns. At 0 dBm Q2's reverse Vbe reaches 1.47 V. No HBT passes 1.5 V up to -30 dBm. |
+| Temperature | -20 to 85 C | The specification's range; nothing was run outside it. |
 
 ## Electrical characteristics
 
