@@ -20,7 +20,8 @@ $(VENV)/.done: pyproject.toml
 
 venv: $(VENV)/.done
 
-# the whole amplifier on every bench at one corner (tt unless CORNER is given), on the drawn blocks
+# the whole amplifier on the benches in BENCHES at one corner (tt unless CORNER is given), on the drawn blocks;
+# the trim (20 mismatch samples) and density benches run in make signoff
 sim: venv layout model
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \

@@ -399,4 +399,4 @@ The figures below come from the runs named in each row: ``signoff run signoff/as
      - ``make sim`` stopped in a fresh clone because it did not build the layouts, and the README opened without the block diagram.
      - moderate
      - ``make sim`` builds the layouts and the model first; the README opens with what the IP is, its block diagram and its results.
-     - ``make sim`` in the clean clone of the closing CI run
+     - ``make sim`` in a fresh clone of commit 06adfe1 with an empty HOME (2026-12-24, 22:19 to 22:28 UTC), which built the layouts and the model and ran its seven benches at tt

@@ -138,7 +138,7 @@ The project needs the machine's EDA image: ngspice 45, Magic, netgen, KLayout wi
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. This release ends SIGNOFF PASS for asalna and for each drawn block. The stretch rows missed, gain flatness and group delay variation, are printed and gate nothing.
 
 ```
-make sim     # the whole amplifier on every bench at tt (CORNER=ss_hot for another corner)
+make sim     # the whole amplifier at tt on the sparam, noise, tone, dc, loop, startup and model benches (CORNER=ss_hot for another corner); trim and density run in make signoff
 make test    # the drawn blocks from their scripts, then the tests
 ```
 
