@@ -9,7 +9,7 @@ DRAWN := rf_core bias_opamp trim_dac
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv sim test signoff layout model pictures crossings linearity ratings touchstone datasheet clean
+.PHONY: all venv sim test signoff layout model pictures crossings linearity ratings touchstone datasheet trim_samples clean
 
 all: test sim
 
@@ -77,6 +77,22 @@ crossings: venv layout
 	  cat build/crossings.one | tee -a build/crossings.log; \
 	  [ $$status -eq 0 ] || echo "FAILED: $$bench at $$corner, exit $$status" | tee -a build/crossings.log; \
 	done; done
+
+# the trim at ff_hot over 240 mismatch samples with both references, outside CI; the run's
+# output goes to build/trim_samples.log, misses too, and each sample's figures to build/trim_samples/
+TRIM_JOBS ?= 8
+
+trim_samples: venv layout model
+	@mkdir -p build
+	@rm -f build/trim_samples.log
+	@echo "== make trim_samples from $$(date -u '+%Y-%m-%d %H:%M') UTC, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with changes')" \
+	  | tee build/trim_samples.log
+	@start=$$(date +%s); \
+	signoff sim benches/trim_samples.toml trim trim_pin --corner ff_hot -j $(TRIM_JOBS) --out build/trim_samples \
+	  > build/trim_samples.one 2>&1; status=$$?; \
+	cat build/trim_samples.one | tee -a build/trim_samples.log; \
+	echo "== make trim_samples took $$(( $$(date +%s) - start )) s on $(TRIM_JOBS) cores, exit $$status" | tee -a build/trim_samples.log; \
+	exit $$status
 
 # two-tone IIP3 and input P1dB of the extracted amplifier at each of LINEARITY_CORNERS, outside CI; every run
 # is appended to build/linearity.log and each bench's sweep table at each corner lands in build/linearity/

@@ -17,6 +17,14 @@ CELLS = ("cells/asalna.spice", "cells/input_ladder.spice", "cells/coil.spice")
 EMITTER_COIL = "i(l.xdut.xle.lcoil)"
 Q1_CURRENT = f"(i(vread) + {EMITTER_COIL})/2"
 
+# The benches' reference loses the 1 Mohm's current to ground (49.2 uA reaches the pin).
+# The pin reference comes from vcc with 1 Mohm across it and is sized so that 50.0 uA
+# reaches the pin at 2.5 V with the pin near 0.75 V; it then rises by 1 uA a volt with vcc.
+REFERENCES = {
+    "bench": "* reference current, ramped with the supply\niref 0 iref pwl(0 0 1u 50u)\nrref iref 0 1meg",
+    "pin": "* reference current from vcc, 50 uA into the pin at 2.5 V\niref vcc iref pwl(0 0 1u 48.25u)\nrref vcc iref 1meg",
+}
+
 # readings must settle to this between the two halves of the last microsecond
 SETTLED = 2e-3
 # both runs draw the same sample, so their readings may differ only by print rounding
@@ -44,9 +52,7 @@ cload rf_out 0 150f
 vsupply vcc 0 pwl(0 0 1u {{vdd}})
 vread vcc vcc1 0
 
-* reference current, ramped with the supply
-iref 0 iref pwl(0 0 1u 50u)
-rref iref 0 1meg
+{reference}
 
 * trim pins, ramped with the supply
 vtrim3 drive3 0 pwl(0 0 1u {{vdd*bit3}})
@@ -108,12 +114,13 @@ def read_margin(reading):
     return error * 100, min(error - low, high - error) * 100
 
 
-def deck_text(title, header, netlist, cells, steps, results):
+def deck_text(title, header, netlist, cells, steps, results, reference="bench"):
     return DECK.format(
         title=title,
         header=header,
         netlist=netlist,
         cells="\n".join(f'.include "{path}"' for path in cells),
+        reference=REFERENCES[reference],
         code=CODE_NOMINAL,
         results=results,
         steps="".join(
@@ -151,16 +158,17 @@ def read_results(path, names):
     return values
 
 
-def simulate(folder, stem, title, paths, steps):
+def simulate(folder, stem, title, paths, steps, reference):
     results = f"{stem}_results.txt"
     (folder / results).unlink(missing_ok=True)
-    run(folder, stem, deck_text(title, *paths, steps, results))
+    run(folder, stem, deck_text(title, *paths, steps, results, reference))
     return read_results(folder / results, [name for name, *_ in steps])
 
 
 def reduce(argv):
     parser = cli.Parser(prog="asalna_meas.trim", description="trim one corner and mismatch sample")
     parser.add_argument("--cells", nargs="+", default=list(CELLS), help="cell files above the netlist's leaves")
+    parser.add_argument("--reference", choices=sorted(REFERENCES), default="bench", help="how iref is fed")
     arguments = parser.parse_args(argv)
 
     header = existing(environment("SIGNOFF_HEADER"))
@@ -173,7 +181,9 @@ def reduce(argv):
     paths = (header, netlist, [existing(path) for path in arguments.cells])
 
     # reading at 27 C and 2.5 V with the nominal code
-    first = simulate(folder, "trim_read", "reading", paths, [("read", READ_TEMP, READ_VDD, CODE_NOMINAL)])
+    first = simulate(
+        folder, "trim_read", "reading", paths, [("read", READ_TEMP, READ_VDD, CODE_NOMINAL)], arguments.reference
+    )
     reading = first["read_read"]
     code = pick_code(reading)
 
@@ -183,7 +193,7 @@ def reduce(argv):
         ("untrimmed", temp, vdd, CODE_NOMINAL),
         ("trimmed", temp, vdd, code),
     ]
-    second = simulate(folder, "trim_check", "check", paths, steps)
+    second = simulate(folder, "trim_check", "check", paths, steps, arguments.reference)
     if abs(second["repeat_read"] - reading) > REPEATED * abs(reading):
         raise MeasError(
             f"second run read {second['repeat_read']:.9g} A against {reading:.9g} A, so it drew another mismatch sample"

@@ -84,7 +84,7 @@ def write_header(folder, seed=1, mismatch=False, temp=27, vdd=2.5):
     return path
 
 
-def run_trim(folder, spice_init, temp=27, vdd=2.5, netlist=CASES / "standin_core.spice", cells=STANDIN, **header):
+def run_trim(folder, spice_init, temp=27, vdd=2.5, netlist=CASES / "standin_core.spice", cells=STANDIN, options=(), **header):
     folder.mkdir(parents=True, exist_ok=True)
     environment = {
         "SPICE_USERINIT_DIR": str(spice_init),
@@ -96,7 +96,7 @@ def run_trim(folder, spice_init, temp=27, vdd=2.5, netlist=CASES / "standin_core
         "SIGNOFF_CORNER": "test",
         "SIGNOFF_SEED": str(header.get("seed", "")),
     }
-    return run_module("trim", *cells, env=environment)
+    return run_module("trim", *cells, *options, env=environment)
 
 
 @pytest.fixture(scope="module")
@@ -116,6 +116,17 @@ def test_typical_run(typical):
     assert typical["ic_untrimmed_pct"] == pytest.approx(read_pct, abs=2.0)
     assert typical["ic_untrimmed_pct"] != pytest.approx(read_pct, abs=1e-3)
     assert typical["ic_error_pct"] < 2.0
+
+
+def test_pin_reference_reads_in_proportion(typical, tmp_path, spice_init):
+    # 50.0 uA reaches the pin against 50 uA less the pin's voltage (about 0.78 V) over 1 Mohm
+    pin = figures(run_trim(tmp_path, spice_init, options=["--reference", "pin"]))
+    assert pin["ic_read_ma"] / typical["ic_read_ma"] == pytest.approx(50.0 / 49.22, abs=3e-3)
+
+
+def test_unknown_reference_fails(tmp_path, spice_init):
+    line = failure(run_trim(tmp_path, spice_init, options=["--reference", "nokit"]))
+    assert "usage" in line and "nokit" in line
 
 
 def test_corner_keeps_the_reading(typical, tmp_path, spice_init):
