@@ -12,8 +12,12 @@ xq1c ce1 b1 e1 gnd npn13G2 Nx=10
 xq1d ce1 b1 e1 gnd npn13G2 Nx=10
 * 0.29 pF, with Q1 and the base wiring about 0.58 pF, about 0.53 pF in series with Cdc
 xcbe b1 e1 cap_cmim w=13.8u l=13.8u
-* R_B, 5 kohm, fixed by the replica's 50 kohm
-xrb bias b1 gnd rppd w=0.5u l=9.6u
+* R_B, 10 kohm in two segments. Its drop of Q1's base current (about 23 mV at 27 C)
+* degenerates Q1 against the replica, which brings the HBTs' part of their ratio's spread
+* from 4.9% to 4.0% (one sigma). 15 kohm gave 3.3% but doubled the spread of the drift to
+* ff_hot, where avalanche current moves the base currents that R_B turns into Vbe.
+xrba bias rb1 gnd rppd w=0.5u l=9.6u
+xrbb rb1 b1 gnd rppd w=0.5u l=9.6u
 
 * stage-1 cascode and load
 xqc1 c1 cb ce1 gnd npn13G2 Nx=10
@@ -81,21 +85,30 @@ xrrec rec gnd gnd rppd w=5u l=0.5u
 xrred red gnd gnd rppd w=5u l=0.5u
 
 * base feed, 10 x R_B with bypass
-* Same width as R_B, so the 10:1 ratio holds with the contact resistance.
-xrrb bias rbase gnd rppd w=0.5u l=98.46u
-xcrb bias rbase cap_cmim w=25.6u l=25.6u
+* Same width as R_B, and lengths that keep 10:1 with the heads (9.973 to 10.021 over the corners).
+xrrba bias rrb1 gnd rppd w=0.5u l=65.56u
+xrrbb rrb1 rrb2 gnd rppd w=0.5u l=65.56u
+xrrbc rrb2 rbase gnd rppd w=0.5u l=65.56u
+* The bypass keeps the replica's base pole out of the loop. The replica's input resistance
+* divides the resistive path and the bypass the fast one, and 1 pF across 150 kohm left a
+* doublet near 1 MHz that slowed start-up to 1.18 us at ss_hot. 0.15 pF across 100 kohm
+* gives 0.40 us and 73.5 deg at ff_cold (schematic).
+xcrb bias rbase cap_cmim w=10u l=10u
 
 * replica load, gain near 20 dB
 xrx x vref gnd rppd w=2u l=6.35u
 
 * vref follower
 * vref sits one Vbe below the cascode base, so the replica's Vce follows Q1's over supply and temperature.
+* Nx=2 runs it at the cascode's current density (about 0.34 mA an emitter), so the replica's
+* Vcb stays within 6 mV of Q1's at ff_hot. At Nx=1 it was 34 mV lower, and Q1's avalanche
+* current, larger than the replica's, moved Q1 1.5% up on its replica from the reading to ff_hot.
 * The 1.7 kohm sink takes about 0.67 mA, so the follower still conducts at ss_cold while all of
 * I_set at code 15 (0.43 mA) flows through R_X into vref at start-up. 2.4 kohm did not.
 * Its collector resistor keeps its Vce under 1.3 V at ff_cold. Both resistors are 2 um wide
 * for the 0.82 mA that the follower takes at ff_hot and code 15.
 xrcf vcc cf gnd rppd w=2u l=3.065u
-xqf cf cb vref gnd npn13G2 Nx=1
+xqf cf cb vref gnd npn13G2 Nx=2
 xrvs vref gnd gnd rppd w=2u l=13.035u
 
 .ends rf_core

@@ -104,7 +104,7 @@ proc head {x y w} {
 # ----------------------------------------------------------------------------
 
 # npn13G2 origin is the centre of the first emitter; emitters are 1.85 um apart
-foreach n {1 3 4 5 10} {
+foreach n {1 2 3 4 5 10} {
     pcell npn13G2 npn$n Nx=$n
 }
 
@@ -303,15 +303,17 @@ rect metal7 95.5 [expr {$cbe_y2 + 1.2}] 98.5 $trunk_y1
 rect metal6 89.0 0.0 95.0 [expr {$cbe_y - 0.03}]
 pin b1 metal6 89.0 0.0 95.0 1.0
 
-# R_B from the bias column up to Cbe's top plate
-lassign [resistor xrb 82.0 12.0 0.5 9.6] rb_lo rb_hi
-rect metal2 81.6 [expr {$rb_hi - 0.35}] 82.4 [expr {$rb_hi + 0.35}]
-stack 81.6 [expr {$rb_hi - 0.35}] 82.4 [expr {$rb_hi + 0.35}] 2 6
-rect metal6 81.15 [expr {$rb_hi - 0.8}] [expr {$cbe_x + 0.5}] [expr {$rb_hi + 0.85}]
-head 82.0 $rb_lo 0.5
-rect metal2 81.6 [expr {$rb_lo - 0.6}] 82.4 [expr {$rb_lo + 0.3}]
-stack 81.6 [expr {$rb_lo - 0.6}] 82.4 [expr {$rb_lo + 0.2}] 2 4
-rect metal4 0.5 [expr {$rb_lo - 0.6}] 82.4 [expr {$rb_lo + 0.2}]
+# R_B: up from the bias column on xrba, across, and down xrbb to b1's pin strap
+lassign [resistor xrba 79.0 9.49 0.5 9.6] rb_lo rb_hi
+lassign [resistor xrbb 82.0 9.49 0.5 9.6] rbb_lo rbb_hi
+head 79.0 $rb_lo 0.5
+rect metal2 78.6 [expr {$rb_lo - 0.6}] 79.4 [expr {$rb_lo + 0.3}]
+stack 78.6 [expr {$rb_lo - 0.6}] 79.4 [expr {$rb_lo + 0.2}] 2 4
+rect metal4 0.5 [expr {$rb_lo - 0.6}] 79.4 [expr {$rb_lo + 0.2}]
+rect metal2 78.6 [expr {$rb_hi - 0.35}] 82.4 [expr {$rb_hi + 0.35}]
+rect metal2 81.6 [expr {$rbb_lo - 0.35}] 82.4 [expr {$rbb_lo + 0.35}]
+stack 81.6 [expr {$rbb_lo - 0.35}] 82.4 [expr {$rbb_lo + 0.35}] 2 6
+rect metal6 81.15 [expr {$rbb_lo - 0.8}] 90.0 [expr {$rbb_lo + 0.85}]
 
 # ----------------------------------------------------------------------------
 # e1: from the sheet down between the inner base plates, to Cbe and the pin
@@ -365,12 +367,17 @@ via 6 179.0 4.3 188.0 20.0
 rect metal2 28.0 $rbase_y1 $r_left $rbase_y2
 stack 28.2 $rbase_y1 30.3 $rbase_y2 2 4
 rect metal4 28.0 $rbase_y1 30.5 74.0
-lassign [resistor xrrb 34.0 122.0 0.5 98.46] rrb_lo rrb_hi
+# 10 R_B: down xrrba from the bias column, up xrrbb, down xrrbc to rbase
+lassign [resistor xrrba 40.0 105.685 0.5 65.56] rrb_lo rrb_hi
+resistor xrrbb 37.0 105.685 0.5 65.56
+resistor xrrbc 34.0 105.685 0.5 65.56
+rect metal2 36.6 [expr {$rrb_lo - 0.35}] 40.4 [expr {$rrb_lo + 0.35}]
+rect metal2 33.6 [expr {$rrb_hi - 0.35}] 37.4 [expr {$rrb_hi + 0.35}]
 rect metal2 33.6 [expr {$rrb_lo - 0.35}] 34.4 [expr {$rrb_lo + 0.35}]
 stack 33.6 [expr {$rrb_lo - 0.35}] 34.4 [expr {$rrb_lo + 0.35}] 2 4
 rect metal4 28.0 [expr {$rrb_lo - 0.35}] 34.4 74.0
 rect metal3 33.6 [expr {$rrb_lo - 0.35}] 34.4 [expr {$rrb_lo + 0.35}]
-mim crb 25.6 6.0 76.0
+mim crb 10.0 21.6 76.2
 rect metal5 28.0 72.9 32.2 76.0
 stack 28.2 73.1 30.3 74.0 4 5
 
@@ -708,11 +715,14 @@ head 110.0 $rcbb_hi 0.5
 # vref follower: base on cb, emitter to vref, collector through rcf to vcc
 set qf_x 80.0
 set qf_y 190.0
-place npn1 $qf_x $qf_y
+set qf_ox [expr {$qf_x - [span 2] / 2.0}]
+place npn2 $qf_ox $qf_y
+rect metal1 [expr {$qf_ox - 0.975}] [expr {$qf_y - 1.5}] [expr {$qf_ox + [span 2] + 0.975}] [expr {$qf_y - 1.02}]
 rect metal1 79.6 173.0 80.4 [expr {$qf_y - 1.02}]
 stack 79.6 173.2 80.4 175.6 1 3
-via 2 79.3 [expr {$qf_y - 0.55}] 80.7 [expr {$qf_y + 0.55}]
+via 2 [expr {$qf_ox - 0.7}] [expr {$qf_y - 0.55}] [expr {$qf_ox + [span 2] + 0.7}] [expr {$qf_y + 0.55}]
 rect metal3 79.3 180.0 80.7 [expr {$qf_y + 0.77}]
+rect metal1 [expr {$qf_ox - 0.975}] [expr {$qf_y + 1.02}] [expr {$qf_ox + [span 2] + 0.975}] [expr {$qf_y + 1.5}]
 # rcf and rvs are 2 um wide for the follower's 0.82 mA at ff_hot and code 15
 lassign [resistor xrcf 80.0 198.0 2 3.065] rcf_lo rcf_hi
 rect metal1 79.0 [expr {$qf_y + 1.01}] 81.0 [expr {$rcf_lo + 0.1}]
@@ -771,11 +781,11 @@ stack 121.2 206.2 179.8 207.3 1 3
 rect metal4 0.5 [expr {$rb_lo - 0.6}] 3.0 172.4
 rect metal4 0.0 [expr {$rb_lo - 0.6}] 3.0 [expr {$rb_lo + 1.4}]
 pin bias metal4 0.0 [expr {$rb_lo - 0.6}] 1.0 [expr {$rb_lo + 1.4}]
-rect metal2 33.6 [expr {$rrb_hi - 0.35}] 34.4 [expr {$rrb_hi + 0.35}]
-via 2 33.6 [expr {$rrb_hi - 0.35}] 34.4 [expr {$rrb_hi + 0.35}]
-rect metal3 0.5 [expr {$rrb_hi - 0.35}] 34.4 [expr {$rrb_hi + 0.55}]
+rect metal2 39.6 [expr {$rrb_hi - 0.35}] 40.4 [expr {$rrb_hi + 0.35}]
+via 2 39.6 [expr {$rrb_hi - 0.35}] 40.4 [expr {$rrb_hi + 0.35}]
+rect metal3 0.5 [expr {$rrb_hi - 0.35}] 40.4 [expr {$rrb_hi + 0.55}]
 via 3 0.7 [expr {$rrb_hi - 0.3}] 2.8 [expr {$rrb_hi + 0.5}]
-rect metal6 0.5 80.0 7.0 84.0
+rect metal6 0.5 80.0 22.1 84.0
 stack 0.7 80.2 2.8 83.8 3 6
 
 # ----------------------------------------------------------------------------
