@@ -41,7 +41,7 @@ from . import cli
 from .bias import CODE_MAX
 from .errors import MeasError
 from .spice import environment, existing, run
-from .trim import CELLS, DECK, SETTLED
+from .trim import CELLS, DECK, REFERENCES, SETTLED
 
 # kit limits for 11 years, in mA
 METAL = {"Metal1": (1.0, 0.36, 0.16, 0.36), "Metal2": (2.0, 0.6, 0.2, 0.3), "Metal3": (2.0, 0.6, 0.2, 0.3),
@@ -130,6 +130,13 @@ tran 10n 6u 0 20n
 """
 
 
+def operating_point_deck(header, netlist, cells, steps, results):
+    """The trim bench's deck at code 15, with the benches' reference."""
+    return DECK.format(title="current density at code 15", header=header, netlist=netlist,
+                       cells="\n".join(f'.include "{path}"' for path in cells),
+                       reference=REFERENCES["bench"], code=CODE_MAX, results=results, steps=steps)
+
+
 def operating_point(folder, header, netlist, cells):
     text, sources = split_terminals(Path(netlist).read_text(), BLOCKS)
     split = folder / "density_netlist.spice"
@@ -143,9 +150,7 @@ def operating_point(folder, header, netlist, cells):
         measures.append(f"print early{number} late{number} >> {results}")
     steps = STEP.format(code=CODE_MAX, vectors=" ".join(vectors.values()), measures="\n".join(measures))
     (folder / results).unlink(missing_ok=True)
-    run(folder, "density_op", DECK.format(title="current density at code 15", header=header, netlist=split,
-                                          cells="\n".join(f'.include "{path}"' for path in cells),
-                                          code=CODE_MAX, results=results, steps=steps))
+    run(folder, "density_op", operating_point_deck(header, split, cells, steps, results))
     values = read_currents(folder / results, len(vectors))
     return {key: values[number] for number, key in enumerate(vectors)}
 

@@ -130,6 +130,13 @@ def write_currents(path, pairs):
         f"early{k} = {early:.9e}\nlate{k} = {late:.9e}\n" for k, (early, late) in enumerate(pairs)))
 
 
+def test_operating_point_deck():
+    text = density.operating_point_deck("corner.spice", "split.spice", ["top.spice"], "tran 10n 6u", "currents.txt")
+    assert ".include \"split.spice\"" in text and ".include \"top.spice\"" in text
+    assert "iref 0 iref pwl(0 0 1u 50u)\nrref iref 0 1meg" in text
+    assert ".param code=15" in text and "tran 10n 6u" in text
+
+
 def test_operating_point_read(tmp_path):
     write_currents(tmp_path / "op.txt", [(1e-3, 1e-3), (-2e-3, -2.0001e-3)])
     assert density.read_currents(tmp_path / "op.txt", 2) == [pytest.approx(1e-3), pytest.approx(-2.0001e-3)]
