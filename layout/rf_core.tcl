@@ -366,16 +366,17 @@ via 6 179.0 4.3 188.0 20.0
 # rbase: bus to a Metal4 riser, on to rrb's lower head and Crb's bottom plate
 rect metal2 28.0 $rbase_y1 $r_left $rbase_y2
 stack 28.2 $rbase_y1 30.3 $rbase_y2 2 4
-rect metal4 28.0 $rbase_y1 30.5 74.0
-# 10 R_B: down xrrba from the bias column, up xrrbb, down xrrbc to rbase
-lassign [resistor xrrba 40.0 105.685 0.5 65.56] rrb_lo rrb_hi
-resistor xrrbb 37.0 105.685 0.5 65.56
-resistor xrrbc 34.0 105.685 0.5 65.56
+# 10 R_B: down xrrba from the bias column, up xrrbb, down xrrbc to rbase. The lower
+# heads and their straps clear lpk1's TopMetal1 above y 74.35.
+lassign [resistor xrrba 40.0 108.085 0.5 65.56] rrb_lo rrb_hi
+resistor xrrbb 37.0 108.085 0.5 65.56
+resistor xrrbc 34.0 108.085 0.5 65.56
+rect metal4 28.0 $rbase_y1 30.5 [expr {$rrb_lo + 0.35}]
 rect metal2 36.6 [expr {$rrb_lo - 0.35}] 40.4 [expr {$rrb_lo + 0.35}]
 rect metal2 33.6 [expr {$rrb_hi - 0.35}] 37.4 [expr {$rrb_hi + 0.35}]
 rect metal2 33.6 [expr {$rrb_lo - 0.35}] 34.4 [expr {$rrb_lo + 0.35}]
 stack 33.6 [expr {$rrb_lo - 0.35}] 34.4 [expr {$rrb_lo + 0.35}] 2 4
-rect metal4 28.0 [expr {$rrb_lo - 0.35}] 34.4 74.0
+rect metal4 28.0 [expr {$rrb_lo - 0.35}] 34.4 [expr {$rrb_lo + 0.35}]
 rect metal3 33.6 [expr {$rrb_lo - 0.35}] 34.4 [expr {$rrb_lo + 0.35}]
 mim crb 10.0 21.6 76.2
 rect metal5 28.0 72.9 32.2 76.0
@@ -722,7 +723,8 @@ rect metal1 79.6 173.0 80.4 [expr {$qf_y - 1.02}]
 stack 79.6 173.2 80.4 175.6 1 3
 via 2 [expr {$qf_ox - 0.7}] [expr {$qf_y - 0.55}] [expr {$qf_ox + [span 2] + 0.7}] [expr {$qf_y + 0.55}]
 rect metal3 79.3 180.0 80.7 [expr {$qf_y + 0.77}]
-rect metal1 [expr {$qf_ox - 0.975}] [expr {$qf_y + 1.02}] [expr {$qf_ox + [span 2] + 0.975}] [expr {$qf_y + 1.5}]
+# the collector strip covered end to end, since the cell's own strip is too thin
+rect metal1 [expr {$qf_ox - 0.925}] [expr {$qf_y + 1.02}] [expr {$qf_ox + [span 2] + 0.925}] [expr {$qf_y + 3.0}]
 # rcf and rvs are 2 um wide for the follower's 0.82 mA at ff_hot and code 15
 lassign [resistor xrcf 80.0 198.0 2 3.065] rcf_lo rcf_hi
 rect metal1 79.0 [expr {$qf_y + 1.01}] 81.0 [expr {$rcf_lo + 0.1}]
@@ -812,6 +814,9 @@ foreach {name layer x1 y1 x2 y2} [list \
     s3 metal2 209.0 189.4 210.0 190.6 \
     s4 metal2 226.0 189.4 227.0 190.6 \
     cf metal1 79.6 194.0 80.4 195.0 \
+    rb1 metal2 80.2 [expr {$rb_hi - 0.35}] 81.2 [expr {$rb_hi + 0.35}] \
+    rrb1 metal2 38.0 [expr {$rrb_lo - 0.35}] 39.0 [expr {$rrb_lo + 0.35}] \
+    rrb2 metal2 35.0 [expr {$rrb_hi - 0.35}] 36.0 [expr {$rrb_hi + 0.35}] \
 ] {
     pin $name $layer $x1 $y1 $x2 $y2
 }
