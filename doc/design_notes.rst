@@ -278,6 +278,39 @@ The model's output admittance fit dipped out of band
    On the repaired core the model bench stopped at four corners: every fit of y22 within the tolerance dipped below zero conductance by more than 2% of the port's admittance, at 60 to 90 GHz, far above the 30 GHz sweep, so the fit refused it (``signoff run`` at commit 7f0f8fc, 20:48 to 21:13 UTC). Taking c3's widening back did not change that.
    Lifting such a dip by a shunt conductance would move the in-band fit by the same amount, so the fit now keeps the poles of each dipping fit and solves its residues again by least squares with the real part held non-negative on the check grid (``passive_refit`` in ``asalna_meas/fit.py``), and keeps the refit closest to the sweep if it is within the tolerance. The refits are within 2.1e-4 of the sweep against the tolerance of 2e-3, and the model's gain error against the transistors is at most 0.036 dB.
 
+Trim beyond the sign-off's samples
+----------------------------------
+
+The figures in this section come from ``make trim_samples`` (ff_hot, 240 mismatch samples, with the benches' reference and with 50 uA into the pin), run on the released circuit (2026-12-25, 05:43 to 05:58 UTC, commit 11bcc1b's bench on commit 13de525's circuit) and on the repair (06:16 to 06:25 UTC, the circuit of commit 4762d8a in the work tree), from scratch decks on the schematic with nominal devices at ff, and from scratch runs of 40 fixed seeds at ff with only the HBTs' mismatch drawn.
+
+Readings beyond the correctable range at ff_hot
+   The sign-off's 20 samples a corner passed, but over 240 samples at ff_hot sample 204 read +21.6% (+23.3% with 50 uA into the pin), beyond the +18.75% that code 0 corrects, and ended 5.48% (7.16%) from the target. With 50 uA into the pin sample 112 ended at 4.03%, and the trimmed error had a mean of +1.98% and a sigma of 0.95%.
+   Two things added up. The spread of Q1's ratio to its replica at the reading was 5.0% (one sigma), so about one reading in 200 fell beyond the range, and every part drifted up from the reading to ff_hot, by 1.6% on average (1.9% with 50 uA into the pin), on top of up to half a step (1.3%).
+
+Q1's avalanche current at ff_hot
+   On the nominal ff part Q1 rose 1.69% from the reading to ff_hot and its replica 0.15%, so the drift was in their ratio.
+   At 2.625 V and 85 C Q1's base-collector junction is 0.60 V reverse biased, and avalanche current takes a part of its base current there. The replica's junction sat 34 mV lower, because the vref follower (Nx=1 at 0.67 mA) ran twice the cascode's current density, so Q1's base current fell to 9.54 times the replica's (9.95 at the reading). The drop across R_B fell with it and Q1 gained 1.5% on its replica.
+   The follower is now Nx=2, at about the cascode's density. The two junctions are within 1.4 mV at the reading and 5.6 mV at ff_hot, and the nominal part drifts +0.50% there.
+
+R_B against the ratio's spread
+   Each of Q1's four Nx=10 and the replica's four Nx=1 devices takes the kit's 10% area draw, so the ratio's area term has a sigma of 7.1%. The drop of the base current across R_B (11 mV with 5 kohm at 27 C) and the emitter wiring's drop degenerate it by 1 + (I R_B / beta + I R_E) / Vt, which was only about 1.6.
+   Over the same 40 seeds (HBTs only, with the Nx=2 follower) R_B of 5, 10 and 15 kohm gave a spread of 4.94%, 3.97% and 3.33% at the reading, but the drift to ff_hot went from +0.49% to +0.69% and +0.79% on average and its sigma from 0.25% to 0.39% and 0.48%. Each sample's cascode and follower take their own draws, so the two junctions differ by a few millivolts from part to part, and R_B turns the avalanche current's difference into Vbe. The resistors' own mismatch adds 0.3% to the spread.
+   15 kohm was drawn first (10 R_B as three 98 um segments). ``make trim_samples`` on it (06:00 to 06:10 UTC) met both rows, 3.55% at worst with the benches' reference (sample 40) and 3.15% with 50 uA into the pin, where the trimmed error had a mean of +1.17% and a sigma of 0.90%. The drift's spread set those worst cases, so R_B is 10 kohm in two 9.6 um segments, and 10 R_B three 65.56 um segments.
+
+Start-up with the larger base feed
+   With 150 kohm in the replica's base feed, its 1 pF bypass left a doublet near 1 MHz. The replica's input resistance (about 114 kohm) divides the resistive path to 0.43 and the bypass the fast one to about 0.9, and Q1 followed the slow part, so start-up to 1% took 1.18 us at ss_hot, where it had taken 0.36 us.
+   On the schematic with 150 kohm, a bypass of 0.33 pF gave 0.70 us, 0.15 pF 0.58 us with 78.8 deg at ff_cold, 75 fF 0.53 us with 72.0 deg, and none 0.48 us with 62.3 deg. With 100 kohm, 0.15 pF gives 0.40 us and 73.5 deg, and 0.3 pF 0.45 us and 78.8 deg. The bypass is 10 um square (0.15 pF).
+
+Drawing the new parts
+   The Nx=2 follower's collector strip was first fed by a 0.48 um Metal1 band, and the current-density check found 0.83 mA in it at ff_hot against 0.48 mA. The strip is now covered end to end by Metal1 2 um tall, as Qc1's is.
+   The check first also put lpk1's current (4.33 mA) on a 0.8 um Metal2 pad of rbase under lpk1's TopMetal1 strip, because it takes every metal at a node's place as the node's, whatever its net. A wide metal of another net hides this, and the narrow pads of the new 10 R_B heads did not, so the heads and their straps now lie clear of lpk1's strip (above y 74.35). The check still reads metals by place and not by net.
+   The R_B segments' joins are labelled rb1, rrb1 and rrb2, as in the schematic, so that ``make wiring`` can match Magic's networks to the extracted netlist.
+
+The repair at ff_hot
+   Over the 240 samples no reading falls outside the correctable range (the least margin is 6.92%, sample 133 with 50 uA into the pin), and the worst trimmed error is 3.49% with the benches' reference (sample 218) and 3.31% with 50 uA into the pin (sample 40).
+   The trimmed error has a mean of +0.78% and a sigma of 0.92% with the benches' reference, and +1.09% and 0.92% with 50 uA into the pin, where the released circuit had +1.98% and 0.95%. Half a step (up to 1.3%) and the drift (+0.66% mean, 0.44% sigma) make it up; the spread of the reading is 3.8%.
+   The drift is smallest with Q1's and the replica's junctions matched at ff_hot. A larger follower sink resistor would take most of the 5.6 mV that is left, but the sink must carry all of I_set at code 15 during start-up at ss_cold (0.43 mA). Scaled from the 0.38 mA that 2.4 kohm took there, 1.9 kohm would take about 0.48 mA, which is too little margin, so the sink stays at 1.7 kohm. This was estimated and not simulated.
+
 Open observations
 -----------------
 

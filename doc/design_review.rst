@@ -348,7 +348,7 @@ The figures below come from the runs named in each row: ``signoff run signoff/as
    * - 34
      - Extraction merged the replica's four Nx=1 devices into one, so the replica took one device's mismatch; untrimmed 21.4% at ff_hot, and two readings of +19.0 and +19.1% outside the range that the trim corrects. The README quoted I_set's range, -16% to +24%.
      - serious
-     - Each replica device has its own emitter resistor (about 40 ohm), so the four stay apart. The README and datasheet give the correctable range, 19.15% below to 18.75% above the target (38/47 to 38/32 of it). Untrimmed spread at most 13.22% (ff_hot sample 12); worst trimmed error 3.14% (ff_hot sample 17); least margin of a reading to the correctable range 7.40% (ff_cold sample 12).
+     - Each replica device has its own emitter resistor (about 40 ohm), so the four stay apart. The README and datasheet give the correctable range, 19.15% below to 18.75% above the target (38/47 to 38/32 of it).
      - test_replica_is_four_single_devices in tests/test_extracted.py; rows ic_error_max and ic_untrimmed_spread with 20 samples at every corner
    * - 35
      - The wiring script measured four nets of thirteen, from the label; with every net added the noise figure at ss_hot was 4.81 dB.
@@ -388,7 +388,7 @@ The figures below come from the runs named in each row: ``signoff run signoff/as
    * - 42
      - With drawn coils the noise figure at ss_hot can pass 5.0 dB, which a fit with no temperature term cannot show.
      - serious
-     - Not done here, as finding 41; the noise figure with every net's wiring is now 4.794 dB at ss_hot, so the coils' share has 0.21 dB before the limit.
+     - Not done here, as finding 41; the noise figure with every net's wiring is now 4.779 dB at ss_hot, so the coils' share has 0.22 dB before the limit.
      - none yet
    * - 43
      - Emitter resistors on Q1's four devices would cost 0.11 dB of noise figure and keep apart devices that already are.
@@ -400,3 +400,8 @@ The figures below come from the runs named in each row: ``signoff run signoff/as
      - moderate
      - ``make sim`` builds the layouts and the model first; the README opens with what the IP is, its block diagram and its results.
      - ``make sim`` in a fresh clone of commit 06adfe1 with an empty HOME (2026-12-24, 22:19 to 22:28 UTC), which built the layouts and the model and ran its seven benches at tt
+   * - 46
+     - Over 240 ff_hot samples, sample 204 read beyond the correctable range and ended 5.5% off (7.2% with 50 uA into the pin).
+     - serious
+     - The vref follower is Nx=2, so the replica's Vcb follows Q1's; R_B is 10 kohm.
+     - ``make trim_samples``: worst 3.49%, 3.31% with 50 uA into the pin

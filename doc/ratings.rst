@@ -1,9 +1,7 @@
 Ratings from recorded runs
 ==========================
 
-The datasheet's absolute maximum ratings and its fastest supply ramp come from ``make ratings`` (``benches/ratings.toml``, ``benches/burst.sp`` and ``benches/ramp.sp``, reduced by ``asalna_meas/ratings.py``) on the extracted core, run in the work tree at commit df14eef on 2026-12-24 from 21:28 to 21:53 UTC on two cores.
-During that run, after its burst part, trim_dac's switch strips took their Metal2 at 0.38 um in place of 0.6 um (commit 75d62b7), so the ramp and supply parts ran on the narrower strips; the change moves no current.
-An earlier run of the same target at commit 7f0f8fc (20:40 to 21:08 UTC), whose core differed in c3's metal beside Qc3, gave figures within 0.001 V and 0.1 ns of these.
+The datasheet's absolute maximum ratings and its fastest supply ramp come from ``make ratings`` (``benches/ratings.toml``, ``benches/burst.sp`` and ``benches/ramp.sp``, reduced by ``asalna_meas/ratings.py``) on the extracted core, run in the work tree on the circuit and layout of commit 4762d8a on 2026-12-25 from 06:39 to 06:52 UTC on three cores.
 The kit's limits are those of the npn13G2 in its process specification: BVCEO 1.4 to 1.6 V, BVCBO 3.8 to 4.8 V, BVEBO 1.0 to 1.6 V. The runs count an HBT as overstressed above 1.5 V between collector and emitter, and above 1.0 V of reverse base-emitter voltage.
 
 Input bursts
@@ -22,33 +20,33 @@ A 6.5 GHz burst of 20 ns from a 50 ohm source at levels from -30 to +10 dBm avai
    * - -30 dBm
      - -0.71 V (none reversed)
      - 1.481 V, ff_hot (none above 1.5 V)
-     - 1.871 V, ss_cold
+     - 1.872 V, ss_cold
      - 0 ns
    * - -25 dBm
      - -0.68 V
-     - 1.614 V, Q2 at ff_hot, 4.9 ns (tt and ss_cold under 1.5 V)
+     - 1.615 V, Q2 at ff_hot, 4.9 ns (tt and ss_cold under 1.5 V)
      - 1.870 V
      - 1 ns
    * - -20 dBm
-     - -0.47 V
-     - 1.876 V, Q2 at ff_hot, 6.8 ns
-     - 1.865 V
-     - 22 ns
+     - -0.46 V
+     - 1.878 V, Q2 at ff_hot, 6.7 ns
+     - 1.866 V
+     - 30 ns
    * - -10 dBm
-     - 0.930 V, Q2 at ff_hot
+     - 0.931 V, Q2 at ff_hot
      - 2.216 V, Q2 at ff_hot; two HBTs above 1.5 V for up to 6.8 ns
-     - 1.615 V
-     - 88 ns
+     - 1.617 V
+     - 103 ns
    * - 0 dBm
-     - 1.468 V, Q2 at ff_hot, 8.6 ns above 1.0 V
-     - 2.903 V, Qc1 at ff_hot; up to five HBTs, the follower for 32.5 ns
+     - 1.465 V, Q2 at ff_hot, 8.5 ns above 1.0 V
+     - 2.899 V, Qc1 at ff_hot; up to five HBTs, the follower for 29.8 ns
      - 1.046 V
-     - 160 ns
+     - 162 ns
    * - +10 dBm
-     - 1.852 V, Q1 at ff_hot
-     - 2.897 V, Qc1 at ff_hot; up to six HBTs, Q1 for 87.5 ns
-     - 0.847 V
-     - 488 ns
+     - 1.875 V, Q1 at ff_hot
+     - 2.897 V, Qc1 at ff_hot; up to six HBTs, Q1 for 93.0 ns
+     - 0.846 V
+     - 429 ns
 
 Up to -10 dBm no HBT's base-emitter junction is reversed beyond 1.0 V at any of the three corners, and the overshoot above 1.5 V lasts at most 6.8 ns with the bases held from low impedance, under BVCBO. From 0 dBm Q2's (and at +10 dBm Q1's) reverse base-emitter voltage passes the kit's least BVEBO. The input power rating is therefore -10 dBm in gain mode; from -25 dBm up some HBTs pass 1.5 V for a few nanoseconds, and at -30 dBm none does.
 The cascode base droops with the rectified base currents of Qc1 and Qc3 against Ccb (60 by 60 um) and recovers with Q1 (design review, finding 36).
@@ -65,17 +63,17 @@ The supply (to 2.625 V at ff_hot and 2.375 V at ss_cold) and iref (to 50 uA) ram
      - ff_hot, 2.625 V
      - ss_cold, 2.375 V
    * - 10 ns
-     - up to seven HBTs, the follower at 2.52 V, Q2 above 1.5 V for up to 160 ns
+     - seven HBTs, the follower at 2.51 V, Q1 above 1.5 V for up to 180 ns
      - four HBTs, the follower at 2.36 V, Q2 above for up to 51 ns
    * - 100 ns
-     - two or three HBTs, Q2 at 1.84 V for up to 127 ns
-     - none above 1.5 V (1.492 V, Q2)
+     - three HBTs, Q2 at 1.84 V, Q1 above 1.5 V for up to 155 ns
+     - none above 1.5 V (1.493 V, Q2)
    * - 300 ns
-     - two HBTs, the replica at 1.563 V for up to 70.5 ns (code 15)
+     - three HBTs, the replica at 1.582 V for up to 83.7 ns (code 15)
      - none (1.314 V)
    * - 1000 ns
-     - none (1.349 V, Q2)
-     - none (1.192 V)
+     - none (1.350 V, Q2)
+     - none (1.176 V)
 
 So a supply that rises from 0 to its value in 1 us or more keeps every HBT under 1.5 V at both corners and every code; faster ramps overstress some HBTs for tens to hundreds of nanoseconds at ff_hot.
 
@@ -91,17 +89,16 @@ After a 1 us ramp to 2.7, 2.8 and 2.9 V at ff_hot and ff_cold, codes 0 and 15, t
      - ff_hot
      - ff_cold
    * - 2.7 V
-     - 1.422 V (Q2), none above 1.5 V
-     - 1.298 V (Q1)
+     - 1.423 V (Q2), none above 1.5 V
+     - 1.299 V (Q1)
    * - 2.8 V
      - Q2 at 1.50 to 1.52 V to the end of the run
      - 1.378 V (Q1)
    * - 2.9 V
-     - Q2 at 1.59 to 1.62 V at code 15; code 0 gave no figures (below)
-     - 1.459 V (Q2)
+     - Q2 at 1.59 to 1.62 V to the end of the run, and three HBTs above 1.5 V
+     - 1.460 V (Q2)
 
 The supply rating is therefore 2.7 V: at 2.8 V Q2 sits at the 1.5 V line at ff_hot in steady state.
-One case gave no figures and stays listed as a miss (``signoff/pending``): at ff_hot, code 0 and 2.9 V, the bench's bias guard found Q1 at 3.295 mA, outside the 2.653 to 3.242 mA window of code 0, so the bias no longer holds Q1 there and the reduction refused the case. The bias guard is the same as in every bench; a supply of 2.9 V lies outside the operating range.
 
 Temperature
 -----------

@@ -24,42 +24,53 @@ rf_in --C1--L1--+--Cdc--Lb--+-- b1 [Q1 x4, Cbe] -- cascode -- R1 -- lpk1 -- Lpk1
 
 There is no logic in asalna. The trim code is a static pin held by the radio's register bank, so there is no RTL, no OpenROAD flow and no logic bench.
 
-This release repairs the drawn core to the kit's reliability limits. Every DC conductor of the three drawn blocks is judged against the kit's current density by our own check, a row of `signoff/asalna.toml` at every corner; every net that carries signal or supply current is measured from the block's edge and added to the noise and S-parameter benches by `make wiring`; the replica's four devices stay four through extraction, each with its own emitter resistor and its own mismatch draw; and the datasheet gives absolute maximum ratings for supply, input power and temperature from recorded runs (`make ratings`, `doc/ratings.rst`).
+The drawn core meets the kit's reliability limits. Every DC conductor of the three drawn blocks is judged against the kit's current density by our own check, a row of `signoff/asalna.toml` at every corner; every net that carries signal or supply current is measured from the block's edge and added to the noise and S-parameter benches by `make wiring`; the replica's four devices stay four through extraction, each with its own emitter resistor and its own mismatch draw; and the datasheet gives absolute maximum ratings for supply, input power and temperature from recorded runs (`make ratings`, `doc/ratings.rst`).
+
+This release makes the trim hold beyond the sign-off's 20 samples a corner. On the last release, one of 240 mismatch samples at ff_hot (sample 204) read outside the range that the codes correct and ended 5.5% off the target (7.2% with 50 uA into the pin), and the parts drifted up by 1.6% on average from the reading to ff_hot. The vref follower is now Nx=2, at the cascode's current density, so the replica's base-collector voltage follows Q1's where avalanche current moves their base currents at ff_hot, and R_B is 10 kohm, whose drop of the base current narrows the spread of Q1's ratio to its replica (`doc/design_notes.rst`, "Trim beyond the sign-off's samples").
 
 ## Results
 
-The figures come from `signoff run signoff/asalna.toml` in the work tree at commit df14eef (2026-12-24, 21:26 to 21:41 UTC), which ended SIGNOFF PASS, with rf_core, bias_opamp and trim_dac extracted (capacitance only). The last release's column is its own work-tree run (commit 9627434, 09:03 to 09:17 UTC).
+The figures come from `signoff run signoff/asalna.toml` in the work tree at commit 4762d8a (2026-12-25, 06:26 to 06:39 UTC) with rf_core, bias_opamp and trim_dac extracted (capacitance only), except the current-density row. That run ended SIGNOFF FAIL on that row alone, because its density bench stopped on a fault of its own deck (fixed in commit 21d19fa), so the row's figures come from `signoff sim signoff/asalna.toml density` at the five corners (2026-12-25, 07:00 to 07:06 UTC, on the layout of commit 881cb0e). After that run, commit 881cb0e widened the follower's collector metal and moved the 10 R_B segments by 2.4 um, and the other rows were not run again in the work tree on that layout. The last release's column is its own work-tree run (commit df14eef, 2026-12-24, 21:26 to 21:41 UTC).
 The five corners are the specification's: tt (2.5 V, 27 C), ss_cold and ss_hot (2.375 V, -20 and 85 C, slow passives and HBTs), ff_cold and ff_hot (2.625 V, -20 and 85 C, fast passives and HBTs).
-The trim rows hold 20 fixed-seed mismatch samples at each corner.
+The trim rows hold 20 fixed-seed mismatch samples at each corner, and `make trim_samples` holds 240 at ff_hot (below).
 
 | Row | Limit | Last release, worst | tt | Worst | Status |
 |---|---|---|---|---|---|
-| S21, 3.1 to 10.6 GHz | at least 12 dB | 15.04 dB, ss_hot | 17.06 dB | 15.24 dB, ss_hot | met |
-| Noise figure, 3.1 to 10.6 GHz | at most 5.0 dB | 4.64 dB, ss_hot | 3.19 dB | 4.64 dB, ss_hot | met |
-| S11, 3.1 to 10.6 GHz | at most -7 dB | -11.54 dB, ss_hot | -13.16 dB | -11.47 dB, ss_hot | met |
-| mu, 0.5 to 30 GHz | above 1 | 1.090, ss_hot | 1.097 | 1.087, ss_hot | met |
-| Tone gain, -40 dBm at 6.5 GHz, transient | at least 12 dB | 15.33 dB, ss_hot | 17.20 dB | 15.49 dB, ss_hot | met |
-| Q1 current after trim | within 4% | 3.59%, ff_hot | 0.54% (median) | 3.14%, ff_hot sample 17 | met |
-| Q1 current before trim (printed) | none | 21.37%, ff_hot | 2.38% (median) | 13.22%, ff_hot sample 12 | printed |
-| Reading's margin to the correctable range (our own) | at least 0 | (not a row) | 16.59% (median) | 7.40%, ff_cold sample 12 | met |
-| Bias loop phase margin, codes 0, 6, 15 | at least 55 deg | 71.7 deg, ff_cold | 84.2 deg | 71.9 deg, ff_cold | met |
-| Start-up to 1%, codes 0, 6, 15 | at most 2 us | 0.36 us, ss_hot | 0.19 us | 0.36 us, ss_hot | met |
+| S21, 3.1 to 10.6 GHz | at least 12 dB | 15.24 dB, ss_hot | 17.06 dB | 15.24 dB, ss_hot | met |
+| Noise figure, 3.1 to 10.6 GHz | at most 5.0 dB | 4.64 dB, ss_hot | 3.18 dB | 4.63 dB, ss_hot | met |
+| S11, 3.1 to 10.6 GHz | at most -7 dB | -11.47 dB, ss_hot | -12.96 dB | -11.47 dB, ss_hot | met |
+| mu, 0.5 to 30 GHz | above 1 | 1.087, ss_hot | 1.097 | 1.087, ss_hot | met |
+| Tone gain, -40 dBm at 6.5 GHz, transient | at least 12 dB | 15.49 dB, ss_hot | 17.21 dB | 15.50 dB, ss_hot | met |
+| Q1 current after trim | within 4% | 3.14%, ff_hot sample 17 | 0.77% (median) | 2.28%, ff_hot sample 19 | met |
+| Q1 current before trim (printed) | none | 13.22%, ff_hot sample 12 | 1.52% (median) | 10.20%, ff_cold sample 11 | printed |
+| Reading's margin to the correctable range (our own) | at least 0 | 7.40%, ff_cold sample 12 | 17.43% (median) | 10.07%, ff_cold sample 11 | met |
+| Bias loop phase margin, codes 0, 6, 15 | at least 55 deg | 71.9 deg, ff_cold | 83.7 deg | 70.2 deg, ff_cold | met |
+| Start-up to 1%, codes 0, 6, 15 | at most 2 us | 0.36 us, ss_hot | 0.19 us | 0.40 us, ss_hot | met |
 | Highest HBT Vce at 2.625 V | at most 1.5 V | 1.33 V, ff_hot | 1.25 V | 1.33 V, ff_hot | met |
 | Supply current at 2.5 V, 27 C | at most 10 mA | 9.82 mA | 9.82 mA | (tt only) | met |
-| Current density, every DC conductor, code 15 (our own) | at most 1 of the kit's limit | (not a row) | 0.790 | 0.801, ff_hot | met |
-| Model gain against transistors, 6.5 GHz | within 1 dB | 0.044 dB, ff_hot | 0.036 dB | 0.036 dB, tt | met |
-| IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | -11.8 dBm, ff_hot | -10.7 dBm | -11.5 dBm, ff_hot | met |
-| Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | 2.77 dB, ss_hot | 2.19 dB | 2.86 dB, ff_hot | missed |
-| Group delay variation, 3.1 to 10.6 GHz (stretch, our own) | at most 100 ps | 122.1 ps, ff_hot | 108.4 ps | 121.1 ps, ff_hot | missed |
+| Current density, every DC conductor, code 15 (our own) | at most 1 of the kit's limit | 0.801, ff_hot | 0.787 | 0.792, ff_cold | met |
+| Model gain against transistors, 6.5 GHz | within 1 dB | 0.036 dB, tt | 0.034 dB | 0.034 dB, tt | met |
+| IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | -11.5 dBm, ff_hot | -10.7 dBm | -11.6 dBm, ff_hot | met |
+| Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | 2.86 dB, ff_hot | 2.13 dB | 2.78 dB, ff_hot | missed |
+| Group delay variation, 3.1 to 10.6 GHz (stretch, our own) | at most 100 ps | 121.1 ps, ff_hot | 108.9 ps | 121.9 ps, ff_hot | missed |
 
-Every binding row is met on the extracted core, and so is the stretch row for IIP3. Gain flatness is missed at every corner and group delay variation at every corner but ss_cold (98.5 ps); both stand in `signoff/pending` with their best figures.
-The model's fit changed in this release: on the repaired core every fit of the output admittance within the tolerance dipped below zero conductance between 60 and 90 GHz, far above the sweep, so the fit now refits such a fit's residues with its conductance held non-negative (`asalna_meas/fit.py`). The output admittance was refitted so at tt, ss_cold, ff_cold and ff_hot, within 2.1e-4 of the sweep (rms against the largest value) where the tolerance is 2e-3; ss_hot's fit passed as it stood.
-The untrimmed spread fell from 21.4% to 13.2% once the replica's four devices stayed four through extraction, each with its own mismatch draw. The trim corrects a code-6 reading from 19.15% below the target to 18.75% above it (38/47 to 38/32 of the target), and the closest reading stays 7.40% inside that range.
-We aim for more margin than the specification asks: noise figure 4.5 dB with the wiring resistance, mu 1.1, trimmed current 3%, supply current 9.5 mA, least S21 14 dB, S11 -9 dB. The noise figure (4.794 dB at ss_hot with every net's wiring), mu (1.087 at ss_hot), the trimmed current (3.14% in one ff_hot sample) and the supply current (9.82 mA, spent on Q3 for the intercept) miss those aims.
+Every binding row is met on the extracted core, and so is the stretch row for IIP3. Gain flatness is missed at every corner and group delay variation at every corner but ss_cold (98.8 ps); both stand in `signoff/pending` with their best figures.
+The model fits the output admittance with its conductance held non-negative up to 300 GHz, because every fit within the tolerance dipped below zero conductance between 60 and 90 GHz, far above the sweep (`asalna_meas/fit.py`).
+The trim corrects a code-6 reading from 19.15% below the target to 18.75% above it (38/47 to 38/32 of the target).
+`make trim_samples` (2026-12-25, 06:16 to 06:25 UTC, on the circuit of commit 4762d8a) trims ff_hot, where the drift from the reading is largest, over 240 samples, once with the benches' reference (49.2 uA reaches the pin) and once with 50 uA into the pin.
+
+| Trim at ff_hot, 240 samples | Benches' reference | 50 uA into the pin | Limit |
+|---|---|---|---|
+| Worst error after trim | 3.49%, sample 218 | 3.31%, sample 40 | within 4% |
+| Mean and sigma of the error after trim | +0.78%, 0.92% | +1.09%, 0.92% | none |
+| Least margin of a reading to the correctable range | 8.49%, sample 133 | 6.92%, sample 133 | at least 0 |
+| The same on the last release | worst 5.48% (sample 204, read +21.6%) | worst 7.16% (sample 204, read +23.3%) | |
+
+We aim for more margin than the specification asks: noise figure 4.5 dB with the wiring resistance, mu 1.1, trimmed current 3%, supply current 9.5 mA, least S21 14 dB, S11 -9 dB. The noise figure (4.779 dB at ss_hot with every net's wiring), mu (1.087 at ss_hot), the trimmed current (3.49% in one of the 240 ff_hot samples) and the supply current (9.82 mA, spent on Q3 for the intercept) miss those aims.
 
 ### RF wiring
 
-Sign-off extracts capacitance only. `make wiring` (2026-12-24, 21:26 to 21:28 UTC, commit df14eef) measured every net that carries signal or supply current and the ground returns with `layout/wiring.py`, each from the net's label (at the block's edge for the block's pins) to each terminal with the others open; lumped is the one resistor that dissipates as much with the current shared equally. It then ran the noise and sparam benches at every corner with all these networks added to the extracted core.
+Sign-off extracts capacitance only. `make wiring` (2026-12-25, 07:00 to 07:02 UTC, on the layout of commit 881cb0e) measured every net that carries signal or supply current and the ground returns with `layout/wiring.py`, each from the net's label (at the block's edge for the block's pins) to each terminal with the others open; lumped is the one resistor that dissipates as much with the current shared equally. It then ran the noise and sparam benches at every corner with all these networks added to the extracted core.
 
 | Net | Terminals | Worst (ohm) | Lumped (ohm) | Worst at |
 |---|---|---|---|---|
@@ -67,7 +78,7 @@ Sign-off extracts capacitance only. `make wiring` (2026-12-24, 21:26 to 21:28 UT
 | e1 | 4 | 0.470 | 0.180 | HBT emitter (52.27, 40.00) |
 | ce1 | 5 | 5.308 | 1.913 | HBT collector (148.72, 41.13) |
 | c1 | 1 | 0.012 | 0.012 | HBT collector (100.50, 65.13) |
-| cb | 3 | 4.111 | 1.968 | HBT base (189.70, 94.86) |
+| cb | 3 | 4.111 | 1.973 | HBT base (189.70, 94.86) |
 | lpk1 | 1 | 2.073 | 2.073 | rppd head (100.33, 72.98) |
 | b2 | 1 | 3.242 | 3.242 | HBT base (144.28, 73.14) |
 | c2 | 1 | 0.039 | 0.039 | HBT collector (144.28, 70.87) |
@@ -81,29 +92,29 @@ Sign-off extracts capacitance only. `make wiring` (2026-12-24, 21:26 to 21:28 UT
 | vcc | 3 | 16.507 | 4.465 | rppd head (120.00, 185.08) |
 | istack | 2 | 15.554 | 14.278 | HBT base (205.00, 188.86) |
 | x | 4 | 33.992 | 12.703 | HBT collector (166.35, 41.13) |
-| vref | 1 | 7.325 | 7.325 | HBT emitter (80.00, 190.00) |
-| ground return: q1 ties | 4 | 0.895 | 0.716 | HBT substrate ties (39.47, 39.34) |
+| vref | 1 | 6.163 | 6.163 | HBT emitter (80.00, 190.00) |
+| ground return: q1 ties | 4 | 0.860 | 0.687 | HBT substrate ties (39.47, 39.34) |
 | ground return: q3 emitter resistor | 1 | 0.469 | 0.469 | rppd head (233.33, 55.22) |
 | ground return: q3 emitter bypass | 1 | 0.171 | 0.171 | MIM bottom plate (224.00, 27.00) |
 | ground return: replica emitter resistor | 4 | 3.044 | 1.510 | rppd head (34.82, 52.03) |
-| ground return: bleeder | 1 | 3.966 | 3.966 | rppd head (158.33, 79.66) |
-| ground return: cb divider | 1 | 4.264 | 4.264 | rppd head (110.00, 202.08) |
-| ground return: cb bypass | 1 | 1.303 | 1.303 | MIM bottom plate (160.00, 136.00) |
-| ground return: q2 collector bypass | 1 | 1.429 | 1.429 | MIM bottom plate (149.30, 92.00) |
-| ground return: vref sink | 1 | 3.966 | 3.966 | rppd head (92.17, 196.80) |
-| ground return: stack resistor | 1 | 6.325 | 6.325 | rppd head (232.00, 193.18) |
+| ground return: bleeder | 1 | 3.627 | 3.627 | rppd head (158.33, 79.66) |
+| ground return: cb divider | 1 | 3.436 | 3.436 | rppd head (110.00, 202.08) |
+| ground return: cb bypass | 1 | 0.897 | 0.897 | MIM bottom plate (160.00, 136.00) |
+| ground return: q2 collector bypass | 1 | 1.090 | 1.090 | MIM bottom plate (149.30, 92.00) |
+| ground return: vref sink | 1 | 3.137 | 3.137 | rppd head (92.17, 196.80) |
+| ground return: stack resistor | 1 | 5.497 | 5.497 | rppd head (232.00, 193.18) |
 
 | Corner | NF max (dB) | S21 min (dB) | S11 max (dB) | mu min |
 |---|---|---|---|---|
-| tt | 3.329 | 16.425 | -13.199 | 1.093 |
-| ss_cold | 3.382 | 16.681 | -14.615 | 1.085 |
-| ss_hot | 4.794 | 14.633 | -11.292 | 1.083 |
-| ff_cold | 2.546 | 17.907 | -12.044 | 1.104 |
-| ff_hot | 3.545 | 15.958 | -11.771 | 1.103 |
-| worst | 4.794 (ss_hot) | 14.633 (ss_hot) | -11.292 (ss_hot) | 1.083 (ss_hot) |
+| tt | 3.313 | 16.425 | -12.996 | 1.093 |
+| ss_cold | 3.367 | 16.676 | -14.444 | 1.085 |
+| ss_hot | 4.779 | 14.625 | -11.285 | 1.083 |
+| ff_cold | 2.510 | 17.926 | -11.835 | 1.105 |
+| ff_hot | 3.536 | 15.924 | -11.541 | 1.103 |
+| worst | 4.779 (ss_hot) | 14.625 (ss_hot) | -11.285 (ss_hot) | 1.083 (ss_hot) |
 | limit | at most 5 | at least 12 | at most -7 | at least 1 |
 
-Every row is met at every corner with the wiring of every net; the noise figure at ss_hot is 4.794 dB against the 4.8 dB we hold with the wiring, and the 5.0 dB limit.
+Every row is met at every corner with the wiring of every net; the noise figure at ss_hot is 4.779 dB against the 4.8 dB we hold with the wiring, and the 5.0 dB limit.
 The bias nets istack, x and vref carry small currents (the stack's 0.1 mA, the replica's 0.35 mA), and vcc's highest figure is to a resistor head of the bias network at (120.00, 185.08); the benches carry every one of these networks.
 
 The design's failures and their fixes are in `doc/design_notes.rst`, the reviews in `doc/design_review.rst`, and the crossing runs in `doc/crossings.rst`.
@@ -153,6 +164,7 @@ Outside CI:
 | `make touchstone` | the model bench at every corner, then `build/touchstone/asalna_CORNER.s2p` and the model cards in `build/model/` |
 | `make datasheet` | the datasheet's curves in `doc/plots/` from the last sign-off run in `build/signoff/asalna` |
 | `make pictures` | the layout pictures in `doc/plots/` |
+| `make trim_samples` | the trim at ff_hot over 240 mismatch samples (`benches/trim_samples.toml`), once with the benches' reference and once with 50 uA into the pin, every trimmed error held to 4%, output in `build/trim_samples.log` |
 | `make wiring` | rf_core's RF wiring resistance measured by Magic (`layout/wiring.py`), added to the extracted core for the noise and sparam benches at every corner and judged against the specification's limits, results in `build/wiring/` |
 | `make ratings` | input bursts of -30 to +10 dBm at tt, ss_cold and ff_hot, supply ramps of 10 ns to 1 us at ff_hot and ss_cold, and supplies of 2.7 to 2.9 V, each HBT's overstress recorded, results in `build/ratings/`, recorded in `doc/ratings.rst` |
 | `signoff sim benches/stages.toml stage_gain` | each stage's gain across the band in the whole extracted amplifier |
@@ -164,7 +176,7 @@ Outside CI:
 | cells/ | one hand-written SPICE subcircuit per block: asalna (top), input_ladder, coil, rf_core, bias_opamp, trim_dac |
 | layout/ | one Magic script per drawn block, the PCell and EXTBlock helpers they call, our own LU.b and wide-metal rule scripts, and the RF wiring resistance script |
 | va/ | the Verilog-A model asalna_lna |
-| benches/ | ngspice testbenches: sparam, noise, tone, dc, loop, startup, burst and ramp (ratings), stage_gain, their shared fixture, the drawn blocks' own benches (core_gain, opamp_gain, dac_ratio), the crossing corners, the transistors' two-tone and compression sweeps, and the wiring configuration |
+| benches/ | ngspice testbenches: sparam, noise, tone, dc, loop, startup, burst and ramp (ratings), stage_gain, their shared fixture, the 240-sample trim configuration, the drawn blocks' own benches (core_gain, opamp_gain, dac_ratio), the crossing corners, the transistors' two-tone and compression sweeps, and the wiring configuration |
 | asalna_meas/ | Python reduction of the benches' output (S-parameters, mu, group delay, noise figure, tone gain, two-tone IIP3, input P1dB, wiring table, bias guard, ratings, current density), the trim procedure and the model bench with its fit |
 | tests/ | pytest tests of asalna_meas, of the compiled model and of the rule scripts, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (asalna, and one per drawn block), the locked limits and the list of open items |
@@ -184,5 +196,5 @@ Q1's current is the mean of the current into vcc1 (Q1's collector current less t
 | dc | supply ramp to steady state | icc_ma, vce_max_v (every HBT, the vref follower too) |
 | loop | Tian's loop gain at the bias node, loop left closed, codes 0, 6 and 15 | phase_margin_deg (worst) |
 | startup | supply and iref ramped in 1 us, codes 0, 6 and 15 | settle_us (worst) |
-| trim | reading at 27 C and 2.5 V with code 6, code picked in Python, Q1's current at the corner | ic_error_pct, ic_untrimmed_pct |
+| trim | reading at 27 C and 2.5 V with code 6, code picked in Python, Q1's current at the corner; `--reference pin` feeds iref from vcc through a source with 1 Mohm across it, sized so that 50.0 uA reaches the pin at 2.5 V | ic_error_pct, ic_untrimmed_pct |
 | model | the extracted amplifier's Y-parameters, noise at 25, 50 and 100 ohm and tone at -40 and -35 dBm; the model fitted, then run in the same deck forms and in a two-tone sweep (`doc/model.rst`) | gain_error_db, iip3_dbm, flatness_db, noise figures of both |

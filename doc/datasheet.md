@@ -49,16 +49,16 @@ They are simulated here as the kit's MIM capacitors and as coil models with seri
 | Load | | 100 ohm in parallel with 150 fF | | |
 | Supply ramp, 0 V to vcc (iref with it) | 1 | | | us |
 
-A supply that rises in 1 us or more keeps every HBT's Vce under 1.5 V at ff_hot and ss_cold and every code; a 300 ns ramp holds the replica at 1.56 V for 70 ns at ff_hot, a 10 ns ramp up to seven HBTs above 1.5 V for up to 160 ns (`doc/ratings.rst`).
+A supply that rises in 1 us or more keeps every HBT's Vce under 1.5 V at ff_hot and ss_cold and every code; a 300 ns ramp holds the replica at 1.58 V for 84 ns at ff_hot, a 10 ns ramp seven HBTs above 1.5 V for up to 180 ns (`doc/ratings.rst`).
 
 ## Absolute maximum ratings
 
-From `make ratings` on the extracted core (work tree at commit df14eef, 2026-12-24 21:28 to 21:53 UTC), judged against the npn13G2's breakdown voltages in the kit's process specification (BVCEO 1.4 to 1.6 V, BVCBO 3.8 V or more, BVEBO 1.0 V or more). `doc/ratings.rst` gives every case.
+From `make ratings` on the extracted core (work tree on the circuit and layout of commit 4762d8a, 2026-12-25 06:39 to 06:52 UTC), judged against the npn13G2's breakdown voltages in the kit's process specification (BVCEO 1.4 to 1.6 V, BVCBO 3.8 V or more, BVEBO 1.0 V or more). `doc/ratings.rst` gives every case.
 
 | Parameter | Rating | What the runs show |
 |---|---|---|
 | Supply vcc and vcc1 | 2.7 V | After a 1 us ramp every HBT stays under 1.5 V at 2.7 V (1.42 V, Q2, ff_hot); at 2.8 V Q2 sits at 1.50 to 1.52 V at ff_hot. |
-| Input power at rf_in in gain mode, 50 ohm source, 6.5 GHz | -10 dBm | Reverse base-emitter voltage at most 0.93 V (Q2, ff_hot), under BVEBO; Vce up to 2.22 V for at most 6.8 ns, under BVCBO; Q1 back within 1% in 88 ns. At 0 dBm Q2's reverse Vbe reaches 1.47 V. No HBT passes 1.5 V up to -30 dBm. |
+| Input power at rf_in in gain mode, 50 ohm source, 6.5 GHz | -10 dBm | Reverse base-emitter voltage at most 0.93 V (Q2, ff_hot), under BVEBO; Vce up to 2.22 V for at most 6.8 ns, under BVCBO; Q1 back within 1% in 103 ns. At 0 dBm Q2's reverse Vbe reaches 1.47 V. No HBT passes 1.5 V up to -30 dBm. |
 | Temperature | -20 to 85 C | The specification's range; nothing was run outside it. |
 
 ## Electrical characteristics
@@ -67,33 +67,33 @@ Each row is judged on the extracted core at the five corners of the specificatio
 The benches run with trim code 6, except the trim rows, which pick each part's code as described below.
 
 <!-- table: written by doc/datasheet_table.py -->
-Figures from signoff run signoff/asalna.toml in the work tree at commit df14eef, 2026-12-24 21:26 to 21:41 UTC, read from its spec/values.csv.
+Figures from signoff run signoff/asalna.toml in the work tree at commit 4762d8a, 2026-12-25 06:26 to 06:39 UTC, read from its spec/values.csv.
 Min and max are over the five corners and, for the trim rows, over their 20 mismatch samples at each corner.
 Typical is tt, or the median of its samples for the trim rows.
 
 | Parameter | Min | Typical | Max | Unit | Limit | Status |
 |---|---|---|---|---|---|---|
-| S21, 3.1 to 10.6 GHz, least in band | 15.24 | 17.06 | 18.56 | dB | at least 12 | met |
-| S11, 3.1 to 10.6 GHz, highest in band | -14.58 | -13.16 | -11.47 | dB | at most -7 | met |
-| Noise figure, 3.1 to 10.6 GHz, highest in band | 2.49 | 3.19 | 4.64 | dB | at most 5 | met |
+| S21, 3.1 to 10.6 GHz, least in band | 15.24 | 17.06 | 18.58 | dB | at least 12 | met |
+| S11, 3.1 to 10.6 GHz, highest in band | -14.38 | -12.96 | -11.47 | dB | at most -7 | met |
+| Noise figure, 3.1 to 10.6 GHz, highest in band | 2.46 | 3.18 | 4.63 | dB | at most 5 | met |
 | Stability factor mu, 0.5 to 30 GHz, least | 1.087 | 1.097 | 1.110 |  | at least 1 | met |
-| S21 group delay variation, 3.1 to 10.6 GHz | 98.5 | 108.4 | 121.1 | ps | at most 100 | missed (stretch) |
-| Transducer gain, -40 dBm at 6.5 GHz, transient | 15.49 | 17.20 | 18.56 | dB | at least 12 | met |
+| S21 group delay variation, 3.1 to 10.6 GHz | 98.8 | 108.9 | 121.9 | ps | at most 100 | missed (stretch) |
+| Transducer gain, -40 dBm at 6.5 GHz, transient | 15.50 | 17.21 | 18.58 | dB | at least 12 | met |
 | Supply current, 2.5 V, 27 C |  | 9.82 |  | mA | at most 10 | met |
 | Highest HBT Vce, 2.625 V | 1.19 | 1.25 | 1.33 | V | at most 1.5 | met |
-| Q1 current error before trim (code 6) | 0.00 | 2.65 | 13.22 | % | none | printed |
-| Q1 current error after trim | 0.00 | 0.55 | 3.14 | % | at most 4 | met |
-| Bias loop phase margin, codes 0, 6, 15 | 71.9 | 84.2 | 100.7 | deg | at least 55 | met |
-| Start-up, Q1 current within 1% | 0.13 | 0.19 | 0.36 | us | at most 2 | met |
-| Model gain error against transistors, 6.5 GHz | 0.005 | 0.036 | 0.036 | dB | at most 1 | met |
-| Input IP3, 6.5 GHz, model | -11.5 | -10.7 | -9.7 | dBm | at least -12 | met |
-| Gain flatness, 3.1 to 10.6 GHz, model | 2.19 | 2.19 | 2.86 | dB | at most 1.5 | missed (stretch) |
+| Q1 current error before trim (code 6) | 0.15 | 1.76 | 10.20 | % | none | printed |
+| Q1 current error after trim | 0.00 | 0.82 | 2.28 | % | at most 4 | met |
+| Bias loop phase margin, codes 0, 6, 15 | 70.2 | 83.7 | 90.8 | deg | at least 55 | met |
+| Start-up, Q1 current within 1% | 0.14 | 0.19 | 0.40 | us | at most 2 | met |
+| Model gain error against transistors, 6.5 GHz | 0.005 | 0.034 | 0.034 | dB | at most 1 | met |
+| Input IP3, 6.5 GHz, model | -11.6 | -10.7 | -9.8 | dBm | at least -12 | met |
+| Gain flatness, 3.1 to 10.6 GHz, model | 2.13 | 2.13 | 2.78 | dB | at most 1.5 | missed (stretch) |
 <!-- end of table -->
 
 The stretch row for IIP3 is met at every corner. The intercept is set by Q3 at 3.8 mA, and it is lowest at ff_hot, where the gain is highest.
-The stretch row for gain flatness is missed at every corner (2.19 dB at tt, 2.86 dB at ff_hot) and gates nothing.
+The stretch row for gain flatness is missed at every corner (2.13 dB at tt, 2.78 dB at ff_hot) and gates nothing.
 The second stage spans 0.45 to 1.04 dB across the band over the corners (1.04 dB at ss_hot; stage_gain bench, 2026-12-24 20:48 UTC, commit 7f0f8fc), and most of the rest is the first stage's gain at the top of the band, which the peaking coil Lpk1 holds up and which moves with the corner: S21 dips near 7.5 GHz at the slow corners and peaks near 10 GHz at the fast ones (see the S21 curve).
-The group delay varies by 98.5 to 121.1 ps across the band over the corners, against the 100 ps that we aim for.
+The group delay varies by 98.8 to 121.9 ps across the band over the corners, against the 100 ps that we aim for.
 
 The input 1 dB compression point at 6.5 GHz is not a row of the sign-off.
 It comes from `make linearity` on the extracted transistors, which steps a single tone up from -60 dBm available and finds the level where the transducer gain is 1 dB below its small-signal value.
@@ -133,6 +133,8 @@ Each part is trimmed once, at 27 C and 2.5 V.
 Set code 6, read the current into vcc1, and apply the code nearest to 38 x 3.5 mA / reading - 32, limited to 0 to 15.
 For example, a reading of 3.62 mA gives 38 x 3.5 / 3.62 - 32 = 4.74, so the part takes code 5.
 The code is held on the trim pins by the register bank from then on.
+
+Over 240 mismatch samples at ff_hot, where the drift from the reading is largest, every part trimmed this way ends within 3.49% of the target with a reference of 49.2 uA at the pin, and within 3.31% with 50 uA into the pin, and no reading lies outside the correctable range (`make trim_samples`, 2026-12-25 06:16 to 06:25 UTC, on the circuit of commit 4762d8a).
 
 ## Layout
 
