@@ -405,3 +405,8 @@ The figures below come from the runs named in each row: ``signoff run signoff/as
      - serious
      - The vref follower is Nx=2, so the replica's Vcb follows Q1's; R_B is 10 kohm.
      - ``make trim_samples``: worst 3.49%, 3.31% with 50 uA into the pin
+   * - 47
+     - With iref absent and vcc at 2.625 V, Q2's Vce reached 1.81 to 1.96 V, and the datasheet did not require iref.
+     - moderate
+     - The datasheet requires iref whenever vcc is applied.
+     - scratch operating points, iref absent

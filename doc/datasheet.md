@@ -35,7 +35,7 @@ They are simulated here as the kit's MIM capacitors and as coil models with seri
 | vcc | supply | 2.375 to 2.625 V |
 | vcc1 | supply | supply end of the stage-1 load R1 through Lpk1. Tie it to vcc in use. The trim reads Q1's current as the current into this pin |
 | gnd | ground | |
-| iref | input | 50 uA reference current, sunk into an NMOS diode |
+| iref | input | 50 uA reference current, sunk into an NMOS diode. It must be present whenever vcc is applied |
 | trim3 .. trim0 | input | static DAC code at 0 or vcc, trim3 is the MSB, nominal code 6 |
 
 ## Operating conditions
@@ -47,7 +47,9 @@ They are simulated here as the kit's MIM capacitors and as coil models with seri
 | Reference current iref | | 50 | | uA |
 | Source impedance | | 50 | | ohm |
 | Load | | 100 ohm in parallel with 150 fF | | |
-| Supply ramp, 0 V to vcc (iref with it) | 1 | | | us |
+| Supply ramp, 0 V to vcc (iref with it, and present whenever vcc is) | 1 | | | us |
+
+iref must be present whenever vcc is applied. With iref absent and vcc at 2.625 V the Darlington's bias stack carries no current, Q2 is cut off and its collector-emitter voltage exceeds 1.5 V (1.81 to 1.96 V over typical, slow and fast devices at -20, 27 and 85 C, in scratch 6 us transients of the schematic on 2026-12-25, whose DC state capacitance-only extraction does not change). The block is turned off by removing vcc and iref together.
 
 A supply that rises in 1 us or more keeps every HBT's Vce under 1.5 V at ff_hot and ss_cold and every code; a 300 ns ramp holds the replica at 1.58 V for 84 ns at ff_hot, a 10 ns ramp seven HBTs above 1.5 V for up to 180 ns (`doc/ratings.rst`).
 
