@@ -281,7 +281,7 @@ The model's output admittance fit dipped out of band
 Trim beyond the sign-off's samples
 ----------------------------------
 
-The figures in this section come from ``make trim_samples`` (ff_hot, 240 mismatch samples, with the benches' reference and with 50 uA into the pin), run on the released circuit (2026-12-25, 05:43 to 05:58 UTC, commit 11bcc1b's bench on commit 13de525's circuit) and on the repair (06:16 to 06:25 UTC, the circuit of commit 4762d8a in the work tree), from scratch decks on the schematic with nominal devices at ff, and from scratch runs of 40 fixed seeds at ff with only the HBTs' mismatch drawn.
+The figures in this section come from ``make trim_samples`` (ff_hot, 240 mismatch samples, with the benches' reference and with 50 uA into the pin), run on the released circuit (2026-12-25, 05:43 to 05:58 UTC, commit 11bcc1b's bench on commit 13de525's circuit) and on the repair (07:24 to 07:34 UTC, commit c30f23c), from scratch decks on the schematic with nominal devices at ff, and from scratch runs of 40 fixed seeds at ff with only the HBTs' mismatch drawn.
 
 Readings beyond the correctable range at ff_hot
    The sign-off's 20 samples a corner passed, but over 240 samples at ff_hot sample 204 read +21.6% (+23.3% with 50 uA into the pin), beyond the +18.75% that code 0 corrects, and ended 5.48% (7.16%) from the target. With 50 uA into the pin sample 112 ended at 4.03%, and the trimmed error had a mean of +1.98% and a sigma of 0.95%.
@@ -307,8 +307,8 @@ Drawing the new parts
    The R_B segments' joins are labelled rb1, rrb1 and rrb2, as in the schematic, so that ``make wiring`` can match Magic's networks to the extracted netlist.
 
 The repair at ff_hot
-   Over the 240 samples no reading falls outside the correctable range (the least margin is 6.92%, sample 133 with 50 uA into the pin), and the worst trimmed error is 3.49% with the benches' reference (sample 218) and 3.31% with 50 uA into the pin (sample 40).
-   The trimmed error has a mean of +0.78% and a sigma of 0.92% with the benches' reference, and +1.09% and 0.92% with 50 uA into the pin, where the released circuit had +1.98% and 0.95%. Half a step (up to 1.3%) and the drift (+0.66% mean, 0.44% sigma) make it up; the spread of the reading is 3.8%.
+   Over the 240 samples no reading falls outside the correctable range (the least margin is 7.18%, sample 133 with 50 uA into the pin), and the worst trimmed error is 3.44% with the benches' reference (sample 218) and 3.10% with 50 uA into the pin (sample 40).
+   The trimmed error has a mean of +0.78% and a sigma of 0.89% with the benches' reference, and +1.05% and 0.92% with 50 uA into the pin, where the released circuit had +1.98% and 0.95%. Half a step (up to 1.3%) and the drift (+0.66% mean, 0.43% sigma) make it up; the spread of the reading is 3.8%.
    The drift is smallest with Q1's and the replica's junctions matched at ff_hot. A larger follower sink resistor would take most of the 5.6 mV that is left, but the sink must carry all of I_set at code 15 during start-up at ss_cold (0.43 mA). Scaled from the 0.38 mA that 2.4 kohm took there, 1.9 kohm would take about 0.48 mA, which is too little margin, so the sink stays at 1.7 kohm. This was estimated and not simulated.
 
 Open observations

@@ -404,7 +404,7 @@ The figures below come from the runs named in each row: ``signoff run signoff/as
      - Over 240 ff_hot samples, sample 204 read beyond the correctable range and ended 5.5% off (7.2% with 50 uA into the pin).
      - serious
      - The vref follower is Nx=2, so the replica's Vcb follows Q1's; R_B is 10 kohm.
-     - ``make trim_samples``: worst 3.49%, 3.31% with 50 uA into the pin
+     - ``make trim_samples``: worst 3.44%, 3.10% with 50 uA into the pin
    * - 47
      - With iref absent and vcc at 2.625 V, Q2's Vce reached 1.81 to 1.96 V, and the datasheet did not require iref.
      - moderate

@@ -30,7 +30,7 @@ This release makes the trim hold beyond the sign-off's 20 samples a corner. On t
 
 ## Results
 
-The figures come from `signoff run signoff/asalna.toml` in the work tree at commit 4762d8a (2026-12-25, 06:26 to 06:39 UTC) with rf_core, bias_opamp and trim_dac extracted (capacitance only), except the current-density row. That run ended SIGNOFF FAIL on that row alone, because its density bench stopped on a fault of its own deck (fixed in commit 21d19fa), so the row's figures come from `signoff sim signoff/asalna.toml density` at the five corners (2026-12-25, 07:00 to 07:06 UTC, on the layout of commit 881cb0e). After that run, commit 881cb0e widened the follower's collector metal and moved the 10 R_B segments by 2.4 um, and the other rows were not run again in the work tree on that layout. The last release's column is its own work-tree run (commit df14eef, 2026-12-24, 21:26 to 21:41 UTC).
+The figures come from `signoff run signoff/asalna.toml` in the CI run of commit c30f23c in a clean clone with an empty HOME (2026-12-25, 07:09 to 07:22 UTC), which ended SIGNOFF PASS, with rf_core, bias_opamp and trim_dac extracted (capacitance only). The last release's column is its own work-tree run (commit df14eef, 2026-12-24, 21:26 to 21:41 UTC).
 The five corners are the specification's: tt (2.5 V, 27 C), ss_cold and ss_hot (2.375 V, -20 and 85 C, slow passives and HBTs), ff_cold and ff_hot (2.625 V, -20 and 85 C, fast passives and HBTs).
 The trim rows hold 20 fixed-seed mismatch samples at each corner, and `make trim_samples` holds 240 at ff_hot (below).
 
@@ -41,9 +41,9 @@ The trim rows hold 20 fixed-seed mismatch samples at each corner, and `make trim
 | S11, 3.1 to 10.6 GHz | at most -7 dB | -11.47 dB, ss_hot | -12.96 dB | -11.47 dB, ss_hot | met |
 | mu, 0.5 to 30 GHz | above 1 | 1.087, ss_hot | 1.097 | 1.087, ss_hot | met |
 | Tone gain, -40 dBm at 6.5 GHz, transient | at least 12 dB | 15.49 dB, ss_hot | 17.21 dB | 15.50 dB, ss_hot | met |
-| Q1 current after trim | within 4% | 3.14%, ff_hot sample 17 | 0.77% (median) | 2.28%, ff_hot sample 19 | met |
-| Q1 current before trim (printed) | none | 13.22%, ff_hot sample 12 | 1.52% (median) | 10.20%, ff_cold sample 11 | printed |
-| Reading's margin to the correctable range (our own) | at least 0 | 7.40%, ff_cold sample 12 | 17.43% (median) | 10.07%, ff_cold sample 11 | met |
+| Q1 current after trim | within 4% | 3.14%, ff_hot sample 17 | 0.71% (median) | 2.16%, ff_cold sample 9 | met |
+| Q1 current before trim (printed) | none | 13.22%, ff_hot sample 12 | 1.59% (median) | 10.25%, ff_cold sample 11 | printed |
+| Reading's margin to the correctable range (our own) | at least 0 | 7.40%, ff_cold sample 12 | 17.38% (median) | 10.03%, ff_cold sample 11 | met |
 | Bias loop phase margin, codes 0, 6, 15 | at least 55 deg | 71.9 deg, ff_cold | 83.7 deg | 70.2 deg, ff_cold | met |
 | Start-up to 1%, codes 0, 6, 15 | at most 2 us | 0.36 us, ss_hot | 0.19 us | 0.40 us, ss_hot | met |
 | Highest HBT Vce at 2.625 V | at most 1.5 V | 1.33 V, ff_hot | 1.25 V | 1.33 V, ff_hot | met |
@@ -51,22 +51,22 @@ The trim rows hold 20 fixed-seed mismatch samples at each corner, and `make trim
 | Current density, every DC conductor, code 15 (our own) | at most 1 of the kit's limit | 0.801, ff_hot | 0.787 | 0.792, ff_cold | met |
 | Model gain against transistors, 6.5 GHz | within 1 dB | 0.036 dB, tt | 0.034 dB | 0.034 dB, tt | met |
 | IIP3 at 6.5 GHz (stretch, model) | at least -12 dBm | -11.5 dBm, ff_hot | -10.7 dBm | -11.6 dBm, ff_hot | met |
-| Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | 2.86 dB, ff_hot | 2.13 dB | 2.78 dB, ff_hot | missed |
+| Gain flatness, 3.1 to 10.6 GHz (stretch, model) | within 1.5 dB | 2.86 dB, ff_hot | 2.12 dB | 2.78 dB, ff_hot | missed |
 | Group delay variation, 3.1 to 10.6 GHz (stretch, our own) | at most 100 ps | 121.1 ps, ff_hot | 108.9 ps | 121.9 ps, ff_hot | missed |
 
 Every binding row is met on the extracted core, and so is the stretch row for IIP3. Gain flatness is missed at every corner and group delay variation at every corner but ss_cold (98.8 ps); both stand in `signoff/pending` with their best figures.
 The model fits the output admittance with its conductance held non-negative up to 300 GHz, because every fit within the tolerance dipped below zero conductance between 60 and 90 GHz, far above the sweep (`asalna_meas/fit.py`).
 The trim corrects a code-6 reading from 19.15% below the target to 18.75% above it (38/47 to 38/32 of the target).
-`make trim_samples` (2026-12-25, 06:16 to 06:25 UTC, on the circuit of commit 4762d8a) trims ff_hot, where the drift from the reading is largest, over 240 samples, once with the benches' reference (49.2 uA reaches the pin) and once with 50 uA into the pin.
+`make trim_samples` (2026-12-25, 07:24 to 07:34 UTC, commit c30f23c) trims ff_hot, where the drift from the reading is largest, over 240 samples, once with the benches' reference (49.2 uA reaches the pin) and once with 50 uA into the pin.
 
 | Trim at ff_hot, 240 samples | Benches' reference | 50 uA into the pin | Limit |
 |---|---|---|---|
-| Worst error after trim | 3.49%, sample 218 | 3.31%, sample 40 | within 4% |
-| Mean and sigma of the error after trim | +0.78%, 0.92% | +1.09%, 0.92% | none |
-| Least margin of a reading to the correctable range | 8.49%, sample 133 | 6.92%, sample 133 | at least 0 |
+| Worst error after trim | 3.44%, sample 218 | 3.10%, sample 40 | within 4% |
+| Mean and sigma of the error after trim | +0.78%, 0.89% | +1.05%, 0.92% | none |
+| Least margin of a reading to the correctable range | 8.74%, sample 133 | 7.18%, sample 133 | at least 0 |
 | The same on the last release | worst 5.48% (sample 204, read +21.6%) | worst 7.16% (sample 204, read +23.3%) | |
 
-We aim for more margin than the specification asks: noise figure 4.5 dB with the wiring resistance, mu 1.1, trimmed current 3%, supply current 9.5 mA, least S21 14 dB, S11 -9 dB. The noise figure (4.779 dB at ss_hot with every net's wiring), mu (1.087 at ss_hot), the trimmed current (3.49% in one of the 240 ff_hot samples) and the supply current (9.82 mA, spent on Q3 for the intercept) miss those aims.
+We aim for more margin than the specification asks: noise figure 4.5 dB with the wiring resistance, mu 1.1, trimmed current 3%, supply current 9.5 mA, least S21 14 dB, S11 -9 dB. The noise figure (4.779 dB at ss_hot with every net's wiring), mu (1.087 at ss_hot), the trimmed current (3.44% in one of the 240 ff_hot samples) and the supply current (9.82 mA, spent on Q3 for the intercept) miss those aims.
 
 ### RF wiring
 

@@ -69,13 +69,13 @@ Each row is judged on the extracted core at the five corners of the specificatio
 The benches run with trim code 6, except the trim rows, which pick each part's code as described below.
 
 <!-- table: written by doc/datasheet_table.py -->
-Figures from signoff run signoff/asalna.toml in the work tree at commit 4762d8a, 2026-12-25 06:26 to 06:39 UTC, read from its spec/values.csv.
+Figures from signoff run signoff/asalna.toml in the CI run of commit c30f23c in a clean clone, 2026-12-25 07:09 to 07:22 UTC, read from its spec/values.csv.
 Min and max are over the five corners and, for the trim rows, over their 20 mismatch samples at each corner.
 Typical is tt, or the median of its samples for the trim rows.
 
 | Parameter | Min | Typical | Max | Unit | Limit | Status |
 |---|---|---|---|---|---|---|
-| S21, 3.1 to 10.6 GHz, least in band | 15.24 | 17.06 | 18.58 | dB | at least 12 | met |
+| S21, 3.1 to 10.6 GHz, least in band | 15.24 | 17.06 | 18.57 | dB | at least 12 | met |
 | S11, 3.1 to 10.6 GHz, highest in band | -14.38 | -12.96 | -11.47 | dB | at most -7 | met |
 | Noise figure, 3.1 to 10.6 GHz, highest in band | 2.46 | 3.18 | 4.63 | dB | at most 5 | met |
 | Stability factor mu, 0.5 to 30 GHz, least | 1.087 | 1.097 | 1.110 |  | at least 1 | met |
@@ -83,17 +83,17 @@ Typical is tt, or the median of its samples for the trim rows.
 | Transducer gain, -40 dBm at 6.5 GHz, transient | 15.50 | 17.21 | 18.58 | dB | at least 12 | met |
 | Supply current, 2.5 V, 27 C |  | 9.82 |  | mA | at most 10 | met |
 | Highest HBT Vce, 2.625 V | 1.19 | 1.25 | 1.33 | V | at most 1.5 | met |
-| Q1 current error before trim (code 6) | 0.15 | 1.76 | 10.20 | % | none | printed |
-| Q1 current error after trim | 0.00 | 0.82 | 2.28 | % | at most 4 | met |
+| Q1 current error before trim (code 6) | 0.01 | 1.85 | 10.25 | % | none | printed |
+| Q1 current error after trim | 0.01 | 0.76 | 2.16 | % | at most 4 | met |
 | Bias loop phase margin, codes 0, 6, 15 | 70.2 | 83.7 | 90.8 | deg | at least 55 | met |
 | Start-up, Q1 current within 1% | 0.14 | 0.19 | 0.40 | us | at most 2 | met |
 | Model gain error against transistors, 6.5 GHz | 0.005 | 0.034 | 0.034 | dB | at most 1 | met |
 | Input IP3, 6.5 GHz, model | -11.6 | -10.7 | -9.8 | dBm | at least -12 | met |
-| Gain flatness, 3.1 to 10.6 GHz, model | 2.13 | 2.13 | 2.78 | dB | at most 1.5 | missed (stretch) |
+| Gain flatness, 3.1 to 10.6 GHz, model | 2.12 | 2.12 | 2.78 | dB | at most 1.5 | missed (stretch) |
 <!-- end of table -->
 
 The stretch row for IIP3 is met at every corner. The intercept is set by Q3 at 3.8 mA, and it is lowest at ff_hot, where the gain is highest.
-The stretch row for gain flatness is missed at every corner (2.13 dB at tt, 2.78 dB at ff_hot) and gates nothing.
+The stretch row for gain flatness is missed at every corner (2.12 dB at tt, 2.78 dB at ff_hot) and gates nothing.
 The second stage spans 0.45 to 1.04 dB across the band over the corners (1.04 dB at ss_hot; stage_gain bench, 2026-12-24 20:48 UTC, commit 7f0f8fc), and most of the rest is the first stage's gain at the top of the band, which the peaking coil Lpk1 holds up and which moves with the corner: S21 dips near 7.5 GHz at the slow corners and peaks near 10 GHz at the fast ones (see the S21 curve).
 The group delay varies by 98.8 to 121.9 ps across the band over the corners, against the 100 ps that we aim for.
 
@@ -136,7 +136,7 @@ Set code 6, read the current into vcc1, and apply the code nearest to 38 x 3.5 m
 For example, a reading of 3.62 mA gives 38 x 3.5 / 3.62 - 32 = 4.74, so the part takes code 5.
 The code is held on the trim pins by the register bank from then on.
 
-Over 240 mismatch samples at ff_hot, where the drift from the reading is largest, every part trimmed this way ends within 3.49% of the target with a reference of 49.2 uA at the pin, and within 3.31% with 50 uA into the pin, and no reading lies outside the correctable range (`make trim_samples`, 2026-12-25 06:16 to 06:25 UTC, on the circuit of commit 4762d8a).
+Over 240 mismatch samples at ff_hot, where the drift from the reading is largest, every part trimmed this way ends within 3.44% of the target with a reference of 49.2 uA at the pin, and within 3.10% with 50 uA into the pin, and no reading lies outside the correctable range (`make trim_samples`, 2026-12-25 07:24 to 07:34 UTC, commit c30f23c).
 
 ## Layout
 
